@@ -1,0 +1,66 @@
+"""dc_step post script: codes, errors, supply current and integrator states from the deck's record.
+
+Reads $SIGNOFF_DIR/dc_step.wr (bitstream, integrator outputs, supply currents) and
+$SIGNOFF_DIR/factory.txt (this corner's RTRIM code and Rt read on the string copy), prints figures
+as 'name = value'. Windows: sinc2 codes over clocks 32-159 and 192-319 (128 clocks each, read at
+clocks 159 and 319); supply current: mean over clocks 32-319 (32 us to 320 us, RST released and the
+loop settled, both input levels). Exits non-zero on any missing or garbled input.
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure as m  # noqa: E402
+
+N_CLOCKS = 320
+STEP_A = 10e-6
+WINDOWS = ((32, 128), (192, 128))
+SUPPLY_WINDOW_S = (32e-6, 320e-6)
+STATE_CLOCK = 32
+
+
+def figures(run_dir):
+    fac = m.read_figures(os.path.join(run_dir, "factory.txt"), ["rt_ohm", "rtrim_code", "vddd_v"])
+    wr = m.read_wrdata(os.path.join(run_dir, "dc_step.wr"),
+                       ["bs", "x1", "x2", "idda", "iddd", "iibias"])
+    t = wr["time"]
+    bits = m.sample_bits(t, wr["bs"], N_CLOCKS, fac["vddd_v"] / 2)
+    (a0, n), (b0, _) = WINDOWS
+    low = m.sinc2_code(bits, a0, n)
+    high = m.sinc2_code(bits, b0, n)
+    out = {
+        "code_low": low,
+        "code_high": high,
+        "err_nominal_pct": m.step_error_pct(low, high, m.ideal_difference(STEP_A, 25e3)),
+        "err_corner_pct": m.step_error_pct(low, high, m.ideal_difference(STEP_A, fac["rt_ohm"])),
+        "idda_ua": 1e6 * (m.window_mean(t, wr["idda"], *SUPPLY_WINDOW_S)
+                          + m.window_mean(t, wr["iibias"], *SUPPLY_WINDOW_S)),
+        "iddd_ua": 1e6 * m.window_mean(t, wr["iddd"], *SUPPLY_WINDOW_S),
+        "x1_c32_v": m.value_at(t, wr["x1"], STATE_CLOCK * m.CLOCK_S),
+        "x2_c32_v": m.value_at(t, wr["x2"], STATE_CLOCK * m.CLOCK_S),
+        "x1_peak_v": m.peak_abs(t, wr["x1"], 16e-6),
+        "x2_peak_v": m.peak_abs(t, wr["x2"], 16e-6),
+    }
+    return out, bits
+
+
+def main():
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    if not run_dir:
+        print("dc_step_post: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        out, bits = figures(run_dir)
+    except m.MeasureError as e:
+        print(f"dc_step_post: {e}", file=sys.stderr)
+        return 1
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    with open(os.path.join(run_dir, "bits.txt"), "w") as f:
+        f.write("".join(str(b) for b in bits) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,52 @@
+"""full_scale post script: the sinc2 code of a steady 20 uA input against the ideal for Rt.
+
+Reads $SIGNOFF_DIR/full_scale.wr and factory.txt, written by benches/full_scale.sp. The window is
+clocks 32-159 (128 clocks, read at clock 159). density is the code; err_pct is its distance from
+0.1 + 20 uA * Rt / 0.625 V in % of full scale, Rt read on the string copy at this corner. The
+code is absolute, so err_pct also carries the channel's offset at this corner (no mismatch).
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure as m  # noqa: E402
+
+N_CLOCKS = 160
+INPUT_A = 20e-6
+WINDOW = (32, 128)
+
+
+def figures(run_dir):
+    fac = m.read_figures(os.path.join(run_dir, "factory.txt"), ["rt_ohm", "rtrim_code", "vddd_v"])
+    wr = m.read_wrdata(os.path.join(run_dir, "full_scale.wr"), ["bs", "x1", "x2"])
+    t = wr["time"]
+    bits = m.sample_bits(t, wr["bs"], N_CLOCKS, fac["vddd_v"] / 2)
+    code = m.sinc2_code(bits, *WINDOW)
+    ideal = 0.1 + m.ideal_difference(INPUT_A, fac["rt_ohm"])
+    return {
+        "density": code,
+        "ideal_density": ideal,
+        "err_pct": 100.0 * (code - ideal) / m.FS_DENSITY,
+        "x1_peak_v": m.peak_abs(t, wr["x1"], 16e-6),
+        "x2_peak_v": m.peak_abs(t, wr["x2"], 16e-6),
+    }
+
+
+def main():
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    if not run_dir:
+        print("full_scale_post: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        out = figures(run_dir)
+    except m.MeasureError as e:
+        print(f"full_scale_post: {e}", file=sys.stderr)
+        return 1
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,164 @@
+"""rolux measurement library: bitstream codes, window means and figures from ngspice wrdata files.
+
+Product code for the whole-circuit benches (dc_step, full_scale). Conventions are those of the
+project's signal-chain page: bit n is the comparator output B during clock n, read at n us + 400 ns;
+a window's DC code is its sinc2 (two cascaded boxcars of half the window each) normalised to 1, so
+that the code equals the ones density; full scale (FS) is the 0-to-20 uA span, 0.8 of density.
+
+Every reader fails loudly (MeasureError) on a missing file, a missing column, a garbled line or a
+record too short for what is asked: a figure is never made up from a partial input.
+"""
+
+import math
+import os
+
+CLOCK_S = 1e-6          # 1 MHz clock
+BIT_READ_S = 400e-9     # bit n is read at n * CLOCK_S + BIT_READ_S, inside P1 of clock n
+FS_DENSITY = 0.8        # 0 uA -> 10 % density, 20 uA -> 90 %
+VOLTS_PER_DENSITY = 0.625  # d = 0.1 + I * Rt / 0.625 V (references of the signal-chain page)
+
+
+class MeasureError(Exception):
+    """An input that cannot give an honest figure."""
+
+
+def read_wrdata(path, names):
+    """Read an ngspice `wrdata` file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict: 'time' and each requested vector name -> list of floats. The header must hold
+    every requested name; every data line must have as many numbers as the header has names.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing wrdata file: {path}")
+    with open(path) as f:
+        lines = [ln for ln in f.read().splitlines() if ln.strip()]
+    if not lines:
+        raise MeasureError(f"empty wrdata file: {path}")
+    header = lines[0].split()
+    if header[0] != "time":
+        raise MeasureError(f"{path}: first column is {header[0]!r}, not time (wr_singlescale unset?)")
+    cols = {}
+    for name in ["time"] + list(names):
+        if name not in header:
+            raise MeasureError(f"{path}: no column {name!r} in header {header}")
+        cols[name] = header.index(name)
+    data = {name: [] for name in cols}
+    for lineno, ln in enumerate(lines[1:], start=2):
+        parts = ln.split()
+        if len(parts) != len(header):
+            raise MeasureError(f"{path}:{lineno}: {len(parts)} fields, header has {len(header)}")
+        try:
+            values = [float(p) for p in parts]
+        except ValueError:
+            raise MeasureError(f"{path}:{lineno}: not a number in {ln!r}")
+        if any(math.isnan(v) or math.isinf(v) for v in values):
+            raise MeasureError(f"{path}:{lineno}: nan or inf in {ln!r}")
+        for name, idx in cols.items():
+            data[name].append(values[idx])
+    t = data["time"]
+    if len(t) < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+    if any(b < a for a, b in zip(t, t[1:])):
+        raise MeasureError(f"{path}: time goes backwards")
+    return data
+
+
+def value_at(t, y, tq):
+    """Linear interpolation of y(t) at tq; tq must lie inside the record."""
+    if tq < t[0] or tq > t[-1]:
+        raise MeasureError(f"time {tq:.4g} s outside the record {t[0]:.4g} .. {t[-1]:.4g} s")
+    lo, hi = 0, len(t) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if t[mid] <= tq:
+            lo = mid
+        else:
+            hi = mid
+    if t[hi] == t[lo]:
+        return y[hi]
+    a = (tq - t[lo]) / (t[hi] - t[lo])
+    return y[lo] + a * (y[hi] - y[lo])
+
+
+def sample_bits(t, v, n_clocks, threshold):
+    """Bit n = 1 when v at n * CLOCK_S + BIT_READ_S is above threshold, for n in 0 .. n_clocks-1."""
+    if n_clocks < 1:
+        raise MeasureError("no clocks to sample")
+    return [1 if value_at(t, v, n * CLOCK_S + BIT_READ_S) > threshold else 0 for n in range(n_clocks)]
+
+
+def sinc2_code(bits, first, length):
+    """sinc2 code of the window of `length` clocks starting at clock `first`.
+
+    Two cascaded boxcars of length/2 each, read at the window's last clock and normalised so that
+    a constant density d gives d. The impulse response is the triangle h[k] = min(k+1, 2M-1-k) for
+    k = 0 .. 2M-2 (M = length/2), counted back from the last clock, so the window's first clock has
+    weight 0 and its middle the most.
+    """
+    if length < 2 or length % 2:
+        raise MeasureError(f"sinc2 window length {length} must be even and at least 2")
+    if first < 0 or first + length > len(bits):
+        raise MeasureError(f"window {first} .. {first + length - 1} outside the {len(bits)} bits")
+    if any(b not in (0, 1) for b in bits[first:first + length]):
+        raise MeasureError("bits must be 0 or 1")
+    m = length // 2
+    last = first + length - 1
+    acc = 0
+    for k in range(2 * m - 1):
+        acc += min(k + 1, 2 * m - 1 - k) * bits[last - k]
+    return acc / (m * m)
+
+
+def step_error_pct(code_before, code_after, ideal_difference):
+    """Error of a code difference against its ideal, in % of full scale (0.8 of density)."""
+    return 100.0 * ((code_after - code_before) - ideal_difference) / FS_DENSITY
+
+
+def ideal_difference(step_a, rt_ohm):
+    """Ideal density change for a current step through transresistance rt_ohm."""
+    if not rt_ohm > 0:
+        raise MeasureError(f"transresistance {rt_ohm!r} is not positive")
+    return step_a * rt_ohm / VOLTS_PER_DENSITY
+
+
+def window_mean(t, y, t0, t1):
+    """Time average of y over [t0, t1] (trapezoids, with the ends interpolated)."""
+    if not t1 > t0:
+        raise MeasureError(f"window {t0} .. {t1} is empty")
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasureError(f"window {t0:.4g} .. {t1:.4g} s outside the record {t[0]:.4g} .. {t[-1]:.4g} s")
+    pts = [(t0, value_at(t, y, t0))]
+    pts += [(ti, yi) for ti, yi in zip(t, y) if t0 < ti < t1]
+    pts.append((t1, value_at(t, y, t1)))
+    area = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(pts, pts[1:]))
+    return area / (t1 - t0)
+
+
+def peak_abs(t, y, t_from):
+    """Largest |y| at or after t_from (a swing check: the sign of the peak does not matter)."""
+    vals = [abs(v) for ti, v in zip(t, y) if ti >= t_from]
+    if not vals:
+        raise MeasureError(f"no record after {t_from:.4g} s")
+    return max(vals)
+
+
+def read_figures(path, names):
+    """Read `name value` lines (one figure a line) written by a deck's control block."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing figure file: {path}")
+    found = {}
+    with open(path) as f:
+        for lineno, ln in enumerate(f, start=1):
+            if not ln.strip():
+                continue
+            parts = ln.split()
+            if len(parts) != 2:
+                raise MeasureError(f"{path}:{lineno}: expected 'name value', got {ln.strip()!r}")
+            try:
+                found[parts[0]] = float(parts[1])
+            except ValueError:
+                raise MeasureError(f"{path}:{lineno}: {parts[1]!r} is not a number")
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise MeasureError(f"{path}: no figure {missing}")
+    return found
