@@ -3,7 +3,11 @@
 Reads $SIGNOFF_DIR/dc_step.wr (bitstream, integrator outputs, supply currents) and
 $SIGNOFF_DIR/factory.txt (this corner's RTRIM code and Rt read on the string copy), prints figures
 as 'name = value'. Windows: sinc2 codes over clocks 32-159 and 192-319 (128 clocks each, read at
-clocks 159 and 319); supply current: mean over clocks 32-319 (32 us to 320 us, RST released and the
+clocks 159 and 319); offset_low_na: the zero-current code's distance from 10 % density as an
+input current, with this corner's Rt (every systematic offset of the channel, clocked ones too);
+rt_from_vtia_ohm: the change of the mean V(VTIA) over the two windows per 10 uA, printed beside
+rt_ohm to show the TIA's and sampler's gain error, which a Rt taken from V(VTIA) would cancel;
+supply current: mean over clocks 32-319 (32 us to 320 us, RST released and the
 loop settled, both input levels). Exits non-zero on any missing or garbled input.
 """
 
@@ -18,12 +22,13 @@ STEP_A = 10e-6
 WINDOWS = ((32, 128), (192, 128))
 SUPPLY_WINDOW_S = (32e-6, 320e-6)
 STATE_CLOCK = 32
+WINDOWS_S = tuple((a * m.CLOCK_S, (a + n - 1) * m.CLOCK_S) for a, n in WINDOWS)
 
 
 def figures(run_dir):
     fac = m.read_figures(os.path.join(run_dir, "factory.txt"), ["rt_ohm", "rtrim_code", "vddd_v"])
     wr = m.read_wrdata(os.path.join(run_dir, "dc_step.wr"),
-                       ["bs", "x1", "x2", "idda", "iddd", "iibias"])
+                       ["bs", "x1", "x2", "vtia", "idda", "iddd", "iibias"])
     t = wr["time"]
     bits = m.sample_bits(t, wr["bs"], N_CLOCKS, fac["vddd_v"] / 2)
     (a0, n), (b0, _) = WINDOWS
@@ -34,6 +39,10 @@ def figures(run_dir):
         "code_high": high,
         "err_nominal_pct": m.step_error_pct(low, high, m.ideal_difference(STEP_A, 25e3)),
         "err_corner_pct": m.step_error_pct(low, high, m.ideal_difference(STEP_A, fac["rt_ohm"])),
+        "offset_low_na": 1e9 * m.input_current(low, fac["rt_ohm"]),
+        "rt_ohm": fac["rt_ohm"],
+        "rt_from_vtia_ohm": (m.window_mean(t, wr["vtia"], *WINDOWS_S[0])
+                             - m.window_mean(t, wr["vtia"], *WINDOWS_S[1])) / STEP_A,
         "idda_ua": 1e6 * (m.window_mean(t, wr["idda"], *SUPPLY_WINDOW_S)
                           + m.window_mean(t, wr["iibias"], *SUPPLY_WINDOW_S)),
         "iddd_ua": 1e6 * m.window_mean(t, wr["iddd"], *SUPPLY_WINDOW_S),

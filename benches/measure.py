@@ -121,6 +121,13 @@ def ideal_difference(step_a, rt_ohm):
     return step_a * rt_ohm / VOLTS_PER_DENSITY
 
 
+def input_current(code, rt_ohm):
+    """Input current that the code stands for, from d = 0.1 + I * Rt / 0.625 V."""
+    if not rt_ohm > 0:
+        raise MeasureError(f"transresistance {rt_ohm!r} is not positive")
+    return (code - 0.1) * VOLTS_PER_DENSITY / rt_ohm
+
+
 def window_mean(t, y, t0, t1):
     """Time average of y over [t0, t1] (trapezoids, with the ends interpolated)."""
     if not t1 > t0:

@@ -154,6 +154,14 @@ def test_dc_step_post_known_answer():
     assert out["x1_c32_v"] == pytest.approx(0.032)
     assert out["x2_c32_v"] == pytest.approx(-0.064)
     assert out["x2_peak_v"] == pytest.approx(0.641)
+    assert out["rt_from_vtia_ohm"] == pytest.approx(25e3)
+    assert out["offset_low_na"] == pytest.approx(500.0)
+
+
+def test_input_current_sign():
+    assert m.input_current(0.1, 25e3) == 0.0
+    assert m.input_current(0.104, 25e3) == pytest.approx(100e-9)
+    assert m.input_current(0.096, 25e3) == pytest.approx(-100e-9)
 
 
 def test_full_scale_post_known_answer():

@@ -7,7 +7,9 @@ and wr_vecnames), with answers known by construction:
   the two sinc2 codes are 0.125 and 0.625 exactly (64 is a multiple of 8); Rt = 31.25 kohm makes
   the corner ideal 0.5 (err_corner_pct 0) and the nominal ideal 0.4 gives err_nominal_pct +12.5;
   idda is 1 mA before 32 us and 300 uA after, IBIAS 10 uA, so idda_ua over 32-320 us is 310;
-  x1 = 1000 V/s * t (0.032 V at clock 32), x2 = -2 * x1 (peak 0.641 V at 320.5 us).
+  x1 = 1000 V/s * t (0.032 V at clock 32), x2 = -2 * x1 (peak 0.641 V at 320.5 us); VTIA 0.8 V
+  before 160 us and 0.55 V after, so rt_from_vtia_ohm is 25 kohm; offset_low_na is
+  (0.125 - 0.1) * 0.625 V / 31.25 kohm = 500 nA.
 - full_scale_run: density 7/8 (11111110) for 160 clocks with Rt = 25 kohm: ideal 0.9, so
   err_pct = (0.875 - 0.9) / 0.8 = -3.125 %.
 - garbled and missing inputs next to them.
@@ -56,7 +58,7 @@ def main():
     extra = [
         lambda t: 1000.0 * t,                       # x1
         lambda t: -2000.0 * t,                      # x2
-        lambda t: 0.55,                             # vtia
+        lambda t: 0.8 if t < 160e-6 else 0.55,      # vtia
         lambda t: 1e-3 if t < 32e-6 else 300e-6,    # idda
         lambda t: 20e-6,                            # iddd
         lambda t: 10e-6,                            # iibias
