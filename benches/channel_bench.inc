@@ -50,3 +50,5 @@ XRS rsa rt0 rt1 rt2 rt3 rt4 rt5 rt6 rt7 rt8 rt9 rt10 rt11 rt12 rt13 rt14 rt15 rs
 VRSB rsb 0 0.8
 
 .save v(bs) v(vddd) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.vtia) i(vdda) i(vddd) i(vibm)
+* the string copy's nodes, for the factory code read from the operating point
+.save v(rt0) v(rt1) v(rt2) v(rt3) v(rt4) v(rt5) v(rt6) v(rt7) v(rt8) v(rt9) v(rt10) v(rt11) v(rt12) v(rt13) v(rt14) v(rt15) v(rsb)
