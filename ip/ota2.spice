@@ -1,0 +1,113 @@
+* ota2: second-integrator OTA, the topology of ota1 scaled to about 40 uA (hand-written).
+* Conventions: the project's signal-chain page. OUTP - OUTN = +A (INP - INN).
+* Currents at tt: tail 16 uA (8 uA a side), PMOS loads 8 uA a side, NMOS sinks 16 uA a side (sink >= tail),
+* bias branches 5 (IB2) + 2 + 1 + 1 uA: about 41 uA from VDDA, IB2's 5 uA included.
+* Input pair: pfet_01v8_lvt, 2 x 50/1 a side (100 um2: int2's noise is shaped by the first integrator's
+* gain, so ota1's flicker area is not needed here); gm about 170 uS at 8 uA.
+* Loads in P2: Ci2 = 3 pF with Cs2 + Cr2 = 1.6 pF (feedback factor about 0.6), the CMFB and the comparator.
+* SC CMFB (DR 3): Cc = 0.2 pF from each output to CMC; two sets of Cs_cm = 0.3 pF a side, refreshed in
+* alternate phases (Cs_cm / Cc = 1.5 each phase, as in ota1); CMC drives the whole NMOS sink (8 x 0.72/1 a side,
+* about 0.08 pF of gate, 5x below 2 Cc), and reaches VBN through a pseudo-resistor (DR 4) as in ota1.
+.subckt ota2 INP INN OUTP OUTN VCM P1 P1B P2 P2B IB2 VDDA VSSA
+
+* ---- bias: IB2 (5 uA sunk by the bias cell) into a diode pfet; every current is a copy of it ----
+XMB0 IB2 IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ PMOS unit, 5 uA: 12/1 keeps Vsg low (IB2 >= 0.45 V at ss_cold for the bias sink)
+* VBN branch: a replica of one output branch at a quarter of its current. Its pfet unit and nfet sink sit
+* under cascodes biased like the output branch's, so their Vsd/Vds equal those of the PMOS loads and the
+* sinks, and channel-length modulation cancels in the sink-to-load ratio at every corner.
+XMB1 PB1 IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=4.8 L=1 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ one 0.4 unit, 2 uA (a quarter of the 8 uA loads), Vsd as the 19.2/1 loads
+XMB1C VBN VBPC PB1 VDDA sky130_fd_pr__pfet_01v8 W=4.8 L=0.5 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ replica of the 19.2/0.5 PMOS cascode at a quarter
+XMB2C VBN VBNC NB2 VSSA sky130_fd_pr__nfet_01v8 W=1.6 L=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ replica of the 6.4/0.5 NMOS cascode at a quarter
+XMB2 NB2 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.86 L=1 nf=1 ad=0.2494 as=0.2494 pd=2.3 ps=2.3 $ VBN: wide-swing diode (gate on the cascode's drain), 2 uA, Vds as the sinks; 0.86 against the sinks' 8 x 0.72 takes out the loads' shortfall and the narrow-width Vth step (about 15 % at this width)
+XMB3 VBNC IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=2.4 L=1 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 0.2 unit, 1 uA for the NMOS cascode bias
+XMB4 VBNC VBNC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak diode at 1 uA: Vgs about 0.95 V puts the folding nodes near 0.25 V
+XMB5 VBPC VBNC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the VBNC diode, 1 uA for the PMOS cascode bias (from VBNC, not VBN: VBN's branch runs through the PMOS cascode, and a loop there could rest at zero current)
+XMB6 VBPC VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak diode at 1 uA: VDDA - VBPC about 0.25 V above the cascode's Vsg
+
+* ---- input pair and tail ----
+XMT TAIL IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=38.4 L=1 nf=1 ad=11.14 as=11.14 pd=77.38 ps=77.38 $ tail, 3.2 units = 16 uA
+XMIP1 FN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=50 L=1 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ input INP, 1 of 2 repeated 50/1
+XMIP2 FN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=50 L=1 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ input INP, 2 of 2 repeated 50/1
+XMIN1 FP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=50 L=1 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ input INN, 1 of 2 repeated 50/1
+XMIN2 FP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=50 L=1 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ input INN, 2 of 2 repeated 50/1
+
+* ---- NMOS sinks (on the CMFB node CMC, which rests at VBN) and NMOS cascodes ----
+XMSN1 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTN sink unit 1 of 8: 0.72/1, the VBN diode's length and near its width, so the ratio holds without a large narrow-width Vth error
+XMSN2 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTN sink unit 2 of 8
+XMSN3 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTN sink unit 3 of 8
+XMSN4 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTN sink unit 4 of 8
+XMSN5 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTN sink unit 5 of 8
+XMSN6 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTN sink unit 6 of 8
+XMSN7 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTN sink unit 7 of 8
+XMSN8 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTN sink unit 8 of 8
+XMSP1 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTP sink unit 1 of 8: 0.72/1, the VBN diode's length and near its width, so the ratio holds without a large narrow-width Vth error
+XMSP2 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTP sink unit 2 of 8
+XMSP3 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTP sink unit 3 of 8
+XMSP4 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTP sink unit 4 of 8
+XMSP5 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTP sink unit 5 of 8
+XMSP6 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTP sink unit 6 of 8
+XMSP7 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTP sink unit 7 of 8
+XMSP8 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTP sink unit 8 of 8
+XMCNN OUTN VBNC FN VSSA sky130_fd_pr__nfet_01v8 W=6.4 L=0.5 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ NMOS cascode, 8 uA: small Vds,sat, folding pole far above the loop's unity gain
+XMCNP OUTP VBNC FP VSSA sky130_fd_pr__nfet_01v8 W=6.4 L=0.5 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ NMOS cascode, OUTP side
+
+* ---- PMOS loads and cascodes ----
+XMSPN PN IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=19.2 L=1 nf=1 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ PMOS load, 1.6 units = 8 uA
+XMSPP PP IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=19.2 L=1 nf=1 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ PMOS load, OUTP side
+XMCPN OUTN VBPC PN VDDA sky130_fd_pr__pfet_01v8 W=19.2 L=0.5 nf=1 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ PMOS cascode: small Vsd,sat for the 1.2 V output top at ss_cold
+XMCPP OUTP VBPC PP VDDA sky130_fd_pr__pfet_01v8 W=19.2 L=0.5 nf=1 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ PMOS cascode, OUTP side
+
+* ---- switched-capacitor CMFB ----
+XCCP OUTP CMC sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Cc = 0.2 pF: 5x the CMC gate load
+XCCN OUTN CMC sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Cc = 0.2 pF
+* set A: across outputs and CMC in P1, refreshed to VCM / VBN in P2
+XCAP APO APC sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 $ Cs_cm = 0.3 pF = 1.5 Cc (refresh ratio 1.5 each phase)
+XCAN ANO ANC sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 $ Cs_cm = 0.3 pF = 1.5 Cc (refresh ratio 1.5 each phase)
+XSA1N OUTP P1 APO VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to OUTP in P1: 0.4 pF settles in a few ns
+XSA1P OUTP P1B APO VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: a pfet_01v8 (|Vth| near 1 V) barely conducts at 0.8 V from a 1.62 V supply
+XSA2N OUTN P1 ANO VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to OUTN in P1
+XSA2P OUTN P1B ANO VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: a pfet_01v8 (|Vth| near 1 V) barely conducts at 0.8 V from a 1.62 V supply
+XSA3N APC P1 CMC VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to CMC in P1: CMC and VBN sit near 0.75 V
+XSA3P APC P1B CMC VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: at ss_cold an nfet alone is nearly off at 0.75 V
+XSA4N ANC P1 CMC VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to CMC in P1: CMC and VBN sit near 0.75 V
+XSA4P ANC P1B CMC VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: at ss_cold an nfet alone is nearly off at 0.75 V
+XSA5N APO P2 VCM VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to VCM in P2
+XSA5P APO P2B VCM VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: a pfet_01v8 (|Vth| near 1 V) barely conducts at 0.8 V from a 1.62 V supply
+XSA6N ANO P2 VCM VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to VCM in P2
+XSA6P ANO P2B VCM VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: a pfet_01v8 (|Vth| near 1 V) barely conducts at 0.8 V from a 1.62 V supply
+XSA7N APC P2 VBN VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to VBN in P2: CMC and VBN sit near 0.75 V
+XSA7P APC P2B VBN VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: at ss_cold an nfet alone is nearly off at 0.75 V
+XSA8N ANC P2 VBN VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to VBN in P2: CMC and VBN sit near 0.75 V
+XSA8P ANC P2B VBN VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: at ss_cold an nfet alone is nearly off at 0.75 V
+* set B: across outputs and CMC in P2, refreshed in P1
+XCBP BPO BPC sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 $ Cs_cm = 0.3 pF = 1.5 Cc (refresh ratio 1.5 each phase)
+XCBN BNO BNC sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 $ Cs_cm = 0.3 pF = 1.5 Cc (refresh ratio 1.5 each phase)
+XSB1N OUTP P2 BPO VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to OUTP in P2
+XSB1P OUTP P2B BPO VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: a pfet_01v8 (|Vth| near 1 V) barely conducts at 0.8 V from a 1.62 V supply
+XSB2N OUTN P2 BNO VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to OUTN in P2
+XSB2P OUTN P2B BNO VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: a pfet_01v8 (|Vth| near 1 V) barely conducts at 0.8 V from a 1.62 V supply
+XSB3N BPC P2 CMC VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to CMC in P2: CMC and VBN sit near 0.75 V
+XSB3P BPC P2B CMC VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: at ss_cold an nfet alone is nearly off at 0.75 V
+XSB4N BNC P2 CMC VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to CMC in P2: CMC and VBN sit near 0.75 V
+XSB4P BNC P2B CMC VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: at ss_cold an nfet alone is nearly off at 0.75 V
+XSB5N BPO P1 VCM VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to VCM in P1
+XSB5P BPO P1B VCM VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: a pfet_01v8 (|Vth| near 1 V) barely conducts at 0.8 V from a 1.62 V supply
+XSB6N BNO P1 VCM VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to VCM in P1
+XSB6P BNO P1B VCM VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: a pfet_01v8 (|Vth| near 1 V) barely conducts at 0.8 V from a 1.62 V supply
+XSB7N BPC P1 VBN VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to VBN in P1: CMC and VBN sit near 0.75 V
+XSB7P BPC P1B VBN VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: at ss_cold an nfet alone is nearly off at 0.75 V
+XSB8N BNC P1 VBN VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to VBN in P1: CMC and VBN sit near 0.75 V
+XSB8P BNC P1B VBN VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: at ss_cold an nfet alone is nearly off at 0.75 V
+* pseudo-resistor CMC -> VBN: 3 x 0.42/10 nfets, gates on VBNC (Vgs about 0.35 V, deep subthreshold):
+* about 30 Gohm at tt, 10 Gohm at ss_hot, 200 Gohm at ss_cold
+XMR1 CMC VBNC RM1 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pseudo-resistor, 1 of 3
+XMR2 RM1 VBNC RM2 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pseudo-resistor, 2 of 3
+XMR3 RM2 VBNC VBN VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pseudo-resistor, 3 of 3
+
+* ---- estimated wire loads ----
+CWOP OUTP VSSA 15f $ estimated wire load: output to the CMFB caps, the integrator and the comparator
+CWON OUTN VSSA 15f $ estimated wire load
+CWFP FP VSSA 10f $ estimated wire load: folding node
+CWFN FN VSSA 10f $ estimated wire load
+CWCM CMC VSSA 5f $ estimated wire load: CMFB control node
+.ends ota2
