@@ -1,0 +1,44 @@
+# rolux design failures
+
+Each failure met while designing, with its cause and its fix. Figures name their run; all are from
+schematic simulations (`signoff sim signoff/rolux.toml BENCH --corner C --samples 0`) unless marked.
+
+## Integrators and their OTAs (ota1, int1_sc, ota2, int2_sc)
+
+1. Mid-rail switches barely conducted. At ss_cold, 1.62 V, an nfet passing 0.8 V measured 17.6 kohm
+   (W = 4 um) and a pfet_01v8 318 kohm (W = 8 um). Cause: both thresholds are near half the supply
+   at the slow, cold corner. Fix: every switch at VCM or on the VTIA top plates pairs an nfet with a
+   pfet_01v8_lvt half.
+2. The output common mode had no DC point with the clocks held (AC benches). Cause: with CMC held at
+   VBN by the pseudo-resistor, the common mode is set only by the microamp mismatch of sinks and
+   loads. Fix: the AC benches hold the output common mode with a bench-side current acting on the
+   common mode only, and print that current (`icm_na`, up to 7 uA at ss_hot) and CMC - VBN.
+3. In `.op`, the junction gmin (1e-12 S each) outweighed the >= 10 Gohm pseudo-resistor. Fix:
+   `gmin=1e-15` in the AC decks.
+4. Static common-mode error of 13-19 mV. Cause: sink-to-load ratio errors (VBN diode W = 2 um against
+   W = 8 um sinks, narrow-width threshold shift). Fix: a cascoded replica branch for VBN and sinks
+   built from the VBN diode's own geometry; the diode then widened by 5 % (ota1) and about 15 %
+   (ota2) to take out the loads' shortfall.
+5. A bias loop could rest at zero current: VBPC came from VBN, whose branch runs through the VBPC
+   cascode; seen as VBN near 0 V after a start from VDD. Fix: VBPC mirrored from VBNC.
+6. The CMFB settled 114 mV short when starting from ground at ss_cold. Cause: the nfet switches on
+   CMC/VBN (about 0.76 V) were nearly off. Fix: transmission gates with lvt halves.
+7. The CMFB needed one or two phases to slew from a rail before it refreshed normally. Fix: refresh
+   ratio raised from 1.0 to 1.5 (refresh in both phases).
+
+## Transresistance stage and trim DAC (rfstring, tia, trimdac)
+
+1. Trim-DAC LSB 10.7 nA instead of 6.25 nA. Cause: pfet copies of different widths fall into
+   different model bins, whose currents do not scale with W. Fix: ratios by fingers of one width or
+   by repeated devices (W 50 um in 25 fingers against W 2 um).
+2. A bit unit of L = 80 um would not simulate ("could not find a valid modelname"): the kit's
+   longest bin is L = 20.2 um. Fix: three L = 20 um devices in series with one gate as one unit.
+3. TIA bandwidth only 211 kHz at ss_cold. Cause: the tap's transmission gate was 18.7 kohm at
+   0.8 V with 1.62 V of gate drive, and its resistance adds to Rt in the Cf pole. Fix: the tap
+   switch is a W = 80 um nfet alone (530 ohm at ss_cold); the pfet half was nearly off and is gone.
+   Bandwidth 322 kHz at ss_cold (tia_ac).
+4. Op-amp GBW 2.4 MHz against the 3 MHz wanted. Cause: Cc = 5 pF. Fix: Cc = 3 pF and tail 16 ->
+   17.5 uA; phase margin stays at 62 degrees or more (tia_ac, every corner).
+5. tia_ac voided: the deck named its AC plots `ac1.*`, but the first AC plot was `ac2`, and
+   measures were lost at the next run. Fix: the deck keeps `$curplot` and carries readings across
+   runs in variables.
