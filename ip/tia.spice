@@ -1,8 +1,8 @@
 * tia: transresistance stage: IIN -> rfstring -> VTIA, tap Tk (RTRIM = k) on the
-* Hand-written, except the lines between the 'begin generated' and 'end generated' marks, which
-* ip/gen_regular.py types out.
 * op-amp's inverting input, Cf from VTIA to that input, non-inverting input on VCM:
 *   VTIA = VCM - (I_IIN + I_trim) * R(Tk -> B)      (project signal-chain page, "Transimpedance stage")
+* Hand-written, except the lines between the 'begin generated' and 'end generated' marks, which
+* ip/gen_regular.py types out.
 * Three subcircuits so that a bench can rebuild the same loop with a probe in it:
 *   tia_opamp  two-stage Miller op-amp, pfet_01v8_lvt input pair (design review DR 6)
 *   tia_tapsel 4-to-16 decoder of RTRIM[3:0] (static CMOS on VDDA, predecoded) and 16 nfet tap switches
