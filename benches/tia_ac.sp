@@ -173,7 +173,6 @@ reset
 ac dec 20 10 100Meg
 let tva = -v(oaa) / v(vtiaa)
 let tvb = -v(oab) / v(vtiab)
-let aola = v(oaa) / (v(vcm) - v(inna))
 * this plot's name, for the vectors used after the next run
 set p1 = $curplot
 * ---- run 2: current injection ----
@@ -189,19 +188,15 @@ let tdba = db(ta)
 let tdbb = db(tb)
 let tpha = 180 / pi * cph(ta)
 let tphb = 180 / pi * cph(tb)
-let aoldb = db({$p1}.aola)
 meas ac fca when tdba = 0 fall = 1
 meas ac fcb when tdbb = 0 fall = 1
 meas ac pha find tpha at = fca
 meas ac phb find tphb at = fcb
-meas ac ugf when aoldb = 0 fall = 1
 * keep the readings past the next run's plot
 let x = 180 + pha
 set pma = $&x
 let x = 180 + phb
 set pmb = $&x
-let x = ugf / 1e6
-set gbw = $&x
 let x = fca / 1e6
 set fcam = $&x
 let x = fcb / 1e6
@@ -234,9 +229,8 @@ let rt_ohm = $sr
 let vtia_dc_v = $vta
 let vtia_p2_dc_v = $vtb
 let idd_ua = $idd * 1e6
-let gbw_mhz = $gbw
 let fc_a_mhz = $fcam
 let fc_b_mhz = $fcbm
-print pm_deg bw_khz rtrim_code rt_ohm vtia_dc_v vtia_p2_dc_v idd_ua gbw_mhz fc_a_mhz fc_b_mhz pm_a pm_b
+print pm_deg bw_khz rtrim_code rt_ohm vtia_dc_v vtia_p2_dc_v idd_ua fc_a_mhz fc_b_mhz pm_a pm_b
 .endc
 .end

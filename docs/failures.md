@@ -42,3 +42,28 @@ schematic simulations (`signoff sim signoff/rolux.toml BENCH --corner C --sample
 5. tia_ac voided: the deck named its AC plots `ac1.*`, but the first AC plot was `ac2`, and
    measures were lost at the next run. Fix: the deck keeps `$curplot` and carries readings across
    runs in variables.
+
+## Clock generator, comparator and bias (clkgen, comparator, bias)
+
+1. clkgen, first version: the delays were res_high_po resistors into MIM capacitors. Both move with
+   the corners (about +-14 % and +-11.5 %) in the same direction, so the non-overlap gap spread from
+   4.83 ns (ff_cold) to 9.36 ns (ss_cold) and missed the 5 ns minimum. Fix: the delay capacitor is
+   an inverter's gate, whose oxide moves about +-4 % and against the resistor. Gap now 5.57 to
+   8.18 ns over the corners (clkgen_tran).
+2. clkgen, delayed phases: with L = 3 um delay inverters the rise and fall delays of P1D/P2D
+   differed by up to 1.8 ns. Cause: switching point below mid-supply and weak drive, worst at
+   ss_cold. Fix: L = 1 um with a pfet seven times the nfet's width; the delays now differ by 0.6 ns
+   or less.
+3. comparator: at -1 mV B stayed at 1. Cause: the SR latch loaded the StrongARM's output nodes
+   directly, and the latch's own state made those loads unequal, so the comparator kept its last
+   bit. Fix: a matched inverter on each output node, feeding a NOR SR latch.
+4. comparator bench: the output-flip measure found nothing when the bit did not change, which voided
+   the run. Fix: t_decide is taken on the buffered latch nodes, which switch at every decision;
+   t_flip is measured only when both flips happened.
+
+## Benches
+
+1. tia_ac voided under the planted Miller-capacitor fault: the op-amp's open-loop unity-gain
+   measure (an information figure) found no crossing inside the sweep, and signoff voids a run
+   whose measure fails. Fix: the figure is gone from the bench; the phase margin and bandwidth
+   rows do not rest on it.
