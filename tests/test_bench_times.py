@@ -1,0 +1,53 @@
+"""Tests of tools/bench_times.py on run folders whose file times are set by the test."""
+
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import bench_times as bt  # noqa: E402
+
+
+def make_run(base, bench, run, start, end, post_end=None):
+    d = base / "spec" / bench / run
+    d.mkdir(parents=True)
+    for name, t in (("run.log.cmd", start), ("run.log", end)) + ((("post.log", post_end),) if post_end else ()):
+        p = d / name
+        p.write_text("x\n")
+        os.utime(p, (t, t))
+    return d
+
+
+def test_known_times_and_longest_either_order(tmp_path):
+    make_run(tmp_path, "dc_step", "tt", 1000, 1600)             # 600 s
+    make_run(tmp_path, "dc_step", "ss_hot", 1000, 1900, 1960)   # 960 s, post.log last
+    make_run(tmp_path, "tia_ac", "ff_cold", 50, 110)            # 60 s
+    make_run(tmp_path, "tia_ac", "tt", 50, 80)                  # 30 s
+    r = bt.bench_times(str(tmp_path))
+    assert r["dc_step"] == {"tt": 600, "ss_hot": 960}
+    assert bt.longest(r["dc_step"]) == ("ss_hot", 960)
+    assert bt.longest({"a": 1.0, "b": 2.0}) == ("b", 2.0)
+    assert bt.longest({"b": 2.0, "a": 1.0}) == ("b", 2.0)
+    assert bt.longest(r["tia_ac"]) == ("ff_cold", 60)
+
+
+def test_missing_folder_fails(tmp_path):
+    with pytest.raises(bt.TimesError):
+        bt.bench_times(str(tmp_path / "nothing"))
+    assert bt.main(["bench_times.py", str(tmp_path / "nothing")]) == 1
+
+
+def test_run_without_log_fails(tmp_path):
+    d = tmp_path / "spec" / "dc_step" / "tt"
+    d.mkdir(parents=True)
+    (d / "run.log.cmd").write_text("x\n")
+    with pytest.raises(bt.TimesError):
+        bt.bench_times(str(tmp_path))
+
+
+def test_bench_without_runs_fails(tmp_path):
+    (tmp_path / "spec" / "dc_step").mkdir(parents=True)
+    with pytest.raises(bt.TimesError):
+        bt.bench_times(str(tmp_path))
