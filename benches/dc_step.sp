@@ -52,7 +52,10 @@ alter vr3 dc = v3
 echo "rt_ohm $rtv" > factory.txt
 echo "rtrim_code $rtrimv" >> factory.txt
 echo "vddd_v $vhv" >> factory.txt
-tran 10n 320.5u
+* print step 50 ns: it bounds the internal step only between edges; the edges set their own steps.
+* At tt, the 320-clock run took 15.8 min with 10 ns and 12.0 min with 50 ns, with the same code
+* difference (err_nominal_pct -0.134 both: schematic, signoff sim dc_step --corner tt, 2026-12-23).
+tran 50n 320.5u
 let x1 = v(xdut.o1p) - v(xdut.o1n)
 let x2 = v(xdut.o2p) - v(xdut.o2n)
 let idda = -i(vdda)
