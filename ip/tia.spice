@@ -1,6 +1,9 @@
 * tia: transresistance stage: IIN -> rfstring -> VTIA, tap Tk (RTRIM = k) on the
 * op-amp's inverting input, Cf from VTIA to that input, non-inverting input on VCM:
 *   VTIA = VCM - (I_IIN + I_trim) * R(Tk -> B)      (project signal-chain page, "Transimpedance stage")
+* IIN itself sits at VCM + (I_IIN + I_trim) * R(A -> Tk), k + 1 string units above the op-amp input:
+* 0.866 V at 20 uA at ss 0 C (code 10), 0.886 V at ss 70 C (code 13) (tia_dc). The trim DAC on IIN
+* must hold its current up to there: its steering switches must pass 400 nA with the source near 0.9 V.
 * Hand-written, except the lines between the 'begin generated' and 'end generated' marks, which
 * ip/gen_regular.py types out.
 * Three subcircuits so that a bench can rebuild the same loop with a probe in it:

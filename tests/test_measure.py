@@ -78,7 +78,7 @@ def test_ideal_difference_bad_rt_fails(rt):
         m.ideal_difference(10e-6, rt)
 
 
-# ---- waveform helpers ----
+# ---- waveform functions ----
 
 def test_value_at_and_window_mean():
     t = [0.0, 1.0, 2.0, 3.0]
