@@ -1,5 +1,6 @@
 trimdac_dc: trim DAC output current per code, IOUT held at 0.8 V
 * The trim DAC takes its 5 uA at IB_DAC from the real bias cell, fed with 10 uA || 10 Mohm at IBIAS.
+* compliance_na: change of the code-127 current when IOUT moves from 0.8 to 0.9 V.
 * IOUT is held at VCM = 0.8 V by a DC source that is also the ammeter: i(VIO) is the current that
 * the DAC drives into IOUT (positive = into the input node). TRIM[6:0] are DC sources at 0 or {vdd},
 * stepped by the control block through the codes that matter: 0, each bit alone, 31, 32, 63, 64, 127.
@@ -76,6 +77,12 @@ alter vt5 dc = $vd
 op
 let x = i(vio)
 set i127 = $&x
+* compliance: IOUT at 0.9 V (VCM + 20 uA x R(A -> Tk) with a slow corner's tap), code 127, every bit on IOUT
+alter vio dc = 0.9
+op
+let x = i(vio)
+set i127h = $&x
+alter vio dc = 0.8
 * 63: bits 0..5
 alter vt6 dc = 0
 op
@@ -110,7 +117,8 @@ let lsb_na = lsb * 1e9
 let dnl64_lsb = ($i64 - $i63) / lsb - 1
 let dnl32_lsb = ($i32 - $i31) / lsb - 1
 let idd_ua = $idd64 * 1e6
+let compliance_na = abs($i127h - $i127) * 1e9
 print bit0_na bit1_na bit2_na bit3_na bit4_na bit5_na bit6_na
-print i_code0_na i_code64_na i_code127_na lsb_na dnl64_lsb dnl32_lsb idd_ua
+print i_code0_na i_code64_na i_code127_na lsb_na dnl64_lsb dnl32_lsb idd_ua compliance_na
 .endc
 .end

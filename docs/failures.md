@@ -43,6 +43,39 @@ schematic simulations (`signoff sim signoff/rolux.toml BENCH --corner C --sample
    measures were lost at the next run. Fix: the deck keeps `$curplot` and carries readings across
    runs in variables.
 
+6. The trim DAC lost up to 300 nA at full scale at the slow corners: the TIA's DC transresistance
+   read 1.72 % low at ss_cold and 1.17 % low at ss_hot against the string copy (tia_dc), full_scale
+   missed by -1.53 and -1.11 %FS, and dc_step_corners read -0.955 %FS at ss_cold (`signoff run`,
+   2026-12-23). Cause: with the taps on the op-amp input, IIN sits at VCM + I * R(A -> Tk), up to
+   0.89 V at full scale with a slow corner's tap; the DAC's nfet steering switches, gate at VDDA
+   (1.62 V), ran out of drive, bit 6's source node rose to 1.59 V and its pfet unit left saturation.
+   trimdac_dc held IOUT at 0.8 V and could not see it. Fix: pfet_01v8_lvt steering switches with
+   their gate at 0 V; tia_dc within -0.07 % at every corner; trimdac_dc now also prints the
+   code-127 current's change from 0.8 to 0.9 V (row trimdac_compliance, half an LSB).
+
+## Noise (estimates from .noise; benches tia_noise and ota1_noise)
+
+1. Flicker noise far over its budget lines (uV rms at VTIA, 1 Hz to 2 kHz, tt / ss_hot / ss_cold /
+   ff_cold, schematic, `signoff sim ... --samples 0`, 2026-12-24): TIA 14.9 / 14.6 / 14.2 / 15.2
+   against 2.0; trim DAC and bias 3.5 / 3.2 / 3.5 / 3.1 against 0.8; OTA1 26.5 / 23.7 / 26.2 / 27.7
+   against 1.8. Cause: the design review sized only the input pairs for flicker (DR 6); the current
+   sources dominate: in the TIA the op-amp's nfet mirror load (8/4, 32 um2, 10.5 uV each), in the
+   trim DAC its 200 nA nfet copy (2/8, 3.3 uV) and sinks, in OTA1 the 16 folded-cascode sink units
+   (1.8/1, 14.4 um2 a side, 35 uV input-referred together). At a fixed current and Vov a source's
+   input-referred flicker goes about as 1/L. Not fixed yet: rows tia_flicker_noise,
+   dacbias_flicker_noise and ota1_flicker_noise stand in the pending list.
+   - OTA1, attempt 1 (2026-12-24, not kept): common mode steered from the tail by CMC, so the input
+     devices' noise is common mode; long static sinks (240/(20+20) a side at 30 uA) on a cascoded
+     replica bias, loads 192/8, every mirrored device at L = 8, input pair 5 x 100/1 lvt a side.
+     Flicker 1.59 / 1.53 / 1.57 / 1.65 uV (met), gain 77 dB, phase margin 78 to 92 deg, but the
+     CMFB settled 12 to 36 mV off VCM 5 us after a rail start (row 10 mV) and VDDA rose to 112 uA.
+     Cause as read: half the common-mode transconductance of the old sinks and slow, large bias
+     nodes (about 70 pF of sink gate). Next: more steering current and a stiffer, decoupled bias.
+2. Thermal noise over its lines: TIA op-amp 1.21 to 1.46 uV against 1.1; OTA1 sampled (folded)
+   2.4 to 3.1 uV against 1.0. Cause: OTA1's sinks and loads dominate at high frequency; with only
+   the input pair at the present 5.4 MHz loop bandwidth the figure would be about 1.14 uV, so the
+   line needs more load capacitance with more current or another sampling scheme. Not fixed yet.
+
 ## Clock generator, comparator and bias (clkgen, comparator, bias)
 
 1. clkgen, first version: the delays were res_high_po resistors into MIM capacitors. Both move with
@@ -67,3 +100,10 @@ schematic simulations (`signoff sim signoff/rolux.toml BENCH --corner C --sample
    measure (an information figure) found no crossing inside the sweep, and signoff voids a run
    whose measure fails. Fix: the figure is gone from the bench; the phase margin and bandwidth
    rows do not rest on it.
+2. startup, first version: 40 clocks a run (RST 0-15, then 24) with the steady band taken over the
+   last 16 clocks could not show a steady state. Cause: at tt the loop's start transient lasted
+   until clock 35 (x2 down to -0.745 V), so it filled the band window, and the steady loop at 0 uA
+   puts a one about every 10 clocks with its states wandering by up to 0.13 V from one cycle to the
+   next, so 16 clocks do not span its orbit (a 100-clock run at tt, 2026-12-24). Fix: 80 clocks a
+   run (64 after the release), the band over the last 32 clocks with a 50 mV margin on x1 and x2,
+   and the post script fails when the settling clock falls inside the band window.
