@@ -169,3 +169,92 @@ def read_figures(path, names):
     if missing:
         raise MeasureError(f"{path}: no figure {missing}")
     return found
+
+
+# ---- start-up: clocks from RST's release to steady state (startup bench) ----
+
+STATE_READ_S = 950e-9   # integrator states are read at n * CLOCK_S + STATE_READ_S: late in P2 of clock n,
+                        # after that clock's integration has settled (OTA1 budget: 300 ns of the 490 ns phase)
+
+
+def clock_samples(t, y, first, count, read_s=STATE_READ_S):
+    """y read once a clock, at n * CLOCK_S + read_s, for clocks n = first .. first + count - 1."""
+    if count < 1:
+        raise MeasureError("no clocks to sample")
+    if first < 0:
+        raise MeasureError(f"clock {first} is before the record")
+    return [value_at(t, y, n * CLOCK_S + read_s) for n in range(first, first + count)]
+
+
+def steady_band(values, margin):
+    """(low, high): the range of values widened by margin on each side."""
+    if not values:
+        raise MeasureError("no samples for a band")
+    if not margin >= 0:
+        raise MeasureError(f"band margin {margin!r} is not a non-negative number")
+    return (min(values) - margin, max(values) + margin)
+
+
+def first_steady(series, bands):
+    """First index from which every later sample of every series lies inside its band.
+
+    series: name -> samples (all the same length); bands: name -> (low, high). Returns the length
+    of the series when even the last sample is outside a band (never steady in the record).
+    """
+    if not series:
+        raise MeasureError("no series to judge")
+    lengths = {len(v) for v in series.values()}
+    if len(lengths) != 1:
+        raise MeasureError(f"series of unequal lengths {sorted(lengths)}")
+    missing = [name for name in series if name not in bands]
+    if missing:
+        raise MeasureError(f"no band for {missing}")
+    n = lengths.pop()
+    k = n
+    for i in range(n - 1, -1, -1):
+        if all(bands[name][0] <= v[i] <= bands[name][1] for name, v in series.items()):
+            k = i
+        else:
+            break
+    return k
+
+
+def clocks_to_steady(t, columns, margins, release_clock, last_clock, band_clocks, read_s=STATE_READ_S):
+    """Clocks from RST's release until the loop is in steady state, from one start-up record.
+
+    columns: name -> waveform (on time t) of each judged quantity; margins: name -> band margin.
+    Each quantity is read once a clock (clock_samples) for clocks release_clock .. last_clock, the
+    first clock after the release being release_clock. Its steady band is the range of its last
+    band_clocks samples (clocks last_clock - band_clocks + 1 .. last_clock) widened by its margin.
+    The settling clock s is the first clock from which every quantity stays inside its band to the
+    end of the record; the figure is s - release_clock + 1, the number of clocks run after the
+    release up to and including s (1: steady at the end of the first clock). A settling clock inside
+    the band window means that the window may still hold the start transient, so the record cannot
+    show a steady state: that fails.
+
+    Returns (clocks, settling clock, bands).
+    """
+    if not 0 < band_clocks <= last_clock - release_clock:
+        raise MeasureError(f"band of {band_clocks} clocks does not fit after the release "
+                           f"({release_clock} .. {last_clock})")
+    n = last_clock - release_clock + 1
+    series = {}
+    bands = {}
+    for name, y in columns.items():
+        if name not in margins:
+            raise MeasureError(f"no margin for {name!r}")
+        s = clock_samples(t, y, release_clock, n, read_s)
+        series[name] = s
+        bands[name] = steady_band(s[n - band_clocks:], margins[name])
+    k = first_steady(series, bands)
+    settle = release_clock + k
+    band_first = last_clock - band_clocks + 1
+    if settle >= band_first:
+        raise MeasureError(f"settling clock {settle} lies inside the band window {band_first} .. "
+                           f"{last_clock}: the record is too short to show a steady state")
+    return k + 1, settle, bands
+
+
+def at_rail(t, y, rail_v, tol_v):
+    """True when y at the record's start is within tol_v of rail_v (a start condition check)."""
+    return abs(value_at(t, y, t[0]) - rail_v) <= tol_v

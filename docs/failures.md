@@ -53,6 +53,16 @@ schematic simulations (`signoff sim signoff/rolux.toml BENCH --corner C --sample
    their gate at 0 V; tia_dc within -0.07 % at every corner; trimdac_dc now also prints the
    code-127 current's change from 0.8 to 0.9 V (row trimdac_compliance, half an LSB).
 
+7. Start-up at tt takes 17 clocks after RST's release from either rail (row startup_clocks, 8);
+   ss_cold and ff_cold take 1 (bench startup, `signoff sim ... startup --corner C --samples 0`,
+   2026-12-24). The 16 reset clocks remove the rail start completely (common modes within about
+   5 mV of VCM by clock 16). Cause: reset leaves x1 = x2 = 0, but the steady loop at 0 uA keeps x1
+   near -0.33 V; the first decision is taken on x2 at about 0, so it is the comparator's offset
+   that picks it. At tt the first bit is 0 and then two ones follow, x2 swings to -0.745 V (steady
+   range down to about -0.35 V), and the loop is back at clock 32, where dc_step's first window
+   opens. Not fixed yet; a reset that leaves the integrators at the 0 uA state, or a first forced
+   bit, are the candidates.
+
 ## Noise (estimates from .noise; benches tia_noise and ota1_noise)
 
 1. Flicker noise far over its budget lines (uV rms at VTIA, 1 Hz to 2 kHz, tt / ss_hot / ss_cold /
@@ -105,5 +115,11 @@ schematic simulations (`signoff sim signoff/rolux.toml BENCH --corner C --sample
    until clock 35 (x2 down to -0.745 V), so it filled the band window, and the steady loop at 0 uA
    puts a one about every 10 clocks with its states wandering by up to 0.13 V from one cycle to the
    next, so 16 clocks do not span its orbit (a 100-clock run at tt, 2026-12-24). Fix: 80 clocks a
-   run (64 after the release), the band over the last 32 clocks with a 50 mV margin on x1 and x2,
-   and the post script fails when the settling clock falls inside the band window.
+   run (64 after the release), the band over the last 32 clocks, and the post script fails when
+   the settling clock falls inside the band window.
+3. startup, x margin of 50 mV: ff_cold read 12 clocks from either rail although its bits from the
+   release on repeat the steady pattern that ss_cold reads as 1 clock. Cause: the steady orbit's
+   cycle-to-cycle wander; x2 reached -0.414 V in the cycle of clocks 21-33 and -0.394 V in that of
+   clocks 41-53, against -0.354 V over the band window (clocks 48-79). Fix: 100 mV margin on x1 and
+   x2, a quarter of the start excursion seen at tt (x2 down to -0.745 V against a steady range
+   down to -0.349 V).
