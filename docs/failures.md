@@ -53,7 +53,9 @@ schematic simulations (`signoff sim signoff/rolux.toml BENCH --corner C --sample
    their gate at 0 V; tia_dc within -0.07 % at every corner; trimdac_dc now also prints the
    code-127 current's change from 0.8 to 0.9 V (row trimdac_compliance, half an LSB).
 
-7. Start-up at tt takes 17 clocks after RST's release from either rail (row startup_clocks, 8);
+## Whole channel
+
+1. Start-up at tt takes 17 clocks after RST's release from either rail (row startup_clocks, 8);
    ss_cold and ff_cold take 1 (bench startup, `signoff sim ... startup --corner C --samples 0`,
    2026-12-24). The 16 reset clocks remove the rail start completely (common modes within about
    5 mV of VCM by clock 16). Cause: reset leaves x1 = x2 = 0, but the steady loop at 0 uA keeps x1
