@@ -208,9 +208,13 @@ foreach u xpd1 xpd2 xpd3 xpd4 xb6u1 xb6u2 xb6u3 xb6u4 xb6u5 xb6u6 xb6u7 xb6u8 xb
   end
 end
 foreach k 0 1 2 3 4 5 6
-  foreach d xin xmo xmd
-    let f = onoise_total.m.xdac.xs{$k}.{$d}.msky130_fd_pr__nfet_01v8.1overf
-    let a = onoise_total.m.xdac.xs{$k}.{$d}.msky130_fd_pr__nfet_01v8
+  let f = onoise_total.m.xdac.xs{$k}.xin.msky130_fd_pr__nfet_01v8.1overf
+  let a = onoise_total.m.xdac.xs{$k}.xin.msky130_fd_pr__nfet_01v8
+  let df2 = df2 + f^2
+  let dt2 = dt2 + a^2 - f^2
+  foreach d xmo xmd
+    let f = onoise_total.m.xdac.xs{$k}.{$d}.msky130_fd_pr__pfet_01v8_lvt.1overf
+    let a = onoise_total.m.xdac.xs{$k}.{$d}.msky130_fd_pr__pfet_01v8_lvt
     let df2 = df2 + f^2
     let dt2 = dt2 + a^2 - f^2
   end
