@@ -54,21 +54,17 @@ def figures(run_dir):
     return out, bits
 
 
+def compute(run_dir):
+    out, bits = figures(run_dir)
+
+    def keep(d):
+        with open(os.path.join(d, "bits.txt"), "w") as f:
+            f.write("".join(str(b) for b in bits) + "\n")
+    return out, keep
+
+
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        print("dc_step_post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        out, bits = figures(run_dir)
-    except m.MeasureError as e:
-        print(f"dc_step_post: {e}", file=sys.stderr)
-        return 1
-    for name, value in out.items():
-        print(f"{name} = {value:.6g}")
-    with open(os.path.join(run_dir, "bits.txt"), "w") as f:
-        f.write("".join(str(b) for b in bits) + "\n")
-    return 0
+    return m.post_main("dc_step_post", compute)
 
 
 if __name__ == "__main__":

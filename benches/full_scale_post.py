@@ -34,18 +34,7 @@ def figures(run_dir):
 
 
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        print("full_scale_post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        out = figures(run_dir)
-    except m.MeasureError as e:
-        print(f"full_scale_post: {e}", file=sys.stderr)
-        return 1
-    for name, value in out.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return m.post_main("full_scale_post", lambda run_dir: (figures(run_dir), None))
 
 
 if __name__ == "__main__":

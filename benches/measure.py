@@ -11,6 +11,7 @@ record too short for what is asked: a figure is never made up from a partial inp
 
 import math
 import os
+import sys
 
 CLOCK_S = 1e-6          # 1 MHz clock
 BIT_READ_S = 400e-9     # bit n is read at n * CLOCK_S + BIT_READ_S, inside P1 of clock n
@@ -258,3 +259,26 @@ def clocks_to_steady(t, columns, margins, release_clock, last_clock, band_clocks
 def at_rail(t, y, rail_v, tol_v):
     """True when y at the record's start is within tol_v of rail_v (a start condition check)."""
     return abs(value_at(t, y, t[0]) - rail_v) <= tol_v
+
+
+def post_main(tag, compute):
+    """The shared body of the benches' post scripts.
+
+    compute(run_dir) returns (figures, keep): the figures are printed as 'name = value' for signoff,
+    and keep, when not None, is called with run_dir to write a side file for reading. Returns the exit
+    code: 2 without $SIGNOFF_DIR, 1 on a MeasureError (nothing printed), else 0.
+    """
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    if not run_dir:
+        print(f"{tag}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        out, keep = compute(run_dir)
+    except MeasureError as e:
+        print(f"{tag}: {e}", file=sys.stderr)
+        return 1
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    if keep is not None:
+        keep(run_dir)
+    return 0

@@ -77,24 +77,20 @@ def figures(run_dir):
     return out, detail
 
 
+def compute(run_dir):
+    out, detail = figures(run_dir)
+
+    def keep(d):
+        with open(os.path.join(d, "startup_detail.txt"), "w") as f:
+            for rail, (settle, bands) in detail.items():
+                f.write(f"from {rail}: steady from clock {settle}\n")
+                for name, (lo, hi) in bands.items():
+                    f.write(f"  {name} band {lo:+.4f} .. {hi:+.4f} V\n")
+    return out, keep
+
+
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        print("startup_post: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        out, detail = figures(run_dir)
-    except m.MeasureError as e:
-        print(f"startup_post: {e}", file=sys.stderr)
-        return 1
-    for name, value in out.items():
-        print(f"{name} = {value:.6g}")
-    with open(os.path.join(run_dir, "startup_detail.txt"), "w") as f:
-        for rail, (settle, bands) in detail.items():
-            f.write(f"from {rail}: steady from clock {settle}\n")
-            for name, (lo, hi) in bands.items():
-                f.write(f"  {name} band {lo:+.4f} .. {hi:+.4f} V\n")
-    return 0
+    return m.post_main("startup_post", compute)
 
 
 if __name__ == "__main__":

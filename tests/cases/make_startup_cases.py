@@ -27,6 +27,10 @@ move the answer. Known answers (clocks = s - 15):
 
 import os
 import shutil
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from make_cases import write_wr  # noqa: E402  (the record writer both generators share)
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 VDDA = 1.8
@@ -115,15 +119,6 @@ def record(rail, per_clock, bits, t_end=N_CLOCKS * 1e-6):
     return rows
 
 
-def write_wr(path, rows):
-    with open(path, "w") as f:
-        f.write(" time " + " ".join(NAMES) + "\n")
-        for r in rows:
-            f.write(" " + " ".join(f"{x:.10e}" for x in r) + "\n")
-    with open(path + ".about", "w") as f:
-        f.write(NOTE + "\n")
-
-
 def write_case(name, vdd_rows, gnd_rows, factory="rt_ohm 25000\nrtrim_code 0\nvddd_v 1.8\nvdda_v 1.8\n"):
     d = os.path.join(HERE, name)
     if os.path.isdir(d):
@@ -132,9 +127,9 @@ def write_case(name, vdd_rows, gnd_rows, factory="rt_ohm 25000\nrtrim_code 0\nvd
     with open(os.path.join(d, "factory.txt"), "w") as f:
         f.write(factory)
     if vdd_rows is not None:
-        write_wr(os.path.join(d, "startup_vdd.wr"), vdd_rows)
+        write_wr(os.path.join(d, "startup_vdd.wr"), NAMES, vdd_rows, NOTE)
     if gnd_rows is not None:
-        write_wr(os.path.join(d, "startup_gnd.wr"), gnd_rows)
+        write_wr(os.path.join(d, "startup_gnd.wr"), NAMES, gnd_rows, NOTE)
     return d
 
 
