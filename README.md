@@ -27,7 +27,7 @@ Cells (one block a file in `ip/`, hand-written SPICE; the regular lines of three
 out by `ip/gen_regular.py`, and the files say which): `rfstring`, `tia`, `trimdac`, `bias`, `ota1`,
 `int1_sc`, `ota2`, `int2_sc`, `comparator`, `clkgen`; the top `ip/rolux.spice` (ports VDDA VSSA VDDD
 VSSD IIN IBIAS VCM VREFP VREFN CLK RST TRIM[6:0] RTRIM[3:0] BS). Levels, signs and timing that the
-blocks share: `docs/chain.md`.
+blocks share: `doc/chain.md`.
 
 ## Results
 
