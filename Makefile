@@ -6,15 +6,27 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all dc_step test unit signoff bench clean
+.PHONY: all dc_step test unit layout signoff bench crossings plots clean
 
 # main job: the whole channel's DC step at the typical corner, printing its codes and errors
 all: dc_step
 dc_step:
 	$(SIGNOFF) sim signoff/rolux.toml dc_step --corner tt --samples 0
 
-# the project's own tests, then `signoff run` whole on every configuration in signoff/
-test: unit signoff
+# the project's own tests, the drawn core, then `signoff run` whole on every configuration in signoff/
+test: unit layout signoff
+
+# the drawn first-integrator core: one Magic script a cell (layout/), GDS into build/layout/
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := ota1 int1_sc
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/lib.tcl ip/%.spice
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 || true
+	@if grep -q "^Error" build/layout/$*.log || [ ! -s $@ ]; then \
+	  grep -v "^Diagnostic" build/layout/$*.log | tail -20; echo "layout: $* failed"; rm -f $@; exit 1; fi
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -32,6 +44,28 @@ BENCH ?= dc_step
 CORNER ?= tt
 bench:
 	$(SIGNOFF) sim signoff/rolux.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# outside CI: each block's shortest bench once at the crossings that the specification's ranges
+# allow (corners of signoff/crossings/rolux_crossings.toml); logs in build/crossings/, one job a bench
+CROSS_CONFIG := signoff/crossings/rolux_crossings.toml
+CROSS_CORNERS := x_ss_hv_cold x_ff_lv_hot x_tt_rhigh_clow x_tt_rlow_chigh x_ss_rclow x_ff_rchigh
+CROSS_BENCHES := tia_ac trimdac_dc bias_dc ota1_ac ota2_ac int_sign clkgen_tran comparator_tran
+crossings: $(CROSS_BENCHES:%=build/crossings/%.log)
+
+build/crossings/%.log: FORCE
+	@mkdir -p build/crossings
+	@rm -f $@
+	@for c in $(CROSS_CORNERS); do \
+	  echo "== $* $$c" >> $@; \
+	  $(SIGNOFF) sim $(CROSS_CONFIG) $* --corner $$c --samples 0 >> $@ 2>&1 || echo "== $* $$c: signoff sim failed" >> $@; \
+	done
+	@cat $@
+
+FORCE:
+
+# the datasheet's layout picture (KLayout through $$PYTHON_EXE), from the built GDS
+plots: layout
+	$(PYTHON_EXE) tools/layout_png.py build/layout/ota1.gds build/layout/int1_sc.gds doc/int1_core_layout.png
 
 clean:
 	rm -rf build

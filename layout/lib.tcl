@@ -29,6 +29,7 @@ namespace eval rl {
     variable chtop 0
     variable chbot 0
     variable top ""
+    variable done {}
 }
 
 proc rl::rect {layer x1 y1 x2 y2} {
@@ -55,6 +56,8 @@ proc rl::vstack {x y upto} {
     if {$upto eq "metal4"} {
         rl::via via2 metal2 metal3 $x $y $P(v2) $P(v2e)
         rl::via via3 metal3 metal4 $x $y $P(v3) $P(v3e)
+        # met3 landing of at least 0.24 um2
+        rl::rect metal3 [expr {$x - 42}] [expr {$y - 65}] [expr {$x + 42}] [expr {$y + 65}]
     }
 }
 
@@ -194,9 +197,13 @@ proc rl::master {model w l nf} {
     if {[info exists masters($key)]} { return $key }
     load rl_scratch -silent
     box values 0 0 0 0
-    set p [sky130::${model}_defaults]
+    set gen $model
+    if {[string match *res_high_po* $model]} { set gen [rl::resgen $w] }
+    set p [sky130::${gen}_defaults]
     dict set p l $l
     if {[string match *cap_mim* $model]} {
+        dict set p w $w
+    } elseif {[string match *res_high_po* $model]} {
         dict set p w $w
     } else {
         dict set p w [format %.3f [expr {$w / $nf}]]
@@ -205,7 +212,7 @@ proc rl::master {model w l nf} {
         dict set p botc 0
     }
     set iname g[array size masters]
-    magic::gencell sky130::$model $iname {*}$p
+    magic::gencell sky130::$gen $iname {*}$p
     set cn [instance list celldef $iname]
     load $cn
     file mkdir build/layout/masters
@@ -213,7 +220,18 @@ proc rl::master {model w l nf} {
     save
     set g [rl::parse_mag build/layout/masters/$cn.mag]
     set m [dict create cell $cn model $model bbox [rl::bbox_of $g]]
-    if {[string match *cap_mim* $model]} {
+    if {[string match *res_high_po* $model]} {
+        set heads [lsort -integer -index 1 [rl::groups [concat [dict get $g metal1] [dict get $g viali]]]]
+        dict set m heads $heads
+        set left ""
+        set bot ""
+        foreach r [dict get $g psubdiffcont] {
+            if {$left eq "" || [lindex $r 0] < [lindex $left 0]} { set left $r }
+            if {$bot eq "" || [lindex $r 1] < [lindex $bot 1]} { set bot $r }
+        }
+        dict set m tapleft $left
+        dict set m low [expr {[lindex $bot 1] - 120}]
+    } elseif {[string match *cap_mim* $model]} {
         dict set m top [lindex [dict get $g mimcapcontact] 0]
         dict set m bot [lindex [dict get $g via3] 0]
         set lo 1000000000
@@ -312,23 +330,66 @@ proc rl::begin {cell spice} {
 }
 
 proc rl::place {name row} {
+    variable done
+    set d [rl::dev $name]
+    lappend done [dict get $d name]
+    rl::place_dev $d $row
+}
+
+# a dummy transistor (not in the netlist) with every terminal on one net: LVS drops it as shorted
+proc rl::dummy {like row net} {
+    set d [rl::dev $like]
+    dict set d name dummy
+    dict set d nets [list $net $net $net $net]
+    rl::place_dev $d $row
+}
+
+# every device not placed yet, in the netlist's order: capacitors in row 1, each transistor in
+# whichever row is shorter so far
+proc rl::rest {} {
+    variable devs
+    variable done
+    variable rowx
+    foreach d $devs {
+        set n [dict get $d name]
+        if {[lsearch -exact $done $n] >= 0} continue
+        if {[string match *cap_mim* [dict get $d model]]} {
+            rl::place $n 1
+        } else {
+            rl::place $n [expr {$rowx(0) <= $rowx(1) ? 0 : 1}]
+        }
+    }
+}
+
+# ABBA order of two equal lists: a1 b1 b2 a2 a3 b3 b4 a4 ...
+proc rl::abba {a b} {
+    if {[llength $a] != [llength $b] || [llength $a] == 0} { error "layout: unequal or empty halves: $a / $b" }
+    set out {}
+    foreach x $a y $b {
+        if {[llength $out] % 4 == 0} { lappend out $x $y } else { lappend out $y $x }
+    }
+    return $out
+}
+
+proc rl::place_dev {d row} {
     variable P
     variable masters
     variable rowx
     variable chtop
     variable chbot
     variable top
-    set d [rl::dev $name]
     set model [dict get $d model]
     set w [expr {double([dict get $d w])}]
     set l [expr {double([dict get $d l])}]
     set cap [string match *cap_mim* $model]
-    if {$cap && $row != 1} { error "layout: capacitor $name must be in row 1" }
-    set nf [expr {$cap ? 1 : [rl::fingers $w $l [dict get $d nf]]}]
+    if {$cap && $row != 1} { error "layout: capacitor [dict get $d name] must be in row 1" }
+    set res [string match *res_high_po* $model]
+    set nf [expr {($cap || $res) ? 1 : [rl::fingers $w $l [dict get $d nf]]}]
     set m $masters([rl::master $model $w $l $nf])
     lassign [dict get $m bbox] mx1 my1 mx2 my2
     set low [dict get $m low]
     set side [expr {$cap ? $P(capside) : 2 * $P(rp)}]
+    if {[string match *res_high_po* $model]} { set side [expr {2 * $P(rp)}] }
     set margin [expr {$cap ? $P(capmargin) : $P(margin)}]
     set ox [expr {$rowx($row) + $side}]
     if {$row == 0} {
@@ -345,7 +406,13 @@ proc rl::place {name row} {
     set dy [expr {$oy - [lindex $bv 1]}]
     if {$dx != 0} { move e $dx }
     if {$dy != 0} { move n $dy }
-    if {$cap} { rl::cap_wires $pl $m [dict get $d nets] } else { rl::mos_wires $pl $m [dict get $d nets] }
+    if {$cap} {
+        rl::cap_wires $pl $m [dict get $d nets]
+    } elseif {$res} {
+        rl::res_wires $pl $m [dict get $d nets]
+    } else {
+        rl::mos_wires $pl $m [dict get $d nets]
+    }
     set rowx($row) [expr {$ox + ($mx2 - $mx1) + $side + $P(gap)}]
 }
 
@@ -402,9 +469,47 @@ proc rl::mos_wires {pl m nets} {
     # body
     set tl [dict get $m tapleft]
     set tx [expr {([lindex $tl 0] + [lindex $tl 2]) / 2}]
-    rl::lvia $pl mc $tx $yc
-    rl::lrect $pl metal1 [expr {$bx - 40}] [expr {$yc - 35}] $tx [expr {$yc + 35}]
-    rl::riser $pl $nb $bx $yc
+    # below the gate riser's via on narrow devices
+    set ty [expr {min($yc, $pyc - 110)}]
+    rl::lvia $pl mc $tx $ty
+    rl::lrect $pl metal1 [expr {$bx - 40}] [expr {$ty - 35}] $tx [expr {$ty + 35}]
+    rl::riser $pl $nb $bx $ty
+}
+
+# the kit's res_high_po generator for a width
+proc rl::resgen {w} {
+    foreach {ww g} {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73} {
+        if {abs($w - $ww) < 1e-6} { return sky130_fd_pr__res_high_po_$g }
+    }
+    error "layout: no res_high_po generator for w = $w"
+}
+
+# res_high_po: far head to a riser on the left (met2 bar), near head to one on the right, the tap
+# ring (the body) on its left side to the far-left riser
+proc rl::res_wires {pl m nets} {
+    variable P
+    lassign $nets na nb nbody
+    lassign [dict get $m bbox] mx1 my1 mx2 my2
+    lassign [dict get $m heads] hlo hhi
+    set h [expr {$P(rw2) / 2}]
+    set ax [expr {$mx1 - $P(rp) / 2}]
+    set gx [expr {$mx1 - 3 * $P(rp) / 2}]
+    set bx [expr {$mx2 + $P(rp) / 2}]
+    set xa [expr {([lindex $hhi 0] + [lindex $hhi 2]) / 2}]
+    set ya [expr {([lindex $hhi 1] + [lindex $hhi 3]) / 2}]
+    rl::lvia $pl v1s $xa $ya
+    rl::lrect $pl metal2 [expr {$ax - $h}] [expr {$ya - $h}] $xa [expr {$ya + $h}]
+    rl::riser $pl $na $ax $ya
+    set yb [expr {([lindex $hlo 1] + [lindex $hlo 3]) / 2}]
+    rl::lvia $pl v1s $xa $yb
+    rl::lrect $pl metal2 $xa [expr {$yb - $h}] [expr {$bx + $h}] [expr {$yb + $h}]
+    rl::riser $pl $nb $bx $yb
+    set tl [dict get $m tapleft]
+    set tx [expr {([lindex $tl 0] + [lindex $tl 2]) / 2}]
+    set ty [expr {($yb + [lindex $hlo 3]) / 2 + 200}]
+    rl::lvia $pl mc $tx $ty
+    rl::lrect $pl metal1 [expr {$gx - 40}] [expr {$ty - 35}] $tx [expr {$ty + 35}]
+    rl::riser $pl $nbody $gx $ty
 }
 
 # MIM capacitor (row 1): top plate (first net) from its met4, bottom plate (second net) from the
@@ -546,6 +651,7 @@ proc rl::cap_array {x0 rows groups dummynet} {
             if {![info exists next($letter)]} { set next($letter) 0 }
             set name [lindex [dict get $groups $letter] $next($letter)]
             if {$name eq ""} { error "layout: group $letter has too few units" }
+            lappend ::rl::done $name
             incr next($letter)
             set nets [dict get [rl::dev $name] nets]
             lassign $nets ntop nbot
