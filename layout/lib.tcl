@@ -25,9 +25,12 @@ namespace eval rl {
     variable masters
     array set masters {}
     variable rowx
-    array set rowx {0 0 1 0}
+    array set rowx {}
     variable chtop 0
     variable chbot 0
+    variable chhalf 0
+    variable band 0
+    variable bandpitch 0
     variable top ""
     variable done {}
 }
@@ -309,7 +312,7 @@ proc rl::riser {pl net x y {kind mos}} {
     if {$kind eq "mos"} {
         rl::vstack $a $b [expr {$row == 0 ? "metal2" : "metal4"}]
     }
-    lappend risers [list $net $a $b [expr {$row == 0 ? "metal2" : "metal4"}]]
+    lappend risers [list $net $a $b [expr {$row == 0 ? "metal2" : "metal4"}] $::rl::band]
 }
 
 # ---- placing: the channel's height comes from the number of nets, known before placing ----
@@ -323,10 +326,42 @@ proc rl::begin {cell spice} {
     rl::read_spice $spice $cell
     set nets {}
     foreach d $devs { foreach n [dict get $d nets] { if {[lsearch -exact $nets $n] < 0} { lappend nets $n } } }
-    set chtop [expr {($P(tp) * ([llength $nets] + 1)) / 2}]
-    set chbot [expr {-$chtop}]
+    variable chhalf
+    variable bandpitch
+    variable masters
+    set chhalf [expr {($P(tp) * ([llength $nets] + 1)) / 2}]
     load $cell -silent
     snap internal
+    # every master first: the tallest sets the pitch of the bands (row pairs about a channel)
+    set hmax 0
+    foreach d $devs {
+        set model [dict get $d model]
+        set w [expr {double([dict get $d w])}]
+        set l [expr {double([dict get $d l])}]
+        set nf [expr {[string match *fet* $model] ? [rl::fingers $w $l [dict get $d nf]] : 1}]
+        set m $masters([rl::master $model $w $l $nf])
+        lassign [dict get $m bbox] mx1 my1 mx2 my2
+        set h [expr {$my2 - [dict get $m low]}]
+        if {$h > $hmax} { set hmax $h }
+    }
+    set bandpitch [expr {2 * $chhalf + 2 * ($hmax + $P(capmargin)) + 800}]
+    rl::band 0
+    load $cell -silent
+}
+
+# start (or return to) band k: its channel lies bandpitch below band k - 1's
+proc rl::band {k} {
+    variable band
+    variable chtop
+    variable chbot
+    variable chhalf
+    variable bandpitch
+    variable rowx
+    set band $k
+    set cy [expr {-$k * $bandpitch}]
+    set chtop [expr {$cy + $chhalf}]
+    set chbot [expr {$cy - $chhalf}]
+    foreach r {0 1} { if {![info exists rowx($k,$r)]} { set rowx($k,$r) 0 } }
 }
 
 proc rl::place {name row} {
@@ -356,7 +391,8 @@ proc rl::rest {} {
         if {[string match *cap_mim* [dict get $d model]]} {
             rl::place $n 1
         } else {
-            rl::place $n [expr {$rowx(0) <= $rowx(1) ? 0 : 1}]
+            variable band
+            rl::place $n [expr {$rowx($band,0) <= $rowx($band,1) ? 0 : 1}]
         }
     }
 }
@@ -391,7 +427,8 @@ proc rl::place_dev {d row} {
     set side [expr {$cap ? $P(capside) : 2 * $P(rp)}]
     if {[string match *res_high_po* $model]} { set side [expr {2 * $P(rp)}] }
     set margin [expr {$cap ? $P(capmargin) : $P(margin)}]
-    set ox [expr {$rowx($row) + $side}]
+    variable band
+    set ox [expr {$rowx($band,$row) + $side}]
     if {$row == 0} {
         set oy [expr {$chtop + $margin - ($low - $my1)}]
     } else {
@@ -413,12 +450,13 @@ proc rl::place_dev {d row} {
     } else {
         rl::mos_wires $pl $m [dict get $d nets]
     }
-    set rowx($row) [expr {$ox + ($mx2 - $mx1) + $side + $P(gap)}]
+    set rowx($band,$row) [expr {$ox + ($mx2 - $mx1) + $side + $P(gap)}]
 }
 
 proc rl::skip {row dx} {
     variable rowx
-    set rowx($row) [expr {$rowx($row) + $dx}]
+    variable band
+    set rowx($band,$row) [expr {$rowx($band,$row) + $dx}]
 }
 
 # transistor: even strips (source) joined in met1 below the tap ring, odd strips (drain) by a met2
@@ -522,49 +560,93 @@ proc rl::cap_wires {pl m nets} {
     rl::riser $pl $nbot [expr {([lindex $b 0] + [lindex $b 2]) / 2}] [expr {[lindex $b 1] + 100}] cap
 }
 
-# ---- the channel: tracks in order of each net's leftmost riser; risers run to their track ----
+# ---- the channels: in each band, tracks in order of each net's leftmost riser; risers run to their
+# track; a net in more than one band gets a vertical met2 spine right of everything, which its
+# track in each band reaches ----
 proc rl::channel {} {
     variable P
     variable risers
     variable ports
-    variable chtop
+    variable bandpitch
+    variable chhalf
     variable top
     load $top
-    set nets {}
+    set bands {}
+    set xmax -1000000000
+    foreach r $risers {
+        set b [lindex $r 4]
+        if {[lsearch -exact $bands $b] < 0} { lappend bands $b }
+        if {[lindex $r 1] > $xmax} { set xmax [lindex $r 1] }
+    }
+    # nets in several bands, and their spines
+    array set inb {}
+    foreach r $risers { set inb([lindex $r 0],[lindex $r 4]) 1 }
+    set shared {}
     foreach r [lsort -integer -index 1 $risers] {
         set n [lindex $r 0]
-        if {[lsearch -exact $nets $n] < 0} { lappend nets $n }
+        if {[lsearch -exact $shared $n] >= 0} continue
+        set c 0
+        foreach b $bands { if {[info exists inb($n,$b)]} { incr c } }
+        if {$c > 1} { lappend shared $n }
     }
+    array set spine {}
+    array set spy {}
     set k 0
-    foreach n $nets {
+    foreach n $shared {
         incr k
-        set yt [expr {$chtop - $k * $P(tp)}]
-        set xs {}
-        foreach r $risers { if {[lindex $r 0] eq $n} { lappend xs [lindex $r 1] } }
-        set xa [expr {[tcl::mathfunc::min {*}$xs] - 100}]
-        set xb [expr {[tcl::mathfunc::max {*}$xs] + 100}]
-        rl::rect metal3 $xa [expr {$yt - $P(tw) / 2}] $xb [expr {$yt + $P(tw) / 2}]
-        foreach r $risers {
-            lassign $r rn x y layer
-            if {$rn ne $n} continue
-            set hw [expr {($layer eq "metal2" ? $P(rw2) : $P(rw4)) / 2}]
-            set ye [expr {$y > $yt ? $yt - 40 : $yt + 40}]
-            rl::rect $layer [expr {$x - $hw}] $ye [expr {$x + $hw}] $y
-            if {$layer eq "metal2"} {
-                rl::via via2 metal2 metal3 $x $yt $P(v2) $P(v2e)
-            } else {
-                rl::via via3 metal3 metal4 $x $yt $P(v3) $P(v3e)
+        set spine($n) [expr {$xmax + 400 + $k * $P(rp)}]
+    }
+    set labelled {}
+    foreach b [lsort -integer $bands] {
+        set chtop [expr {-$b * $bandpitch + $chhalf}]
+        set nets {}
+        foreach r [lsort -integer -index 1 $risers] {
+            if {[lindex $r 4] != $b} continue
+            set n [lindex $r 0]
+            if {[lsearch -exact $nets $n] < 0} { lappend nets $n }
+        }
+        set k 0
+        foreach n $nets {
+            incr k
+            set yt [expr {$chtop - $k * $P(tp)}]
+            set xs {}
+            foreach r $risers { if {[lindex $r 0] eq $n && [lindex $r 4] == $b} { lappend xs [lindex $r 1] } }
+            if {[info exists spine($n)]} { lappend xs $spine($n) }
+            set xa [expr {[tcl::mathfunc::min {*}$xs] - 100}]
+            set xb [expr {[tcl::mathfunc::max {*}$xs] + 100}]
+            rl::rect metal3 $xa [expr {$yt - $P(tw) / 2}] $xb [expr {$yt + $P(tw) / 2}]
+            foreach r $risers {
+                lassign $r rn x y layer rb
+                if {$rn ne $n || $rb != $b} continue
+                set hw [expr {($layer eq "metal2" ? $P(rw2) : $P(rw4)) / 2}]
+                set ye [expr {$y > $yt ? $yt - 40 : $yt + 40}]
+                rl::rect $layer [expr {$x - $hw}] $ye [expr {$x + $hw}] $y
+                if {$layer eq "metal2"} {
+                    rl::via via2 metal2 metal3 $x $yt $P(v2) $P(v2e)
+                } else {
+                    rl::via via3 metal3 metal4 $x $yt $P(v3) $P(v3e)
+                }
+            }
+            if {[info exists spine($n)]} {
+                rl::via via2 metal2 metal3 $spine($n) $yt $P(v2) $P(v2e)
+                lappend spy($n) $yt
+            }
+            set pi [lsearch -exact -nocase $ports $n]
+            if {$pi >= 0 && [lsearch -exact $labelled $n] < 0} {
+                lappend labelled $n
+                box values $xa [expr {$yt - $P(tw) / 2}] [expr {$xa + 200}] [expr {$yt + $P(tw) / 2}]
+                label [lindex $ports $pi] c metal3
+                port make [expr {$pi + 1}]
             }
         }
-        set pi [lsearch -exact -nocase $ports $n]
-        if {$pi >= 0} {
-            box values $xa [expr {$yt - $P(tw) / 2}] [expr {$xa + 200}] [expr {$yt + $P(tw) / 2}]
-            label [lindex $ports $pi] c metal3
-            port make [expr {$pi + 1}]
-        }
+    }
+    foreach n $shared {
+        set ys $spy($n)
+        set hw [expr {$P(rw2) / 2}]
+        rl::rect metal2 [expr {$spine($n) - $hw}] [expr {[tcl::mathfunc::min {*}$ys] - 40}] [expr {$spine($n) + $hw}] [expr {[tcl::mathfunc::max {*}$ys] + 40}]
     }
     foreach p $ports {
-        if {[lsearch -exact -nocase $nets $p] < 0} { error "layout: $top: port $p reaches no device" }
+        if {[lsearch -exact -nocase $labelled $p] < 0} { error "layout: $top: port $p reaches no device" }
     }
 }
 
