@@ -1,0 +1,63 @@
+"""ota1_noise post script: OTA1's noise referred to VTIA, from the bench's two integrated noise plots.
+
+Reads, in $SIGNOFF_DIR, ota1_band.raw (the band, 1 Hz to 2 kHz, input-referred to the source VE in
+series with OTA1's input) and ota1_wide.raw (1 Hz to 1 GHz, output-referred at the top plates of Cs
+and Cr, which is what the summing node hands to the next phase), both written by the deck with
+`write` after `set filetype=ascii`. It sums every device of ota1 (instance xa1) by its instance path
+(benches/noise_sum.py), so the figures hold for the schematic and for the extracted netlist alike.
+Estimates from .noise (ngspice has no periodic noise analysis).
+
+Referral to VTIA: OTA1's input noise e_d enters the charge per clock as (Cs + Cr) e_d against the
+signal's 2 Cs VTIA, so v(VTIA) = 0.75 e_d with Cr = Cs / 2 (all MIM, corner-independent).
+Folding: the white noise at the top plates is sampled once a clock; 2 fB / fs = 1/250 of its
+variance lands in the 2 kHz band. Prints, in uV rms at VTIA unless named `_in_` (at OTA1's input):
+ota1_flicker_uv, ota1_thermal_uv, ota1_total_uv, ota1_thermal_folded_uv, ota1_total_folded_uv,
+ota1_in_flicker_uv, ota1_in_thermal_uv, ota1_top_thermal_uv and ota1_devices.
+"""
+
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure as m  # noqa: E402
+import noise_sum as ns  # noqa: E402
+
+KREF = 0.75     # (Cs + Cr) / (2 Cs), Cr = Cs / 2
+FS = 1e6        # clock
+FB = 2e3        # band edge
+
+
+def figures(run_dir):
+    band = ns.read_raw(os.path.join(run_dir, "ota1_band.raw"))
+    f2, t2, n = ns.group_noise(band, "inoise", "xa1")
+    wide = ns.read_raw(os.path.join(run_dir, "ota1_wide.raw"))
+    _, w2, n2 = ns.group_noise(wide, "onoise", "xa1")
+    if n2 != n:
+        raise ns.NoiseError(f"ota1 has {n} devices in the band plot and {n2} in the wide one")
+    flick = 1e6 * KREF * math.sqrt(f2)
+    therm = 1e6 * KREF * math.sqrt(t2)
+    folded = 1e6 * KREF * math.sqrt(w2) * math.sqrt(2 * FB / FS)
+    return {
+        "ota1_flicker_uv": flick,
+        "ota1_thermal_uv": therm,
+        "ota1_total_uv": math.hypot(flick, therm),
+        "ota1_thermal_folded_uv": folded,
+        "ota1_total_folded_uv": math.hypot(flick, folded),
+        "ota1_in_flicker_uv": 1e6 * math.sqrt(f2),
+        "ota1_in_thermal_uv": 1e6 * math.sqrt(t2),
+        "ota1_top_thermal_uv": 1e6 * math.sqrt(w2),
+        "ota1_devices": float(n),
+    }
+
+
+def compute(run_dir):
+    return figures(run_dir), None
+
+
+def main():
+    return m.post_main("ota1_noise_post", compute)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
