@@ -29,6 +29,29 @@ switch touches IIN, and the sampler is on the op-amp's output. The string is its
 (ports A T0 .. T15 B), so that a bench can force a known current through a copy of it, without the
 op-amp or the sampler, and read Rt for every code.
 
+### Factory code range at the resistor extremes
+
+The string's 16 taps span 0 to -16 % of R(T0 -> B) in 1.07 % steps, so the factory code reaches
+25 kohm wherever the resistors are high or typical, but not where they are low: at ff_cold (res
+low, 0 C) code 0 leaves Rt = 21.26 kohm, 15 % short (the string copy in `dc_step`, "rt_ohm"), so 20 uA
+lands near 78 % density instead of 90 % and the -6 dBFS signal is 1.4 dB smaller there. The string
+is kept as it is (a two-sided range would need a fifth code bit or coarser steps, and the corner row
+holds each corner to its own Rt), and the loss is counted in the noise budget instead: the budget's
+5.0 uV gives 85 dB at the nominal signal and 83.6 dB at that corner, above the 80 dB row.
+
+## Offset referred to the input (mismatch)
+
+The channel's zero-current offset, as an input current, from short DC benches (`offset_blocks`, one
+mismatch sample a run):
+
+    I_os = (VCM - VTIA) / Rt  -  0.75 Vd0 / Rt
+
+The first term is the transresistance stage at 0 uA with its trim DAC at code 64 (VTIA below VCM
+reads as current into IIN). The second is OTA1's input offset Vd0 = V(INP) - V(INN) with the
+integrator held in P2: it enters the charge per clock as -(Cs + Cr) Vd0 against 2 Cs (VREFN - VTIA),
+so VTIA appears 0.75 Vd0 higher. The comparator's offset is divided by both integrators' gain and
+is left out. The trim range less 2 LSB (380 nA) bounds every sample.
+
 ## Modulator (normalised: reference = 1, v = 2b - 1)
 
     x1[n+1] = x1[n] + 0.5 * (u[n] - v[n])        u = (VREFN - VTIA) / 0.3125 V, in -0.8 .. +0.8
