@@ -1,15 +1,5 @@
 rolux dc_step: whole channel on transistors, 0 -> 10 uA at clock 160, 320 clocks, trim at 64
-* What it runs (conventions of the project's signal-chain page):
-* - the whole channel ip/rolux.spice, every analog block as transistors, clocked by its own clkgen;
-* - supplies from {vdd} and {vddd}; references VCM 0.800, VREFN 0.550, VREFP 1.175 V through 10 ohm;
-* - IBIAS 10 uA from a source with 10 Mohm, through a 0 V ammeter;
-* - CLK 1 MHz, 0 to {vddd}, 1 ns edges, through 50 ohm; clock n starts at n us;
-* - RST high for clocks 0-15 (released at 16 us, 1 ns edge, 50 ohm), trim held at code 64;
-* - photodiode: PWL current 0 uA to clock 160, 10 uA from 160 us (10 ns edge), 5 pF and 1 Gohm;
-* - factory code: before the transient, 10 uA is forced through a separate copy of the feedback
-*   string (rfstring, end B held at VCM) and the RTRIM code whose R(Tk -> B) is nearest 25 kohm is
-*   set. That R(Tk -> B) is this corner's Rt, read from the resistor alone (no op-amp, no sampler).
-* The post script (benches/dc_step_post.py) takes the bits and the sinc2 codes from the file written here.
+* Bench conditions of the signal-chain page; post script benches/dc_step_post.py (bits, sinc2 codes)
 
 .include $ROOT/ip/rolux.spice
 .include $ROOT/benches/channel_bench.inc
@@ -19,7 +9,7 @@ IPD 0 iin PWL(0 0 160u 0 160.01u 10u)
 
 .control
 op
-* R(Tk -> B) for every code; the code nearest 25 kohm is the factory code
+* factory code: the tap whose R(Tk -> B) on the string copy is nearest 25 kohm; that R is Rt
 let best = 0
 let bestr = 0
 let besterr = 1e12

@@ -1,9 +1,6 @@
 rolux full_scale: whole channel on transistors, steady 20 uA (top of the range), 160 clocks, trim at 64
-* What it runs: the fixture and factory code of dc_step (benches/channel_bench.inc, the string
-* copy), with a steady 20 uA photodiode current from the start. RST high for clocks 0-15; the post
-* script (benches/full_scale_post.py) takes the sinc2 code over clocks 32-159 and compares it with
-* the ideal for this corner's Rt: d = 0.1 + 20 uA * Rt / 0.625 V (design review DR 1: the top of the
-* range must convert at every corner once RTRIM is set).
+* Fixture and factory code as dc_step; post script benches/full_scale_post.py (code over clocks
+* 32-159 against 0.1 + 20 uA Rt / 0.625 V, design review DR 1)
 
 .include $ROOT/ip/rolux.spice
 .include $ROOT/benches/channel_bench.inc

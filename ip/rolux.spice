@@ -1,8 +1,6 @@
-* rolux: optical-power monitor channel, top level (hand-written).
-* IIN (0 to 20 uA into the pin) -> tia -> int1_sc/ota1 -> int2_sc/ota2 -> comparator -> BS,
-* 1 MHz from CLK through clkgen; trim DAC current into IIN; bias mirrors of the 10 uA at IBIAS.
-* Conventions (levels, signs, timing): the project's signal-chain page ("rolux signal chain: conventions that every block keeps").
-* Not a listed cell: decks .include this file; its leaf cells come from signoff.
+* rolux: optical-power monitor channel, top level
+* Not a listed cell: decks .include it; signoff supplies the leaf cells. Conventions: the
+* signal-chain page ("rolux signal chain: conventions that every block keeps").
 .subckt rolux VDDA VSSA VDDD VSSD IIN IBIAS VCM VREFP VREFN CLK RST
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 RTRIM0 RTRIM1 RTRIM2 RTRIM3 BS
 
