@@ -31,6 +31,8 @@ namespace eval rl {
     variable chhalf 0
     variable band 0
     variable bandpitch 0
+    variable bandtop
+    array set bandtop {}
     variable top ""
     variable done {}
 }
@@ -357,11 +359,107 @@ proc rl::band {k} {
     variable chhalf
     variable bandpitch
     variable rowx
+    variable bandtop
     set band $k
     set cy [expr {-$k * $bandpitch}]
     set chtop [expr {$cy + $chhalf}]
     set chbot [expr {$cy - $chhalf}]
+    set bandtop($k) $chtop
     foreach r {0 1} { if {![info exists rowx($k,$r)]} { set rowx($k,$r) 0 } }
+}
+
+# The cell as bands, each a list of two rows (above and below its own channel); a row is a list of
+# items: a netlist device's name, or {dummy LIKE NET} (a device like LIKE with every terminal on NET).
+# Each band's channel gets one track for each net its devices touch, and the bands are stacked as
+# close as their tallest devices allow.
+proc rl::plan {bands} {
+    variable top
+    variable risers
+    variable done
+    variable rowx
+    # pass 1, in a scratch cell, finds each band's nets and spans; pass 2 draws with channels that
+    # hold just the tracks the packing needs (x positions do not depend on the channels)
+    set real $top
+    set top ${real}_pass1
+    load $top -silent
+    set ntr {}
+    foreach b $bands { lappend ntr 400 }
+    rl::plan_pass $bands $ntr
+    set spines [rl::spines]
+    set ntr {}
+    for {set k 0} {$k < [llength $bands]} {incr k} {
+        lappend ntr [lindex [rl::tracks $k $spines] 1]
+    }
+    set risers {}
+    set done {}
+    array unset rowx
+    set top $real
+    load $top
+    rl::plan_pass $bands $ntr
+}
+
+proc rl::plan_pass {bands ntr} {
+    variable P
+    variable masters
+    variable band
+    variable chtop
+    variable chbot
+    variable bandtop
+    variable rowx
+    set names {}
+    foreach b $bands { foreach row $b { foreach it $row { if {[llength $it] == 1} { lappend names $it } } } }
+    foreach d $::rl::devs {
+        set n [dict get $d name]
+        if {[lsearch -exact $names $n] < 0} { error "layout: the plan leaves out $n" }
+    }
+    set cy 0
+    set prevlow ""
+    for {set k 0} {$k < [llength $bands]} {incr k} {
+        set b [lindex $bands $k]
+        set h {0 0}
+        for {set r 0} {$r < 2} {incr r} {
+            foreach it [lindex $b $r] {
+                set d [rl::dev [expr {[llength $it] == 3 ? [lindex $it 1] : $it}]]
+                set model [dict get $d model]
+                set w [expr {double([dict get $d w])}]
+                set l [expr {double([dict get $d l])}]
+                set nf [expr {[string match *fet* $model] ? [rl::fingers $w $l [dict get $d nf]] : 1}]
+                set m $masters([rl::master $model $w $l $nf])
+                lassign [dict get $m bbox] mx1 my1 mx2 my2
+                set margin [expr {[string match *cap_mim* $model] ? $P(capmargin) : $P(margin)}]
+                set hh [expr {$my2 - [dict get $m low] + $margin}]
+                if {$hh > [lindex $h $r]} { lset h $r $hh }
+            }
+        }
+        set half [expr {($P(tp) * ([lindex $ntr $k] + 1)) / 2}]
+        if {$prevlow ne ""} { set cy [expr {$prevlow - 800 - [lindex $h 0] - $half}] }
+        set prevlow [expr {$cy - $half - [lindex $h 1]}]
+        set band $k
+        set chtop [expr {$cy + $half}]
+        set chbot [expr {$cy - $half}]
+        set bandtop($k) $chtop
+        set rowx($k,0) 0
+        set rowx($k,1) 0
+        for {set r 0} {$r < 2} {incr r} {
+            foreach it [lindex $b $r] {
+                if {[llength $it] == 3} {
+                    rl::dummy [lindex $it 1] $r [lindex $it 2]
+                } else {
+                    rl::place $it $r
+                }
+            }
+        }
+    }
+}
+
+# devices not named in a list yet, in the netlist's order
+proc rl::others {names} {
+    set out {}
+    foreach d $::rl::devs {
+        set n [dict get $d name]
+        if {[lsearch -exact $names $n] < 0} { lappend out $n }
+    }
+    return $out
 }
 
 proc rl::place {name row} {
@@ -560,27 +658,16 @@ proc rl::cap_wires {pl m nets} {
     rl::riser $pl $nbot [expr {([lindex $b 0] + [lindex $b 2]) / 2}] [expr {[lindex $b 1] + 100}] cap
 }
 
-# ---- the channels: in each band, tracks in order of each net's leftmost riser; risers run to their
-# track; a net in more than one band gets a vertical met2 spine right of everything, which its
-# track in each band reaches ----
-proc rl::channel {} {
-    variable P
+# ---- tracks: nets that share no span of the channel share a track (left-edge packing); a riser
+# crosses other tracks on another layer, so packing has no vertical constraint ----
+proc rl::shared_nets {} {
     variable risers
-    variable ports
-    variable bandpitch
-    variable chhalf
-    variable top
-    load $top
-    set bands {}
-    set xmax -1000000000
-    foreach r $risers {
-        set b [lindex $r 4]
-        if {[lsearch -exact $bands $b] < 0} { lappend bands $b }
-        if {[lindex $r 1] > $xmax} { set xmax [lindex $r 1] }
-    }
-    # nets in several bands, and their spines
     array set inb {}
-    foreach r $risers { set inb([lindex $r 0],[lindex $r 4]) 1 }
+    set bands {}
+    foreach r $risers {
+        set inb([lindex $r 0],[lindex $r 4]) 1
+        if {[lsearch -exact $bands [lindex $r 4]] < 0} { lappend bands [lindex $r 4] }
+    }
     set shared {}
     foreach r [lsort -integer -index 1 $risers] {
         set n [lindex $r 0]
@@ -589,29 +676,83 @@ proc rl::channel {} {
         foreach b $bands { if {[info exists inb($n,$b)]} { incr c } }
         if {$c > 1} { lappend shared $n }
     }
-    array set spine {}
-    array set spy {}
+    return $shared
+}
+
+proc rl::spines {} {
+    variable P
+    variable risers
+    set xmax -1000000000
+    foreach r $risers { if {[lindex $r 1] > $xmax} { set xmax [lindex $r 1] } }
+    set out {}
     set k 0
-    foreach n $shared {
+    foreach n [rl::shared_nets] {
         incr k
-        set spine($n) [expr {$xmax + 400 + $k * $P(rp)}]
+        lappend out $n [expr {$xmax + 400 + $k * $P(rp)}]
     }
+    return $out
+}
+
+# {net track ...} for band b (tracks from 1, nearest the channel's top), and the count
+proc rl::tracks {b spines} {
+    variable risers
+    set span {}
+    foreach r $risers {
+        lassign $r n x y layer rb
+        if {$rb != $b} continue
+        if {[dict exists $span $n]} {
+            lassign [dict get $span $n] a c
+            dict set span $n [list [expr {min($a, $x)}] [expr {max($c, $x)}]]
+        } else {
+            dict set span $n [list $x $x]
+        }
+    }
+    dict for {n sp} $span {
+        if {[dict exists $spines $n]} {
+            lassign $sp a c
+            dict set span $n [list $a [expr {max($c, [dict get $spines $n])}]]
+        }
+    }
+    set order {}
+    dict for {n sp} $span { lappend order [list $n [lindex $sp 0] [lindex $sp 1]] }
+    set order [lsort -integer -index 1 $order]
+    set ends {}
+    set out {}
+    foreach it $order {
+        lassign $it n a c
+        set t 0
+        for {set k 0} {$k < [llength $ends]} {incr k} {
+            if {[lindex $ends $k] + 400 < $a} { set t [expr {$k + 1}]; break }
+        }
+        if {$t == 0} { lappend ends $c; set t [llength $ends] } else { lset ends [expr {$t - 1}] $c }
+        lappend out $n $t
+    }
+    return [list $out [llength $ends]]
+}
+
+# ---- the channels: in each band, tracks in order of each net's leftmost riser; risers run to their
+# track; a net in more than one band gets a vertical met2 spine right of everything, which its
+# track in each band reaches ----
+proc rl::channel {} {
+    variable P
+    variable risers
+    variable ports
+    variable bandtop
+    variable top
+    load $top
+    set bands {}
+    foreach r $risers { if {[lsearch -exact $bands [lindex $r 4]] < 0} { lappend bands [lindex $r 4] } }
+    set spines [rl::spines]
+    array set spy {}
     set labelled {}
     foreach b [lsort -integer $bands] {
-        set chtop [expr {-$b * $bandpitch + $chhalf}]
-        set nets {}
-        foreach r [lsort -integer -index 1 $risers] {
-            if {[lindex $r 4] != $b} continue
-            set n [lindex $r 0]
-            if {[lsearch -exact $nets $n] < 0} { lappend nets $n }
-        }
-        set k 0
-        foreach n $nets {
-            incr k
-            set yt [expr {$chtop - $k * $P(tp)}]
+        set chtop $bandtop($b)
+        lassign [rl::tracks $b $spines] tr ntr
+        dict for {n t} $tr {
+            set yt [expr {$chtop - $t * $P(tp)}]
             set xs {}
             foreach r $risers { if {[lindex $r 0] eq $n && [lindex $r 4] == $b} { lappend xs [lindex $r 1] } }
-            if {[info exists spine($n)]} { lappend xs $spine($n) }
+            if {[dict exists $spines $n]} { lappend xs [dict get $spines $n] }
             set xa [expr {[tcl::mathfunc::min {*}$xs] - 100}]
             set xb [expr {[tcl::mathfunc::max {*}$xs] + 100}]
             rl::rect metal3 $xa [expr {$yt - $P(tw) / 2}] $xb [expr {$yt + $P(tw) / 2}]
@@ -627,8 +768,8 @@ proc rl::channel {} {
                     rl::via via3 metal3 metal4 $x $yt $P(v3) $P(v3e)
                 }
             }
-            if {[info exists spine($n)]} {
-                rl::via via2 metal2 metal3 $spine($n) $yt $P(v2) $P(v2e)
+            if {[dict exists $spines $n]} {
+                rl::via via2 metal2 metal3 [dict get $spines $n] $yt $P(v2) $P(v2e)
                 lappend spy($n) $yt
             }
             set pi [lsearch -exact -nocase $ports $n]
@@ -640,10 +781,10 @@ proc rl::channel {} {
             }
         }
     }
-    foreach n $shared {
+    dict for {n x} $spines {
         set ys $spy($n)
         set hw [expr {$P(rw2) / 2}]
-        rl::rect metal2 [expr {$spine($n) - $hw}] [expr {[tcl::mathfunc::min {*}$ys] - 40}] [expr {$spine($n) + $hw}] [expr {[tcl::mathfunc::max {*}$ys] + 40}]
+        rl::rect metal2 [expr {$x - $hw}] [expr {[tcl::mathfunc::min {*}$ys] - 40}] [expr {$x + $hw}] [expr {[tcl::mathfunc::max {*}$ys] + 40}]
     }
     foreach p $ports {
         if {[lsearch -exact -nocase $labelled $p] < 0} { error "layout: $top: port $p reaches no device" }
