@@ -125,3 +125,20 @@ schematic simulations (`signoff sim signoff/rolux.toml BENCH --corner C --sample
    clocks 41-53, against -0.354 V over the band window (clocks 48-79). Fix: 100 mV margin on x1 and
    x2, a quarter of the start excursion seen at tt (x2 down to -0.745 V against a steady range
    down to -0.349 V).
+
+## Simulator tolerance (design review R9)
+
+`dc_step` at tt run twice outside CI on the same circuit (the first cut, commit 543414b), schematic,
+`signoff sim` with a configuration that includes the sign-off one, 2026-12-24:
+
+| run | reltol | code_low | code_high | err_nominal_pct | err_corner_pct | offset_low_na | run time |
+|---|---|---|---|---|---|---|---|
+| default | 1e-3 (ngspice's) | 0.10059 | 0.49976 | -0.104 | -0.093 | 14.652 | 511 s |
+| tight | 1e-4 (`[spice] options`) | 0.10059 | 0.49951 | -0.134 | -0.124 | 14.652 | 1724 s |
+
+The code difference moved by 0.030 %FS (one sinc2 step in the high window) and the offset not at
+all, both inside the thresholds of 0.05 %FS and 5 nA, so CI's benches keep the default tolerance;
+benches that judge microvolts (the TIA's settling with the sampler's kick, the first integrator's
+settling) set reltol = 1e-4 themselves. The first tight attempt was stopped by the bench's
+25-minute limit (`signoff sim` wrote no figure); the repeat ran with patience = 3 in that private
+configuration. The default run's figures equal those of the clean-clone CI run of the first cut.
