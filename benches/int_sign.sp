@@ -1,9 +1,6 @@
-int_sign: signs and step sizes of int1_sc/ota1 and int2_sc/ota2 with real clocks, fixed VTIA and bits
-* A check of the signal-chain page's signs and charge per clock, VTIA = 0.45 V (u = +0.32).
-* Expected per clock (signal-chain page, "Modulator"): int1 OUTP - OUTN moves by 0.208 (u - v):
-* +0.275 V with B = 0, -0.142 V with B = 1; int2 moves by 0.4 x1[n] - (2B - 1) 0.167 V.
-* Printed: each step, and its error against the capacitor ratios in % of that integrator's DAC step
-* (the one of the two clocks with the larger |error|): int1_step_err_pct, int2_step_err_pct.
+int_sign: signs and steps per clock of int1_sc/ota1 and int2_sc/ota2 with real clocks, fixed VTIA and bits
+* VTIA = 0.45 V (u = +0.32). Per clock (signal-chain page, "Modulator"): int1 moves by 0.208 (u - v) V,
+* int2 by 0.2 x1[n] - (2B - 1) 0.0833 V; printed: each step and its error in % of that integrator's DAC step.
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
 VCMS vcms 0 0.8
@@ -52,11 +49,11 @@ let s1b0 = x1_3 - x1_2
 let s1b1 = x1_5 - x1_4
 let e1b0 = 100 * (s1b0 - (0.0667 + 0.2083)) / 0.2083
 let e1b1 = 100 * (s1b1 - (0.0667 - 0.2083)) / 0.2083
-* int2: Cs2 x1 / Ci2 = 0.4 x1 (x1 before this clock's update), DAC 2 Cr2 (VREFP - VREFN) / Ci2 = 0.1667 V
+* int2: Cs2 x1 / Ci2 = 0.2 x1 (x1 before this clock's update), DAC 2 Cr2 (VREFP - VREFN) / Ci2 = 0.08333 V
 let s2b0 = x2_3 - x2_2
 let s2b1 = x2_5 - x2_4
-let e2b0 = 100 * (s2b0 - (0.4 * x1_2 + 0.1667)) / 0.1667
-let e2b1 = 100 * (s2b1 - (0.4 * x1_4 - 0.1667)) / 0.1667
+let e2b0 = 100 * (s2b0 - (0.2 * x1_2 + 0.08333)) / 0.08333
+let e2b1 = 100 * (s2b1 - (0.2 * x1_4 - 0.08333)) / 0.08333
 let e1 = e1b0
 if abs(e1b1) > abs(e1b0)
   let e1 = e1b1

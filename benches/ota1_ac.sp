@@ -1,22 +1,6 @@
 ota1_ac: first-integrator OTA loop gain in the integrating phase, with its switched-capacitor load
-* What runs: int1_sc + ota1 with clocks held in the integrating phase (P2, P2D high; P1, P1D low, DC
-* logic levels through 1 kohm), the real bias cell (IBIAS 10 uA || 10 Mohm), references through 10 ohm,
-* VTIA at 0.55 V through 10 ohm, and the next stage attached: int2_sc + ota2 (also held in P2) on
-* int1's outputs and the comparator on int2's outputs.
-* Loop: broken bench-side by a differential Tian probe (two runs, Middlebrook's
-* T = (Tv Ti - 1) / (Tv + Ti + 2)), voltage and current injected in antiphase on both halves between
-* the OTA outputs (OAP, OAN) and the integrator network (O1P, O1N).
-* How the AC operating point is set: with the clocks held, the summing nodes and the CMFB's held
-* capacitors see only capacitors. (1) The summing nodes get their DC through 1 Gohm bench resistors
-* across each Ci1 (admittance 1/75 of Ci1's at 1 kHz and less above, so T is unchanged from 1 kHz up,
-* and low enough that the switches' junction leakage at 70 C moves the summing nodes by millivolts
-* only); the OTA's DC gain is read directly as vout/vin at 1 Hz, which the resistors do not enter. (2) The CMFB node CMC
-* reaches VBN through ota1's own pseudo-resistor; gmin is set to 1e-15 S so that ngspice's default
-* 1e-12 S across every junction does not outweigh it. (3) With the clocks held, the SC CMFB's
-* averaging action (which sets the output common mode in clocked operation) is absent, so a
-* common-mode-only bench current (1 mS times (VCM - output CM), equal into both outputs, so it acts
-* on no differential quantity) holds the output common mode at VCM; the current it needs at the
-* operating point is printed (icm_na) with the common mode found (vocm_v) and CMC - VBN (dcmc_mv).
+* Loop broken by a differential Tian probe: T = (Tv Ti - 1) / (Tv + Ti + 2); DC gain read as vout/vin at 1 Hz.
+* gmin: the junctions' default 1e-12 S would outweigh the CMFB's pseudo-resistor
 .option gmin=1e-15
 
 VDDA vdda 0 {vdd}
@@ -37,7 +21,7 @@ XBIAS ibias ibt ib1 ib2 ibd vdda 0 bias
 VIBT vdda ibt 0
 VIBD vdda ibd 0
 
-* clocks held in the integrating phase
+* clocks held in the integrating phase (DC logic levels through 1 kohm)
 RP1 p1 0 1k
 RP1D p1d 0 1k
 RP1B p1b vddd 1k
@@ -62,7 +46,7 @@ IIN 0 o1n dc 0 ac 0 180
 * DC paths for the summing nodes (1 Gohm across each Ci1)
 RDP o1p s1n 1e9
 RDN o1n s1p 1e9
-* common-mode-only DC hold at VCM (see above)
+* common-mode-only DC hold at VCM: the SC CMFB's averaging is absent with the clocks held (current printed as icm_na)
 BCMP 0 oap I = 1m*(v(vcm) - 0.5*(v(oap)+v(oan)))
 BCMN 0 oan I = 1m*(v(vcm) - 0.5*(v(oap)+v(oan)))
 
@@ -82,7 +66,7 @@ XCMP o2p o2n clkc rst bq bqb vddd 0 comparator
 op
 let vocm_v = 0.5*(v(oap)+v(oan))
 let icm_na = 1e9*1m*(v(vcm) - vocm_v)
-let dcmc_mv = 1000*(v(xa1.cmc) - v(xa1.vbn))
+let dcmc_mv = 1000*(v(xa1.cmc) - v(xa1.vrc))
 let vsum_v = 0.5*(v(s1p)+v(s1n))
 let idd_ota1_ua = 1e6*i(VAM1)
 print vocm_v icm_na dcmc_mv vsum_v idd_ota1_ua

@@ -1,20 +1,6 @@
 ota2_ac: second-integrator OTA loop gain in the integrating phase, with its load
-* What runs: int2_sc + ota2 with clocks held in the integrating phase (P2, P2D high; P1, P1D low, DC
-* logic levels through 1 kohm), fed by int1_sc + ota1 (held the same way), the real bias cell (IBIAS
-* 10 uA || 10 Mohm), references and VTIA (0.55 V) through 10 ohm, and the next stage attached: the
-* comparator on int2's outputs (CLKC held low: precharged, as in P2).
-* Loop: broken bench-side by a differential Tian probe (two runs, Middlebrook's
-* T = (Tv Ti - 1) / (Tv + Ti + 2)), voltage and current injected in antiphase on both halves between
-* ota2's outputs (OAP, OAN) and the network (O2P, O2N: Ci2 and the comparator).
-* How the AC operating point is set: with the clocks held, the summing nodes and the CMFB's held
-* capacitors see only capacitors. (1) Each integrator's summing nodes get their DC through 1 Gohm bench
-* resistors across each Ci (admittance 1/19 of Ci2's at 1 kHz and less above, so T is unchanged near its
-* unity gain); ota2's DC gain is read directly as vout/vin at 1 Hz. (2) Each CMFB node CMC reaches VBN
-* through the OTA's own pseudo-resistor; gmin is 1e-15 S so that ngspice's default 1e-12 S across every
-* junction does not outweigh it. (3) With the clocks held, the SC CMFB's averaging action is absent, so a
-* common-mode-only bench current (1 mS times (VCM - output CM), equal into both outputs, acting on no
-* differential quantity) holds each output common mode at VCM; the current it needs is printed (icm_na)
-* with the common mode found (vocm_v) and CMC - VBN (dcmc_mv).
+* Loop broken by a differential Tian probe: T = (Tv Ti - 1) / (Tv + Ti + 2); DC gain read as vout/vin at 1 Hz.
+* gmin: the junctions' default 1e-12 S would outweigh the CMFB's pseudo-resistor
 .option gmin=1e-15
 
 VDDA vdda 0 {vdd}
@@ -35,7 +21,7 @@ XBIAS ibias ibt ib1 ib2 ibd vdda 0 bias
 VIBT vdda ibt 0
 VIBD vdda ibd 0
 
-* clocks held in the integrating phase
+* clocks held in the integrating phase (DC logic levels through 1 kohm)
 RP1 p1 0 1k
 RP1D p1d 0 1k
 RP1B p1b vddd 1k
@@ -67,7 +53,7 @@ IIN 0 o2n dc 0 ac 0 180
 * DC paths for the summing nodes (1 Gohm across each Ci2)
 RDP o2p s2n 1e9
 RDN o2n s2p 1e9
-* common-mode-only DC hold at VCM (see above)
+* common-mode-only DC hold at VCM: the SC CMFB's averaging is absent with the clocks held (current printed as icm_na)
 BCMP 0 oap I = 1m*(v(vcm) - 0.5*(v(oap)+v(oan)))
 BCMN 0 oan I = 1m*(v(vcm) - 0.5*(v(oap)+v(oan)))
 * comparator on int2's outputs, CLKC held low

@@ -1,19 +1,7 @@
 ota2_cmfb: second-integrator output common mode 5 us after a start from either supply rail
-* What runs: int2_sc + ota2, fed by int1_sc + ota1, with the real clock generator (CLK 1 MHz, 0 to vddd, 1 ns edges, 50 ohm),
-* the real bias cell (IBIAS 10 uA || 10 Mohm), references and VTIA (0.55 V) through 10 ohm, RST held
-* high as at power-up (each Ci1 and Ci2 shorted; the signal-chain page and DR 2), B/BB from the real comparator
-* (held at B = 0 by RST), and the next stage: the comparator on int2's outputs.
-* Start (.ic on ota2 only; int1 starts from its own operating point; no uic: the operating point is solved with these nodes held, so bias and clock start
-* settled, then they are released at t = 0): both outputs of ota2 and both summing nodes (equal under RST) at the rail; the CMFB
-* capacitors store the charge they would hold after the outputs sat at the rail: the output-side plates
-* of Cc and of all four Cs_cm at the rail, the control-side plates and CMC at vbi = 0.75 V (VBN, the
-* control node's rest level in ota2, within about 40 mV at every corner). The stored common-mode error is then
-* the full rail - VCM (up to 1.18 V). CLK starts high, so the first phase is P1.
-* Figure: |(OUTP + OUTN)/2 - VCM| in mV, the worse of two instants in the fifth clock, settled ends of
-* its two phases: 4.49 us (end of P1) and 4.99 us (end of P2, just before the 5 us edge).
-* Two transients: from VDDA (vst = vdd), then from 0 V (vst = 0), by alterparam and reset.
-.param vst = {vdd}
-.param vbi = 0.75
+* Figure: |(OUTP + OUTN)/2 - VCM| in mV, the worse of the ends of P1 (4.49 us) and P2 (4.99 us) in the fifth clock.
+.param vst = {vdd} $ start level of ota2's outputs, summing nodes and output-side CMFB plates (then 0 V); int1 starts from its operating point
+.param vbi = 0.75 $ control-side rest level: VBN, within about 40 mV at every corner
 
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
@@ -25,7 +13,7 @@ VRPS vrps 0 1.175
 RRP vrps vrefp 10
 VTS vts 0 0.55
 RTS vts vtia 10
-VRST rsts 0 {vddd}
+VRST rsts 0 {vddd} $ RST held high, as at power-up
 RRST rsts rst 1k
 
 * bias: the real bias cell from 10 uA with 10 Mohm
@@ -46,6 +34,7 @@ XI2 o1p o1n vrefn vrefp vcm b bb rst p1 p1b p1d p1db p2 p2b p2d p2db s2p s2n o2p
 XA2 s2p s2n o2p o2n vcm p1 p1b p2 p2b ib2 vdda 0 ota2
 XCMP o2p o2n clkc rst b bb vddd 0 comparator
 
+* start (.ic, no uic): bias and clock solved with these nodes held, released at t = 0
 .ic v(o2p)={vst} v(o2n)={vst} v(s2p)={vst} v(s2n)={vst}
 .ic v(xa2.apo)={vst} v(xa2.ano)={vst} v(xa2.bpo)={vst} v(xa2.bno)={vst}
 .ic v(xa2.cmc)={vbi} v(xa2.apc)={vbi} v(xa2.anc)={vbi} v(xa2.bpc)={vbi} v(xa2.bnc)={vbi}

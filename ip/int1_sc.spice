@@ -1,59 +1,43 @@
-* int1_sc: first integrator's switched-capacitor network (hand-written), around ota1.
-* Conventions and signs: the project's signal-chain page, section "Modulator".
-* INP/INN are ota1's summing nodes, OUTP/OUTN its outputs; ota1 gives OUTP - OUTN = +A (INP - INN), so
-* Ci1 runs from OUTN to INP and from OUTP to INN.
-* +Cs (on INP, feeds OUTN): bottom plate on VTIA in P1D, on VREFN in P2D; -Cs (on INN): VREFN in P1D,
-* VTIA in P2D. Per clock OUTP - OUTN moves by 2 Cs (VREFN - VTIA) / Ci1: it rises as VTIA falls.
-* +Cr (on INP): bottom on VREFP in P1D when B = 1 (VREFN when B = 0), on the other reference in P2D;
-* -Cr (on INN): the opposite. Per clock OUTP - OUTN moves by -(2B - 1) 2 Cr (VREFP - VREFN) / Ci1.
-* Top plates of Cs and Cr (one node a side) sit on VCM in P1 and on the summing node in P2; top-plate
-* switches run on P1/P2, bottom-plate switches on P1D/P2D, so the top plate always opens first.
-* Capacitors are repeated 1 pF cap_mim_m3_1 units (22.21 um square: (22.21 + 0.15)^2 x 2 fF/um2),
-* so Cs : Cr : Ci1 = 4 : 2 : 12 holds at the cap corners and the units can be placed in common centroid.
-* VTIA carries one Cs in each phase (DR 7); VREFN carries one Cs and one Cr, VREFP one Cr.
-* RST high shorts each Ci1 (output to summing node) through a transmission gate.
-* Switch levels at ss_cold (1.62 V): nfets pass VREFN (0.55 V) and the low part of VTIA; pfet_01v8
-* passes VREFP (1.175 V); at VCM (0.8 V) and the top of VTIA an nfet has only about 0.1 V of overdrive
-* and a pfet_01v8 (|Vth| near 1 V) none, so those gates pair the nfet with a pfet_01v8_lvt.
+* int1_sc: first integrator's switched-capacitor network around ota1 (hand-written)
 .subckt int1_sc VTIA VREFN VREFP VCM B BB RST P1 P1B P1D P1DB P2 P2B P2D P2DB INP INN OUTP OUTN VDDA VSSA
 
 * ---- capacitors ----
-XCSP1 SPB TP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ +Cs unit 1 of 4 (4 pF: kT/C and the K1 = 0.417 V scaling)
-XCSP2 SPB TP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ +Cs unit 2 of 4 (4 pF: kT/C and the K1 = 0.417 V scaling)
-XCSP3 SPB TP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ +Cs unit 3 of 4 (4 pF: kT/C and the K1 = 0.417 V scaling)
-XCSP4 SPB TP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ +Cs unit 4 of 4 (4 pF: kT/C and the K1 = 0.417 V scaling)
-XCSN1 SNB TN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ -Cs unit 1 of 4
-XCSN2 SNB TN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ -Cs unit 2 of 4
-XCSN3 SNB TN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ -Cs unit 3 of 4
-XCSN4 SNB TN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ -Cs unit 4 of 4
-XCRP1 RPB TP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ +Cr unit 1 of 2 (Cr = Cs/2: VREFP - VREFN = 0.625 V)
-XCRP2 RPB TP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ +Cr unit 2 of 2 (Cr = Cs/2: VREFP - VREFN = 0.625 V)
-XCRN1 RNB TN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ -Cr unit 1 of 2
-XCRN2 RNB TN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ -Cr unit 2 of 2
-XCIP1 OUTN INP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 1 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
-XCIP2 OUTN INP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 2 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
-XCIP3 OUTN INP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 3 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
-XCIP4 OUTN INP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 4 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
-XCIP5 OUTN INP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 5 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
-XCIP6 OUTN INP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 6 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
-XCIP7 OUTN INP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 7 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
-XCIP8 OUTN INP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 8 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
-XCIP9 OUTN INP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 9 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
-XCIP10 OUTN INP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 10 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
-XCIP11 OUTN INP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 11 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
-XCIP12 OUTN INP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 12 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
-XCIN1 OUTP INN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 1 of 12, OUTP to INN
-XCIN2 OUTP INN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 2 of 12, OUTP to INN
-XCIN3 OUTP INN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 3 of 12, OUTP to INN
-XCIN4 OUTP INN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 4 of 12, OUTP to INN
-XCIN5 OUTP INN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 5 of 12, OUTP to INN
-XCIN6 OUTP INN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 6 of 12, OUTP to INN
-XCIN7 OUTP INN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 7 of 12, OUTP to INN
-XCIN8 OUTP INN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 8 of 12, OUTP to INN
-XCIN9 OUTP INN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 9 of 12, OUTP to INN
-XCIN10 OUTP INN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 10 of 12, OUTP to INN
-XCIN11 OUTP INN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 11 of 12, OUTP to INN
-XCIN12 OUTP INN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 12 of 12, OUTP to INN
+XCSP1 TP SPB sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ +Cs unit 1 of 4 (4 pF: kT/C and the K1 = 0.417 V scaling)
+XCSP2 TP SPB sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ +Cs unit 2 of 4 (4 pF: kT/C and the K1 = 0.417 V scaling)
+XCSP3 TP SPB sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ +Cs unit 3 of 4 (4 pF: kT/C and the K1 = 0.417 V scaling)
+XCSP4 TP SPB sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ +Cs unit 4 of 4 (4 pF: kT/C and the K1 = 0.417 V scaling)
+XCSN1 TN SNB sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ -Cs unit 1 of 4
+XCSN2 TN SNB sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ -Cs unit 2 of 4
+XCSN3 TN SNB sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ -Cs unit 3 of 4
+XCSN4 TN SNB sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ -Cs unit 4 of 4
+XCRP1 TP RPB sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ +Cr unit 1 of 2 (Cr = Cs/2: VREFP - VREFN = 0.625 V)
+XCRP2 TP RPB sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ +Cr unit 2 of 2 (Cr = Cs/2: VREFP - VREFN = 0.625 V)
+XCRN1 TN RNB sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ -Cr unit 1 of 2
+XCRN2 TN RNB sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ -Cr unit 2 of 2
+XCIP1 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 1 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
+XCIP2 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 2 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
+XCIP3 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 3 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
+XCIP4 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 4 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
+XCIP5 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 5 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
+XCIP6 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 6 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
+XCIP7 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 7 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
+XCIP8 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 8 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
+XCIP9 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 9 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
+XCIP10 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 10 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
+XCIP11 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 11 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
+XCIP12 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 12 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
+XCIN1 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 1 of 12, OUTP to INN
+XCIN2 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 2 of 12, OUTP to INN
+XCIN3 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 3 of 12, OUTP to INN
+XCIN4 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 4 of 12, OUTP to INN
+XCIN5 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 5 of 12, OUTP to INN
+XCIN6 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 6 of 12, OUTP to INN
+XCIN7 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 7 of 12, OUTP to INN
+XCIN8 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 8 of 12, OUTP to INN
+XCIN9 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 9 of 12, OUTP to INN
+XCIN10 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 10 of 12, OUTP to INN
+XCIN11 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 11 of 12, OUTP to INN
+XCIN12 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 12 of 12, OUTP to INN
 
 * ---- top-plate switches: VCM in P1, summing node in P2 (6 pF each; in P2 inside the OTA loop) ----
 XT1N TP P1 VCM VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ TP to VCM in P1, nfet half
@@ -110,4 +94,10 @@ CWB1 SPB VSSA 15f $ estimated wire load: bottom-plate bus
 CWB2 SNB VSSA 15f $ estimated wire load
 CWB3 RPB VSSA 10f $ estimated wire load
 CWB4 RNB VSSA 10f $ estimated wire load
+CPOP OUTP VSSA 120f $ estimated wire load: bottom plates of the 12 Ci1 units (met3 to substrate)
+CPON OUTN VSSA 120f $ estimated wire load: bottom plates of the 12 Ci1 units
+CPSP SPB VSSA 40f $ estimated wire load: bottom plates of the 4 Cs units
+CPSN SNB VSSA 40f $ estimated wire load: bottom plates of the 4 Cs units
+CPRP RPB VSSA 20f $ estimated wire load: bottom plates of the 2 Cr units
+CPRN RNB VSSA 20f $ estimated wire load: bottom plates of the 2 Cr units
 .ends int1_sc

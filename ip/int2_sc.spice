@@ -1,67 +1,45 @@
-* int2_sc: second integrator's switched-capacitor network (hand-written), around ota2.
-* Conventions and signs: the project's signal-chain page, section "Modulator".
-* INP/INN are ota2's summing nodes, OUTP/OUTN its outputs (OUTP - OUTN = +A (INP - INN)), so Ci2 runs
-* from OUTN to INP and from OUTP to INN.
-* Cs2: in P1D the bottom plates sample int1's outputs (the plate on INN takes IN1P, the plate on INP takes
-* IN1N), top plates on VCM; in P2D the two bottom plates are shorted together and in P2 the top plates go
-* to the summing nodes. Per clock OUTP - OUTN moves by Cs2 (IN1P - IN1N) / Ci2: it rises with int1's
-* output, taken as it stood before this clock's update (int1 holds in P1).
-* Cr2 (charge swap), as in int1: +Cr2 (on INP) on VREFP in P1D when B = 1 (VREFN when B = 0), on the
-* other reference in P2D; -Cr2 (on INN) the opposite: -(2B - 1) 2 Cr2 (VREFP - VREFN) / Ci2 per clock.
-* Capacitors: repeated 0.2 pF cap_mim_m3_1 units (9.85 um square), Cs2 = 6, Cr2 = 2, Ci2 = 15 units a
-* side (1.2, 0.4, 3 pF), so the ratios hold at the cap corners.
-* Switches: nfet with a pfet_01v8_lvt half wherever the level reaches 0.8 V or above (VCM, summing
-* nodes, int1's outputs 0.4 to 1.2 V, the shorted bottom plates); nfet pairs to VREFN, pfet pairs to
-* VREFP. RST high shorts each Ci2 through a transmission gate.
+* int2_sc: second integrator's switched-capacitor network around ota2 (hand-written)
 .subckt int2_sc IN1P IN1N VREFN VREFP VCM B BB RST P1 P1B P1D P1DB P2 P2B P2D P2DB INP INN OUTP OUTN VDDA VSSA
 
 * ---- capacitors ----
-XCSP1 C2PB TP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Cs2 on INP (samples IN1N), unit 1 of 6 (1.2 pF: K2 scaling)
-XCSP2 C2PB TP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Cs2 on INP (samples IN1N), unit 2 of 6 (1.2 pF: K2 scaling)
-XCSP3 C2PB TP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Cs2 on INP (samples IN1N), unit 3 of 6 (1.2 pF: K2 scaling)
-XCSP4 C2PB TP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Cs2 on INP (samples IN1N), unit 4 of 6 (1.2 pF: K2 scaling)
-XCSP5 C2PB TP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Cs2 on INP (samples IN1N), unit 5 of 6 (1.2 pF: K2 scaling)
-XCSP6 C2PB TP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Cs2 on INP (samples IN1N), unit 6 of 6 (1.2 pF: K2 scaling)
-XCSN1 C2NB TN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Cs2 on INN (samples IN1P), unit 1 of 6
-XCSN2 C2NB TN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Cs2 on INN (samples IN1P), unit 2 of 6
-XCSN3 C2NB TN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Cs2 on INN (samples IN1P), unit 3 of 6
-XCSN4 C2NB TN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Cs2 on INN (samples IN1P), unit 4 of 6
-XCSN5 C2NB TN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Cs2 on INN (samples IN1P), unit 5 of 6
-XCSN6 C2NB TN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Cs2 on INN (samples IN1P), unit 6 of 6
-XCRP1 RPB TP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ +Cr2 unit 1 of 2 (0.4 pF: Cr2 / Cs2 = 0.8 K1 keeps the NTF)
-XCRP2 RPB TP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ +Cr2 unit 2 of 2 (0.4 pF: Cr2 / Cs2 = 0.8 K1 keeps the NTF)
-XCRN1 RNB TN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ -Cr2 unit 1 of 2
-XCRN2 RNB TN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ -Cr2 unit 2 of 2
-XCIP1 OUTN INP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 1 of 15, OUTN to INP (3 pF)
-XCIP2 OUTN INP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 2 of 15, OUTN to INP (3 pF)
-XCIP3 OUTN INP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 3 of 15, OUTN to INP (3 pF)
-XCIP4 OUTN INP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 4 of 15, OUTN to INP (3 pF)
-XCIP5 OUTN INP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 5 of 15, OUTN to INP (3 pF)
-XCIP6 OUTN INP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 6 of 15, OUTN to INP (3 pF)
-XCIP7 OUTN INP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 7 of 15, OUTN to INP (3 pF)
-XCIP8 OUTN INP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 8 of 15, OUTN to INP (3 pF)
-XCIP9 OUTN INP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 9 of 15, OUTN to INP (3 pF)
-XCIP10 OUTN INP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 10 of 15, OUTN to INP (3 pF)
-XCIP11 OUTN INP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 11 of 15, OUTN to INP (3 pF)
-XCIP12 OUTN INP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 12 of 15, OUTN to INP (3 pF)
-XCIP13 OUTN INP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 13 of 15, OUTN to INP (3 pF)
-XCIP14 OUTN INP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 14 of 15, OUTN to INP (3 pF)
-XCIP15 OUTN INP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 15 of 15, OUTN to INP (3 pF)
-XCIN1 OUTP INN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 1 of 15, OUTP to INN
-XCIN2 OUTP INN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 2 of 15, OUTP to INN
-XCIN3 OUTP INN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 3 of 15, OUTP to INN
-XCIN4 OUTP INN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 4 of 15, OUTP to INN
-XCIN5 OUTP INN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 5 of 15, OUTP to INN
-XCIN6 OUTP INN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 6 of 15, OUTP to INN
-XCIN7 OUTP INN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 7 of 15, OUTP to INN
-XCIN8 OUTP INN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 8 of 15, OUTP to INN
-XCIN9 OUTP INN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 9 of 15, OUTP to INN
-XCIN10 OUTP INN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 10 of 15, OUTP to INN
-XCIN11 OUTP INN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 11 of 15, OUTP to INN
-XCIN12 OUTP INN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 12 of 15, OUTP to INN
-XCIN13 OUTP INN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 13 of 15, OUTP to INN
-XCIN14 OUTP INN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 14 of 15, OUTP to INN
-XCIN15 OUTP INN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 15 of 15, OUTP to INN
+XCSP1 TP C2PB sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Cs2 on INP (samples IN1N), unit 1 of 3 (0.6 pF: K2 = 0.167 V, x2 half of the first cut's swing)
+XCSP2 TP C2PB sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Cs2 on INP (samples IN1N), unit 2 of 3
+XCSP3 TP C2PB sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Cs2 on INP (samples IN1N), unit 3 of 3
+XCSN1 TN C2NB sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Cs2 on INN (samples IN1P), unit 1 of 3
+XCSN2 TN C2NB sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Cs2 on INN (samples IN1P), unit 2 of 3
+XCSN3 TN C2NB sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Cs2 on INN (samples IN1P), unit 3 of 3
+XCRP1 TP RPB sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ +Cr2, one unit (0.2 pF: Cr2 / Cs2 = 0.8 K1 keeps the NTF)
+XCRN1 TN RNB sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ -Cr2, one unit
+XCIP1 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 1 of 15, OUTN to INP (3 pF; Cs2 : Cr2 : Ci2 = 3 : 1 : 15 units of 0.2 pF)
+XCIP2 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 2 of 15, OUTN to INP (3 pF)
+XCIP3 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 3 of 15, OUTN to INP (3 pF)
+XCIP4 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 4 of 15, OUTN to INP (3 pF)
+XCIP5 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 5 of 15, OUTN to INP (3 pF)
+XCIP6 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 6 of 15, OUTN to INP (3 pF)
+XCIP7 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 7 of 15, OUTN to INP (3 pF)
+XCIP8 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 8 of 15, OUTN to INP (3 pF)
+XCIP9 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 9 of 15, OUTN to INP (3 pF)
+XCIP10 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 10 of 15, OUTN to INP (3 pF)
+XCIP11 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 11 of 15, OUTN to INP (3 pF)
+XCIP12 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 12 of 15, OUTN to INP (3 pF)
+XCIP13 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 13 of 15, OUTN to INP (3 pF)
+XCIP14 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 14 of 15, OUTN to INP (3 pF)
+XCIP15 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 15 of 15, OUTN to INP (3 pF)
+XCIN1 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 1 of 15, OUTP to INN
+XCIN2 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 2 of 15, OUTP to INN
+XCIN3 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 3 of 15, OUTP to INN
+XCIN4 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 4 of 15, OUTP to INN
+XCIN5 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 5 of 15, OUTP to INN
+XCIN6 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 6 of 15, OUTP to INN
+XCIN7 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 7 of 15, OUTP to INN
+XCIN8 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 8 of 15, OUTP to INN
+XCIN9 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 9 of 15, OUTP to INN
+XCIN10 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 10 of 15, OUTP to INN
+XCIN11 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 11 of 15, OUTP to INN
+XCIN12 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 12 of 15, OUTP to INN
+XCIN13 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 13 of 15, OUTP to INN
+XCIN14 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 14 of 15, OUTP to INN
+XCIN15 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Ci2 unit 15 of 15, OUTP to INN
 
 * ---- top-plate switches: VCM in P1, summing node in P2 (1.6 pF each) ----
 XT1N TP P1 VCM VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ TP to VCM in P1, nfet half
@@ -116,4 +94,10 @@ CWB1 C2PB VSSA 10f $ estimated wire load: bottom-plate bus
 CWB2 C2NB VSSA 10f $ estimated wire load
 CWB3 RPB VSSA 5f $ estimated wire load
 CWB4 RNB VSSA 5f $ estimated wire load
+CPOP OUTP VSSA 30f $ estimated wire load: bottom plates of the 15 Ci2 units (met3 to substrate)
+CPON OUTN VSSA 30f $ estimated wire load: bottom plates of the 15 Ci2 units
+CPSP C2PB VSSA 6f $ estimated wire load: bottom plates of the 3 Cs2 units
+CPSN C2NB VSSA 6f $ estimated wire load: bottom plates of the 3 Cs2 units
+CPRP RPB VSSA 2f $ estimated wire load: bottom plate of the Cr2 unit
+CPRN RNB VSSA 2f $ estimated wire load: bottom plate of the Cr2 unit
 .ends int2_sc

@@ -1,119 +1,177 @@
-* ota1: first-integrator OTA, fully differential folded cascode with a switched-capacitor CMFB
-* (hand-written). Conventions: the project's signal-chain page (VCM 0.8 V, phases, bias).
-* OUTP - OUTN = +A (INP - INN): INP's input device feeds the OUTN folding branch.
-* Currents at tt: tail 40 uA (20 uA a side), PMOS loads 20 uA a side, NMOS sinks 40 uA a side
-* (sink >= tail, so neither cascode starves while slewing), bias branches 5 + 5 + 2.5 + 2.5 uA:
-* about 90 uA from VDDA in all, IB1's 5 uA included (89.9 uA at tt in the ota1_ac bench).
-* Input pair: pfet_01v8_lvt, 4 x 100/1 a side (400 um2 a side, flicker area of the design review,
-* DR 6), body at the common source; gm about 330 uS at 20 uA (weak/moderate inversion).
-* SC CMFB (DR 3): Cc = 0.4 pF from each output to CMC; two sets of Cs_cm = 0.6 pF a side, one set
-* refreshing between VCM and VBN while the other sits between the outputs and CMC, the roles swapped
-* every phase, so CMC is refreshed in both phases with Cs_cm / Cc = 1.5 (>= 0.6): a stored CM error
-* falls by 2.5 per phase, 2.5^-10 in the 5 us of the start-up row (the first phase or two go to
-* slewing when the start is at a rail). CMC drives the whole NMOS sink
-* (8 x 1.8/1 a side, about 0.2 pF of gate in all, 4x below the 0.8 pF of 2 Cc). CMC also reaches VBN through
-* a pseudo-resistor (3 long nfets in series in deep subthreshold, >= 10 Gohm at every corner, DR 4) so
-* that .op and .ac find it; against the 2.5 Mohm that Cs_cm switched at 1 MHz presents, it shifts the
-* output common mode by well under a millivolt.
+* ota1: first-integrator OTA, fully differential folded cascode with a switched-capacitor CMFB (hand-written)
 .subckt ota1 INP INN OUTP OUTN VCM P1 P1B P2 P2B IB1 VDDA VSSA
 
-* ---- bias: IB1 (5 uA sunk by the bias cell) into a diode pfet; every current is a copy of it ----
-XMB0 IB1 IB1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ PMOS unit, 5 uA: 12/1 keeps Vsg low (IB1 >= 0.45 V at ss_cold for the bias sink)
-* VBN branch: a replica of one output branch at a quarter of its current. Its pfet unit and nfet sink sit
-* under cascodes biased like the output branch's, so their Vsd/Vds equal those of the PMOS loads and the
-* sinks, and channel-length modulation cancels in the sink-to-load ratio at every corner.
-XMB1 PB1 IB1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one unit, 5 uA, Vsd as the 48/1 loads
-XMB1C VBN VBPC PB1 VDDA sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ replica of the 48/0.5 PMOS cascode at a quarter
-XMB2C VBN VBNC NB2 VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of the 16/0.5 NMOS cascode at a quarter
-XMB2 NB2 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.9 L=1 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ VBN: wide-swing diode (gate on the cascode's drain), Vds as the sinks; 1.9 against the sinks' 8 x 1.8 takes out the 5 % by which the loads fall short of 4 pfet units
-XMB3 VBNC IB1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half unit, 2.5 uA for the NMOS cascode bias
-XMB4 VBNC VBNC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak diode: Vgs about 0.95 V puts the folding nodes near 0.25 V
-XMB5 VBPC VBNC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the VBNC diode, 2.5 uA for the PMOS cascode bias (from VBNC, not VBN: VBN's branch runs through the PMOS cascode, and a loop there could rest at zero current)
-XMB6 VBPC VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak diode: VDDA - VBPC about 0.25 V above the cascode's Vsg
+* ---- bias: every current is a copy of the T unit that IB1 (5 uA) runs ----
+XMB0 IB1 IB1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ T unit diode, 5 uA: lvt 80/4 (Vsd,sat about 0.1 V); IB1 sits 0.95 V or more above VSSA
+XMB1 PB1 IB1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ T unit, 5 uA into the sink replica, 1 of 2: two legs' gm make the large VBS node fast
+XMB1B PB1 IB1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ T unit, 2 of 2
+XMB1C VBS VBPC PB1 VDDA sky130_fd_pr__pfet_01v8_lvt W=41.14 L=1.5 nf=1 ad=11.9306 as=11.9306 pd=82.86 ps=82.86 $ replica of the PMOS cascode at two sevenths
+XMB2C VBS VBNC NB2 VSSA sky130_fd_pr__nfet_01v8 W=9.14 L=1.0 nf=1 ad=2.6506 as=2.6506 pd=18.86 ps=18.86 $ replica of the NMOS cascode at two sevenths
+XMB2 NB2 VBS RB2 VSSA sky130_fd_pr__nfet_01v8 W=20 L=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ VBS: wide-swing diode of two sink legs (gate on the cascode's drain), so a leg carries one T unit
+XRB2 RB2 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ the leg's degeneration
+XMB2B NB2 VBS RB2B VSSA sky130_fd_pr__nfet_01v8 W=20 L=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ second leg of the VBS diode
+XRB2B RB2B VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ its degeneration
+XMB7 NB7 VBS RB7 VSSA sky130_fd_pr__nfet_01v8 W=20 L=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sink leg copy: pulls one T unit through the load diode
+XRB7 RB7 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ its degeneration
+XMB7C VBP VBNC NB7 VSSA sky130_fd_pr__nfet_01v8 W=4.57 L=1.0 nf=1 ad=1.3253 as=1.3253 pd=9.72 ps=9.72 $ cascode: the copy's Vds as the sinks'
+XMB8 PD8 VBP PB8 VDDA sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ VBP: wide-swing diode of one degenerated load (gate on its cascode's drain), so a load carries one T unit
+XMB8C VBP VBPC PD8 VDDA sky130_fd_pr__pfet_01v8_lvt W=20.57 L=1.5 nf=1 ad=5.9653 as=5.9653 pd=41.72 ps=41.72 $ replica of the PMOS cascode at a seventh: the diode's Vsd as the loads'
+XRB8 VDDA PB8 VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ its degeneration
+XMB9 NB9 VBS RB9 VSSA sky130_fd_pr__nfet_01v8 W=20 L=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sink leg copy: one T unit through the steering replica
+XRB9 RB9 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ its degeneration
+XMB9C VRC VBNC NB9 VSSA sky130_fd_pr__nfet_01v8 W=4.57 L=1.0 nf=1 ad=1.3253 as=1.3253 pd=9.72 ps=9.72 $ cascode
+XMB10 TR VRC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tail replica: one tail unit, its Vsd as the tail's
+XMB11 VRC VCM TR TR sky130_fd_pr__pfet_01v8_lvt W=100 L=3 nf=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 $ input-device replica at VCM: holds TR at the tail's level; VRC (the CMFB's reference) settles where the tail unit passes one T unit
+XMB3 VBNC IB1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ T unit, 5 uA for the cascode biases
+XMB4 VBNC VBNC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=2.8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak diode: VBNC puts the folding nodes near 0.35 V (0.17 V on the leg resistor)
+XMB5 VBPC VBNC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=2.8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the VBNC diode
+XMB6 VBPC VBPC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ weak diode: VBPC leaves the loads about 0.2 V of Vsd at ss_cold
 
-* ---- input pair and tail ----
-XMT TAIL IB1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=96 L=1 nf=1 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ tail, 8 units = 40 uA; wide for Vsd,sat about 0.12 V (0.26 V left at ss_cold)
-XMIP1 FN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.6 ps=200.6 $ input INP, one of 4 repeated 100/1 (400 um2 a side, DR 6)
-XMIP2 FN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.6 ps=200.6 $ input INP, 2 of 4
-XMIP3 FN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.6 ps=200.6 $ input INP, 3 of 4
-XMIP4 FN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.6 ps=200.6 $ input INP, 4 of 4
-XMIN1 FP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.6 ps=200.6 $ input INN, one of 4 repeated 100/1
-XMIN2 FP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.6 ps=200.6 $ input INN, 2 of 4
-XMIN3 FP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.6 ps=200.6 $ input INN, 3 of 4
-XMIN4 FP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=100 L=1 nf=1 ad=29 as=29 pd=200.6 ps=200.6 $ input INN, 4 of 4
+* ---- tail: units on CMC only; the CMFB holds the tail at 2 (sink - load) = 8 T units, so sink / tail = 11/8 ----
+XMST1 TAIL CMC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tail unit 1 of 8: one T unit at CMC = VRC; 10/1 leaves 0.2 V of Vsd at ss_cold; its noise is common mode
+XMST2 TAIL CMC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tail unit 2 of 8: one T unit at CMC = VRC
+XMST3 TAIL CMC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tail unit 3 of 8: one T unit at CMC = VRC
+XMST4 TAIL CMC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tail unit 4 of 8: one T unit at CMC = VRC
+XMST5 TAIL CMC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tail unit 5 of 8: one T unit at CMC = VRC
+XMST6 TAIL CMC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tail unit 6 of 8: one T unit at CMC = VRC
+XMST7 TAIL CMC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tail unit 7 of 8: one T unit at CMC = VRC
+XMST8 TAIL CMC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tail unit 8 of 8: one T unit at CMC = VRC
 
-* ---- NMOS sinks (on the CMFB node CMC, which rests at VBN) and NMOS cascodes ----
-XMSN1 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.8 L=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ OUTN sink unit 1 of 8: 1.8/1, the VBN diode's geometry (within 5 %), so the ratio holds without a narrow-width Vth error
-XMSN2 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.8 L=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ OUTN sink unit 2 of 8
-XMSN3 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.8 L=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ OUTN sink unit 3 of 8
-XMSN4 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.8 L=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ OUTN sink unit 4 of 8
-XMSN5 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.8 L=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ OUTN sink unit 5 of 8
-XMSN6 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.8 L=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ OUTN sink unit 6 of 8
-XMSN7 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.8 L=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ OUTN sink unit 7 of 8
-XMSN8 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.8 L=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ OUTN sink unit 8 of 8
-XMSP1 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.8 L=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ OUTP sink unit 1 of 8: 1.8/1, the VBN diode's geometry (within 5 %), so the ratio holds without a narrow-width Vth error
-XMSP2 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.8 L=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ OUTP sink unit 2 of 8
-XMSP3 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.8 L=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ OUTP sink unit 3 of 8
-XMSP4 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.8 L=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ OUTP sink unit 4 of 8
-XMSP5 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.8 L=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ OUTP sink unit 5 of 8
-XMSP6 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.8 L=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ OUTP sink unit 6 of 8
-XMSP7 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.8 L=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ OUTP sink unit 7 of 8
-XMSP8 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.8 L=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ OUTP sink unit 8 of 8
-XMCNN OUTN VBNC FN VSSA sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ NMOS cascode, 20 uA: Vds,sat 0.08 V, gm 370 uS puts the folding pole far above the loop's unity gain
-XMCNP OUTP VBNC FP VSSA sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ NMOS cascode, OUTP side
+* ---- input pair: INP's devices feed the OUTN branch ----
+XMIP1 FN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=100 L=3 nf=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 $ input INP, 1 of 4: lvt for headroom and flicker, body on the common source
+XMIP2 FN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=100 L=3 nf=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 $ input INP, 2 of 4
+XMIP3 FN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=100 L=3 nf=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 $ input INP, 3 of 4
+XMIP4 FN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=100 L=3 nf=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 $ input INP, 4 of 4
+XMIN1 FP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=100 L=3 nf=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 $ input INN, 1 of 4
+XMIN2 FP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=100 L=3 nf=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 $ input INN, 2 of 4
+XMIN3 FP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=100 L=3 nf=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 $ input INN, 3 of 4
+XMIN4 FP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=100 L=3 nf=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 $ input INN, 4 of 4
 
-* ---- PMOS loads and cascodes ----
-XMSPN PN IB1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=48 L=1 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ PMOS load, 4 units = 20 uA
-XMSPP PP IB1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=48 L=1 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ PMOS load, OUTP side
-XMCPN OUTN VBPC PN VDDA sky130_fd_pr__pfet_01v8 W=48 L=0.5 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ PMOS cascode: wide for a small Vsd,sat, output up to 1.2 V at ss_cold
-XMCPP OUTP VBPC PP VDDA sky130_fd_pr__pfet_01v8 W=48 L=0.5 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ PMOS cascode, OUTP side
+* ---- sinks: degenerated legs on the static bias VBS ----
+XMSN1 FN VBS SN1 VSSA sky130_fd_pr__nfet_01v8 W=20 L=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ FN leg 1 of 11, 5 uA: L = 10 and the source resistor cut the sinks' flicker below the pair's
+XRSN1 SN1 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ leg degeneration, about 34 kohm
+XMSN2 FN VBS SN2 VSSA sky130_fd_pr__nfet_01v8 W=20 L=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ FN leg 2 of 11
+XRSN2 SN2 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ leg degeneration, about 34 kohm
+XMSN3 FN VBS SN3 VSSA sky130_fd_pr__nfet_01v8 W=20 L=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ FN leg 3 of 11
+XRSN3 SN3 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ leg degeneration, about 34 kohm
+XMSN4 FN VBS SN4 VSSA sky130_fd_pr__nfet_01v8 W=20 L=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ FN leg 4 of 11
+XRSN4 SN4 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ leg degeneration, about 34 kohm
+XMSN5 FN VBS SN5 VSSA sky130_fd_pr__nfet_01v8 W=20 L=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ FN leg 5 of 11
+XRSN5 SN5 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ leg degeneration, about 34 kohm
+XMSN6 FN VBS SN6 VSSA sky130_fd_pr__nfet_01v8 W=20 L=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ FN leg 6 of 11
+XRSN6 SN6 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ leg degeneration, about 34 kohm
+XMSN7 FN VBS SN7 VSSA sky130_fd_pr__nfet_01v8 W=20 L=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ FN leg 7 of 11
+XRSN7 SN7 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ leg degeneration, about 34 kohm
+XMSN8 FN VBS SN8 VSSA sky130_fd_pr__nfet_01v8 W=20 L=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ FN leg 8 of 11
+XRSN8 SN8 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ leg degeneration, about 34 kohm
+XMSN9 FN VBS SN9 VSSA sky130_fd_pr__nfet_01v8 W=20 L=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ FN leg 9 of 11
+XRSN9 SN9 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ leg degeneration, about 34 kohm
+XMSN10 FN VBS SN10 VSSA sky130_fd_pr__nfet_01v8 W=20 L=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ FN leg 10 of 11
+XRSN10 SN10 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ leg degeneration, about 34 kohm
+XMSN11 FN VBS SN11 VSSA sky130_fd_pr__nfet_01v8 W=20 L=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ FN leg 11 of 11
+XRSN11 SN11 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ leg degeneration, about 34 kohm
+XMSP1 FP VBS SP1 VSSA sky130_fd_pr__nfet_01v8 W=20 L=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ FP leg 1 of 11
+XRSP1 SP1 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ leg degeneration, about 34 kohm
+XMSP2 FP VBS SP2 VSSA sky130_fd_pr__nfet_01v8 W=20 L=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ FP leg 2 of 11
+XRSP2 SP2 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ leg degeneration, about 34 kohm
+XMSP3 FP VBS SP3 VSSA sky130_fd_pr__nfet_01v8 W=20 L=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ FP leg 3 of 11
+XRSP3 SP3 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ leg degeneration, about 34 kohm
+XMSP4 FP VBS SP4 VSSA sky130_fd_pr__nfet_01v8 W=20 L=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ FP leg 4 of 11
+XRSP4 SP4 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ leg degeneration, about 34 kohm
+XMSP5 FP VBS SP5 VSSA sky130_fd_pr__nfet_01v8 W=20 L=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ FP leg 5 of 11
+XRSP5 SP5 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ leg degeneration, about 34 kohm
+XMSP6 FP VBS SP6 VSSA sky130_fd_pr__nfet_01v8 W=20 L=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ FP leg 6 of 11
+XRSP6 SP6 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ leg degeneration, about 34 kohm
+XMSP7 FP VBS SP7 VSSA sky130_fd_pr__nfet_01v8 W=20 L=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ FP leg 7 of 11
+XRSP7 SP7 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ leg degeneration, about 34 kohm
+XMSP8 FP VBS SP8 VSSA sky130_fd_pr__nfet_01v8 W=20 L=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ FP leg 8 of 11
+XRSP8 SP8 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ leg degeneration, about 34 kohm
+XMSP9 FP VBS SP9 VSSA sky130_fd_pr__nfet_01v8 W=20 L=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ FP leg 9 of 11
+XRSP9 SP9 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ leg degeneration, about 34 kohm
+XMSP10 FP VBS SP10 VSSA sky130_fd_pr__nfet_01v8 W=20 L=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ FP leg 10 of 11
+XRSP10 SP10 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ leg degeneration, about 34 kohm
+XMSP11 FP VBS SP11 VSSA sky130_fd_pr__nfet_01v8 W=20 L=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ FP leg 11 of 11
+XRSP11 SP11 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ leg degeneration, about 34 kohm
+XMCNN OUTN VBNC FN VSSA sky130_fd_pr__nfet_01v8 W=32.0 L=1.0 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ NMOS cascode, 35 uA: L = 1 for its gm ro
+XMCNP OUTP VBNC FP VSSA sky130_fd_pr__nfet_01v8 W=32.0 L=1.0 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ NMOS cascode, OUTP side
+
+* ---- loads: degenerated T units on VBP, PMOS cascodes ----
+XMLN1 PN VBP LN1 VDDA sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ PN load 1 of 7, 5 uA: T unit over a source resistor (flicker and thermal noise)
+XRLN1 VDDA LN1 VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ load degeneration, about 34 kohm
+XMLN2 PN VBP LN2 VDDA sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ PN load 2 of 7
+XRLN2 VDDA LN2 VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ load degeneration, about 34 kohm
+XMLN3 PN VBP LN3 VDDA sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ PN load 3 of 7
+XRLN3 VDDA LN3 VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ load degeneration, about 34 kohm
+XMLN4 PN VBP LN4 VDDA sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ PN load 4 of 7
+XRLN4 VDDA LN4 VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ load degeneration, about 34 kohm
+XMLN5 PN VBP LN5 VDDA sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ PN load 5 of 7
+XRLN5 VDDA LN5 VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ load degeneration, about 34 kohm
+XMLN6 PN VBP LN6 VDDA sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ PN load 6 of 7
+XRLN6 VDDA LN6 VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ load degeneration, about 34 kohm
+XMLN7 PN VBP LN7 VDDA sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ PN load 7 of 7
+XRLN7 VDDA LN7 VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ load degeneration, about 34 kohm
+XMLP1 PP VBP LP1 VDDA sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ PP load 1 of 7
+XRLP1 VDDA LP1 VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ load degeneration, about 34 kohm
+XMLP2 PP VBP LP2 VDDA sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ PP load 2 of 7
+XRLP2 VDDA LP2 VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ load degeneration, about 34 kohm
+XMLP3 PP VBP LP3 VDDA sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ PP load 3 of 7
+XRLP3 VDDA LP3 VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ load degeneration, about 34 kohm
+XMLP4 PP VBP LP4 VDDA sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ PP load 4 of 7
+XRLP4 VDDA LP4 VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ load degeneration, about 34 kohm
+XMLP5 PP VBP LP5 VDDA sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ PP load 5 of 7
+XRLP5 VDDA LP5 VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ load degeneration, about 34 kohm
+XMLP6 PP VBP LP6 VDDA sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ PP load 6 of 7
+XRLP6 VDDA LP6 VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ load degeneration, about 34 kohm
+XMLP7 PP VBP LP7 VDDA sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ PP load 7 of 7
+XRLP7 VDDA LP7 VSSA sky130_fd_pr__res_high_po w=0.35 l=32 $ load degeneration, about 34 kohm
+XMCPN OUTN VBPC PN VDDA sky130_fd_pr__pfet_01v8_lvt W=144.0 L=1.5 nf=1 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ PMOS cascode: lvt for headroom at ss_cold, 144/1.5 because this side sets the gain
+XMCPP OUTP VBPC PP VDDA sky130_fd_pr__pfet_01v8_lvt W=144.0 L=1.5 nf=1 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ PMOS cascode, OUTP side
 
 * ---- switched-capacitor CMFB ----
-XCCP OUTP CMC sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 MF=1 $ Cc = 0.4 pF: 4x the CMC gate load
-XCCN OUTN CMC sky130_fd_pr__cap_mim_m3_1 W=13.99 L=13.99 MF=1 $ Cc = 0.4 pF
-* set A: across outputs and CMC in P1, refreshed to VCM / VBN in P2
-XCAP APO APC sky130_fd_pr__cap_mim_m3_1 W=17.17 L=17.17 MF=1 $ Cs_cm = 0.6 pF = 1.5 Cc (refresh ratio 1.5 each phase)
-XCAN ANO ANC sky130_fd_pr__cap_mim_m3_1 W=17.17 L=17.17 MF=1 $ Cs_cm = 0.6 pF = 1.5 Cc (refresh ratio 1.5 each phase)
-XSA1N OUTP P1 APO VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to OUTP in P1: 0.4 pF settles in a few ns
+XCCP CMC OUTP sky130_fd_pr__cap_mim_m3_1 W=17.17 L=17.17 MF=1 $ Cc = 0.6 pF: above the 0.5 pF of tail gates on CMC
+XCCN CMC OUTN sky130_fd_pr__cap_mim_m3_1 W=17.17 L=17.17 MF=1 $ Cc = 0.6 pF
+* set A: across outputs and CMC in P1, refreshed to VCM / VRC in P2
+XCAP APC APO sky130_fd_pr__cap_mim_m3_1 W=21.06 L=21.06 MF=1 $ Cs_cm = 0.9 pF = 1.5 Cc (refresh ratio 1.5 each phase)
+XCAN ANC ANO sky130_fd_pr__cap_mim_m3_1 W=21.06 L=21.06 MF=1 $ Cs_cm = 0.9 pF = 1.5 Cc (refresh ratio 1.5 each phase)
+XSA1N OUTP P1 APO VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to OUTP in P1: 0.9 pF settles in a few ns
 XSA1P OUTP P1B APO VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: a pfet_01v8 (|Vth| near 1 V) barely conducts at 0.8 V from a 1.62 V supply
 XSA2N OUTN P1 ANO VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to OUTN in P1
 XSA2P OUTN P1B ANO VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: a pfet_01v8 (|Vth| near 1 V) barely conducts at 0.8 V from a 1.62 V supply
-XSA3N APC P1 CMC VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to CMC in P1: CMC and VBN sit near 0.75 V
-XSA3P APC P1B CMC VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: at ss_cold an nfet alone is nearly off at 0.75 V
-XSA4N ANC P1 CMC VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to CMC in P1: CMC and VBN sit near 0.75 V
-XSA4P ANC P1B CMC VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: at ss_cold an nfet alone is nearly off at 0.75 V
+XSA3N APC P1 CMC VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to CMC in P1: CMC and VRC sit 0.55 to 0.71 V below VDDA
+XSA3P APC P1B CMC VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: the nfet half is weak at this level
+XSA4N ANC P1 CMC VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to CMC in P1: CMC and VRC sit 0.55 to 0.71 V below VDDA
+XSA4P ANC P1B CMC VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: the nfet half is weak at this level
 XSA5N APO P2 VCM VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to VCM in P2
 XSA5P APO P2B VCM VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: a pfet_01v8 (|Vth| near 1 V) barely conducts at 0.8 V from a 1.62 V supply
 XSA6N ANO P2 VCM VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to VCM in P2
 XSA6P ANO P2B VCM VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: a pfet_01v8 (|Vth| near 1 V) barely conducts at 0.8 V from a 1.62 V supply
-XSA7N APC P2 VBN VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to VBN in P2: CMC and VBN sit near 0.75 V
-XSA7P APC P2B VBN VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: at ss_cold an nfet alone is nearly off at 0.75 V
-XSA8N ANC P2 VBN VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to VBN in P2: CMC and VBN sit near 0.75 V
-XSA8P ANC P2B VBN VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: at ss_cold an nfet alone is nearly off at 0.75 V
+XSA7N APC P2 VRC VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to VRC in P2: CMC and VRC sit 0.55 to 0.71 V below VDDA
+XSA7P APC P2B VRC VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: the nfet half is weak at this level
+XSA8N ANC P2 VRC VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to VRC in P2: CMC and VRC sit 0.55 to 0.71 V below VDDA
+XSA8P ANC P2B VRC VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: the nfet half is weak at this level
 * set B: across outputs and CMC in P2, refreshed in P1
-XCBP BPO BPC sky130_fd_pr__cap_mim_m3_1 W=17.17 L=17.17 MF=1 $ Cs_cm = 0.6 pF = 1.5 Cc (refresh ratio 1.5 each phase)
-XCBN BNO BNC sky130_fd_pr__cap_mim_m3_1 W=17.17 L=17.17 MF=1 $ Cs_cm = 0.6 pF = 1.5 Cc (refresh ratio 1.5 each phase)
+XCBP BPC BPO sky130_fd_pr__cap_mim_m3_1 W=21.06 L=21.06 MF=1 $ Cs_cm = 0.9 pF = 1.5 Cc (refresh ratio 1.5 each phase)
+XCBN BNC BNO sky130_fd_pr__cap_mim_m3_1 W=21.06 L=21.06 MF=1 $ Cs_cm = 0.9 pF = 1.5 Cc (refresh ratio 1.5 each phase)
 XSB1N OUTP P2 BPO VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to OUTP in P2
 XSB1P OUTP P2B BPO VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: a pfet_01v8 (|Vth| near 1 V) barely conducts at 0.8 V from a 1.62 V supply
 XSB2N OUTN P2 BNO VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to OUTN in P2
 XSB2P OUTN P2B BNO VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: a pfet_01v8 (|Vth| near 1 V) barely conducts at 0.8 V from a 1.62 V supply
-XSB3N BPC P2 CMC VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to CMC in P2: CMC and VBN sit near 0.75 V
-XSB3P BPC P2B CMC VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: at ss_cold an nfet alone is nearly off at 0.75 V
-XSB4N BNC P2 CMC VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to CMC in P2: CMC and VBN sit near 0.75 V
-XSB4P BNC P2B CMC VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: at ss_cold an nfet alone is nearly off at 0.75 V
+XSB3N BPC P2 CMC VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to CMC in P2: CMC and VRC sit 0.55 to 0.71 V below VDDA
+XSB3P BPC P2B CMC VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: the nfet half is weak at this level
+XSB4N BNC P2 CMC VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to CMC in P2: CMC and VRC sit 0.55 to 0.71 V below VDDA
+XSB4P BNC P2B CMC VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: the nfet half is weak at this level
 XSB5N BPO P1 VCM VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to VCM in P1
 XSB5P BPO P1B VCM VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: a pfet_01v8 (|Vth| near 1 V) barely conducts at 0.8 V from a 1.62 V supply
 XSB6N BNO P1 VCM VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to VCM in P1
 XSB6P BNO P1B VCM VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: a pfet_01v8 (|Vth| near 1 V) barely conducts at 0.8 V from a 1.62 V supply
-XSB7N BPC P1 VBN VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to VBN in P1: CMC and VBN sit near 0.75 V
-XSB7P BPC P1B VBN VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: at ss_cold an nfet alone is nearly off at 0.75 V
-XSB8N BNC P1 VBN VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to VBN in P1: CMC and VBN sit near 0.75 V
-XSB8P BNC P1B VBN VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: at ss_cold an nfet alone is nearly off at 0.75 V
-* pseudo-resistor CMC -> VBN: 3 x 0.42/10 nfets, gates on VBNC (Vgs about 0.35 V, deep subthreshold):
-* about 30 Gohm at tt, 10 Gohm at ss_hot, 200 Gohm at ss_cold
-XMR1 CMC VBNC RM1 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pseudo-resistor, 1 of 3
-XMR2 RM1 VBNC RM2 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pseudo-resistor, 2 of 3
-XMR3 RM2 VBNC VBN VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pseudo-resistor, 3 of 3
+XSB7N BPC P1 VRC VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to VRC in P1: CMC and VRC sit 0.55 to 0.71 V below VDDA
+XSB7P BPC P1B VRC VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: the nfet half is weak at this level
+XSB8N BNC P1 VRC VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to VRC in P1: CMC and VRC sit 0.55 to 0.71 V below VDDA
+XSB8P BNC P1B VRC VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: the nfet half is weak at this level
+* pseudo-resistor CMC -> VRC for .op and .ac: 3 lvt pfets, gates on VBP (Vsg about 0.15 V, subthreshold)
+XMR1 CMC VBP RM1 VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pseudo-resistor, 1 of 3
+XMR2 RM1 VBP RM2 VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pseudo-resistor, 2 of 3
+XMR3 RM2 VBP VRC VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pseudo-resistor, 3 of 3
 
 * ---- estimated wire loads ----
 CWOP OUTP VSSA 15f $ estimated wire load: output to the CMFB caps and the integrator
@@ -121,4 +179,10 @@ CWON OUTN VSSA 15f $ estimated wire load
 CWFP FP VSSA 10f $ estimated wire load: folding node
 CWFN FN VSSA 10f $ estimated wire load
 CWCM CMC VSSA 5f $ estimated wire load: CMFB control node
+CPCP OUTP VSSA 6f $ estimated wire load: Cc's bottom plate
+CPCN OUTN VSSA 6f $ estimated wire load: Cc's bottom plate
+CPAP APO VSSA 9f $ estimated wire load: Cs_cm's bottom plate
+CPAN ANO VSSA 9f $ estimated wire load: Cs_cm's bottom plate
+CPBP BPO VSSA 9f $ estimated wire load: Cs_cm's bottom plate
+CPBN BNO VSSA 9f $ estimated wire load: Cs_cm's bottom plate
 .ends ota1

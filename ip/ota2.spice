@@ -1,13 +1,4 @@
-* ota2: second-integrator OTA, the topology of ota1 scaled to about 40 uA (hand-written).
-* Conventions: the project's signal-chain page. OUTP - OUTN = +A (INP - INN).
-* Currents at tt: tail 16 uA (8 uA a side), PMOS loads 8 uA a side, NMOS sinks 16 uA a side (sink >= tail),
-* bias branches 5 (IB2) + 2 + 1 + 1 uA: about 41 uA from VDDA, IB2's 5 uA included.
-* Input pair: pfet_01v8_lvt, 2 x 50/1 a side (100 um2: int2's noise is shaped by the first integrator's
-* gain, so ota1's flicker area is not needed here); gm about 170 uS at 8 uA.
-* Loads in P2: Ci2 = 3 pF with Cs2 + Cr2 = 1.6 pF (feedback factor about 0.6), the CMFB and the comparator.
-* SC CMFB (DR 3): Cc = 0.2 pF from each output to CMC; two sets of Cs_cm = 0.3 pF a side, refreshed in
-* alternate phases (Cs_cm / Cc = 1.5 each phase, as in ota1); CMC drives the whole NMOS sink (8 x 0.72/1 a side,
-* about 0.08 pF of gate, 5x below 2 Cc), and reaches VBN through a pseudo-resistor (DR 4) as in ota1.
+* ota2: second-integrator OTA, the first cut's folded cascode at about 40 uA with a switched-capacitor CMFB (hand-written)
 .subckt ota2 INP INN OUTP OUTN VCM P1 P1B P2 P2B IB2 VDDA VSSA
 
 * ---- bias: IB2 (5 uA sunk by the bias cell) into a diode pfet; every current is a copy of it ----
@@ -58,11 +49,11 @@ XMCPN OUTN VBPC PN VDDA sky130_fd_pr__pfet_01v8 W=19.2 L=0.5 nf=1 ad=5.568 as=5.
 XMCPP OUTP VBPC PP VDDA sky130_fd_pr__pfet_01v8 W=19.2 L=0.5 nf=1 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ PMOS cascode, OUTP side
 
 * ---- switched-capacitor CMFB ----
-XCCP OUTP CMC sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Cc = 0.2 pF: 5x the CMC gate load
-XCCN OUTN CMC sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Cc = 0.2 pF
+XCCP CMC OUTP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Cc = 0.2 pF: 5x the CMC gate load
+XCCN CMC OUTN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Cc = 0.2 pF
 * set A: across outputs and CMC in P1, refreshed to VCM / VBN in P2
-XCAP APO APC sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 $ Cs_cm = 0.3 pF = 1.5 Cc (refresh ratio 1.5 each phase)
-XCAN ANO ANC sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 $ Cs_cm = 0.3 pF = 1.5 Cc (refresh ratio 1.5 each phase)
+XCAP APC APO sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 $ Cs_cm = 0.3 pF = 1.5 Cc (refresh ratio 1.5 each phase)
+XCAN ANC ANO sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 $ Cs_cm = 0.3 pF = 1.5 Cc (refresh ratio 1.5 each phase)
 XSA1N OUTP P1 APO VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to OUTP in P1: 0.4 pF settles in a few ns
 XSA1P OUTP P1B APO VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: a pfet_01v8 (|Vth| near 1 V) barely conducts at 0.8 V from a 1.62 V supply
 XSA2N OUTN P1 ANO VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to OUTN in P1
@@ -80,8 +71,8 @@ XSA7P APC P2B VBN VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.
 XSA8N ANC P2 VBN VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to VBN in P2: CMC and VBN sit near 0.75 V
 XSA8P ANC P2B VBN VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: at ss_cold an nfet alone is nearly off at 0.75 V
 * set B: across outputs and CMC in P2, refreshed in P1
-XCBP BPO BPC sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 $ Cs_cm = 0.3 pF = 1.5 Cc (refresh ratio 1.5 each phase)
-XCBN BNO BNC sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 $ Cs_cm = 0.3 pF = 1.5 Cc (refresh ratio 1.5 each phase)
+XCBP BPC BPO sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 $ Cs_cm = 0.3 pF = 1.5 Cc (refresh ratio 1.5 each phase)
+XCBN BNC BNO sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 $ Cs_cm = 0.3 pF = 1.5 Cc (refresh ratio 1.5 each phase)
 XSB1N OUTP P2 BPO VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to OUTP in P2
 XSB1P OUTP P2B BPO VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ TG pfet half, lvt: a pfet_01v8 (|Vth| near 1 V) barely conducts at 0.8 V from a 1.62 V supply
 XSB2N OUTN P2 BNO VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG to OUTN in P2
@@ -110,4 +101,10 @@ CWON OUTN VSSA 15f $ estimated wire load
 CWFP FP VSSA 10f $ estimated wire load: folding node
 CWFN FN VSSA 10f $ estimated wire load
 CWCM CMC VSSA 5f $ estimated wire load: CMFB control node
+CPCP OUTP VSSA 2f $ estimated wire load: Cc's bottom plate
+CPCN OUTN VSSA 2f $ estimated wire load: Cc's bottom plate
+CPAP APO VSSA 3f $ estimated wire load: Cs_cm's bottom plate
+CPAN ANO VSSA 3f $ estimated wire load: Cs_cm's bottom plate
+CPBP BPO VSSA 3f $ estimated wire load: Cs_cm's bottom plate
+CPBN BNO VSSA 3f $ estimated wire load: Cs_cm's bottom plate
 .ends ota2
