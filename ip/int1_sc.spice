@@ -85,19 +85,5 @@ XS1P OUTN RSTB INP VDDA sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 nf=1 ad=6.96 as=
 XS2N OUTP RST INN VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reset TG across Ci1 (OUTP-INN)
 XS2P OUTP RSTB INN VDDA sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ lvt half
 
-* ---- estimated wire loads ----
-CWSP INP VSSA 20f $ estimated wire load: summing node, OTA gate to the capacitor array
-CWSN INN VSSA 20f $ estimated wire load
-CWTP TP VSSA 20f $ estimated wire load: top-plate bus
-CWTN TN VSSA 20f $ estimated wire load
-CWB1 SPB VSSA 15f $ estimated wire load: bottom-plate bus
-CWB2 SNB VSSA 15f $ estimated wire load
-CWB3 RPB VSSA 10f $ estimated wire load
-CWB4 RNB VSSA 10f $ estimated wire load
-CPOP OUTP VSSA 120f $ estimated wire load: bottom plates of the 12 Ci1 units (met3 to substrate)
-CPON OUTN VSSA 120f $ estimated wire load: bottom plates of the 12 Ci1 units
-CPSP SPB VSSA 40f $ estimated wire load: bottom plates of the 4 Cs units
-CPSN SNB VSSA 40f $ estimated wire load: bottom plates of the 4 Cs units
-CPRP RPB VSSA 20f $ estimated wire load: bottom plates of the 2 Cr units
-CPRN RNB VSSA 20f $ estimated wire load: bottom plates of the 2 Cr units
+* wire and plate loads: from the extracted layout (layout/, signoff extracts it)
 .ends int1_sc

@@ -173,16 +173,5 @@ XMR1 CMC VBP RM1 VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 p
 XMR2 RM1 VBP RM2 VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pseudo-resistor, 2 of 3
 XMR3 RM2 VBP VRC VDDA sky130_fd_pr__pfet_01v8_lvt W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pseudo-resistor, 3 of 3
 
-* ---- estimated wire loads ----
-CWOP OUTP VSSA 15f $ estimated wire load: output to the CMFB caps and the integrator
-CWON OUTN VSSA 15f $ estimated wire load
-CWFP FP VSSA 10f $ estimated wire load: folding node
-CWFN FN VSSA 10f $ estimated wire load
-CWCM CMC VSSA 5f $ estimated wire load: CMFB control node
-CPCP OUTP VSSA 6f $ estimated wire load: Cc's bottom plate
-CPCN OUTN VSSA 6f $ estimated wire load: Cc's bottom plate
-CPAP APO VSSA 9f $ estimated wire load: Cs_cm's bottom plate
-CPAN ANO VSSA 9f $ estimated wire load: Cs_cm's bottom plate
-CPBP BPO VSSA 9f $ estimated wire load: Cs_cm's bottom plate
-CPBN BNO VSSA 9f $ estimated wire load: Cs_cm's bottom plate
+* wire and plate loads: from the extracted layout (layout/, signoff extracts it)
 .ends ota1
