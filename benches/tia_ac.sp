@@ -1,22 +1,8 @@
-tia_ac: TIA loop gain (Tian probe) and transresistance bandwidth, modulator load held in P1 and in P2
-* Copies A and B: the transresistance stage rebuilt from the same subcircuits as `tia` (rfstring,
-* tia_tapsel, four Cf quarters, tia_opamp, the same estimated wire loads) with a loop probe, for the
-* phase margin. Copies C and D: the `tia` cell itself, for the closed-loop bandwidth. Each copy is
-* loaded by the real first integrator (int1_sc + ota1): A and C with the clocks held in P1 (Cs bottom
-* plate on VTIA, top plate on VCM), B and D held in P2 (-Cs bottom plate on VTIA, top plate on OTA1's
-* summing node). The top level's estimated wire loads on VTIA (30 fF) and IIN (20 fF) are added.
-* Each copy has the 5 pF + 1 Gohm photodiode model and the trim DAC at code 64 on IIN, and its own
-* real bias cell fed with 10 uA || 10 Mohm.
-* Loop broken between the op-amp output OA and the feedback network + load (VTIA) by a double-injection
-* (Middlebrook) probe:
-* a 0 V source VP (AC injection, run 1) and a current source IP into OA (run 2).
-*   Tv = -v(OA) / v(VTIA) (run 1); Ti = -i_amp / i_net (run 2); T = (Tv Ti - 1) / (Tv + Ti + 2).
-* AC operating point: everything is DC-coupled through the string and the op-amp loop, so .op finds
-* the real point with 0 uA photocurrent (VTIA near VCM); the phases, B and RST are DC logic levels
-* through 1 kohm, and OTA1 with its CMFB takes the DC point that ota1 sets with the clocks held (DR 4).
-* RTRIM: the factory rule (architecture, "Factory code"): before the AC runs, 10 uA is forced through a
-* separate rfstring copy (A driven, B held at 0.8 V), R(Tk -> B) is read for k = 0..15 and the code
-* nearest 25 kohm is applied to all four copies. idd_ua is copy A's op-amp (VDDA, including its 5 uA diode).
+tia_ac: TIA loop gain (Middlebrook probe) and transresistance bandwidth, modulator load held in P1 and in P2
+* Copies A (P1) and B (P2): the tia loop rebuilt from its subcircuits with a Middlebrook probe (VP, IP)
+* between the op-amp output and VTIA, for the phase margin; copies C (P1) and D (P2): the tia cell, for
+* the bandwidth. Each is loaded by the real int1_sc + ota1 with the clocks held, and has its own bias cell,
+* trim DAC (code 64) and photodiode model. idd_ua: copy A op-amp's VDDA current.
 .param rb0 = 0 rb1 = 0 rb2 = 0 rb3 = 0
 .param acv = 0 aci = 0 acs = 0
 VDD VDDA 0 {vdd}
@@ -57,16 +43,17 @@ RPDA IINA 0 1G
 XDACA TLO TLO TLO TLO TLO TLO THI IINA IBDA VDDA 0 trimdac
 XRFA IINA TA0 TA1 TA2 TA3 TA4 TA5 TA6 TA7 TA8 TA9 TA10 TA11 TA12 TA13 TA14 TA15 VTIAA rfstring
 XSELA TA0 TA1 TA2 TA3 TA4 TA5 TA6 TA7 TA8 TA9 TA10 TA11 TA12 TA13 TA14 TA15 RT0 RT1 RT2 RT3 INNA VDDA 0 tia_tapsel
-XCFA1 VTIAA INNA sky130_fd_pr__cap_mim_m3_1 W=47.3 L=47.3
-XCFA2 VTIAA INNA sky130_fd_pr__cap_mim_m3_1 W=47.3 L=47.3
-XCFA3 VTIAA INNA sky130_fd_pr__cap_mim_m3_1 W=47.3 L=47.3
-XCFA4 VTIAA INNA sky130_fd_pr__cap_mim_m3_1 W=47.3 L=47.3
+XCFA1 INNA VTIAA sky130_fd_pr__cap_mim_m3_1 W=52.4 L=52.4
+XCFA2 INNA VTIAA sky130_fd_pr__cap_mim_m3_1 W=52.4 L=52.4
+XCFA3 INNA VTIAA sky130_fd_pr__cap_mim_m3_1 W=52.4 L=52.4
+XCFA4 INNA VTIAA sky130_fd_pr__cap_mim_m3_1 W=52.4 L=52.4
 VIDA VDDA VDDOA 0
 XOPA VCM INNA OAA IBTA VDDOA 0 tia_opamp
 VPA VTIAA OAA DC 0 AC {acv}
 IPA 0 OAA DC 0 AC {aci}
 CWA1 INNA 0 20f
 CWA2 IINA 0 20f
+CWA5 VTIAA 0 0.17p
 CWA3 VTIAA 0 30f
 CWA4 IINA 0 20f
 * load: first integrator in P1 (P1, P1D high; P2, P2D low; B = 0; RST = 0)
@@ -82,15 +69,16 @@ RPDB IINB 0 1G
 XDACB TLO TLO TLO TLO TLO TLO THI IINB IBDB VDDA 0 trimdac
 XRFB IINB TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TB10 TB11 TB12 TB13 TB14 TB15 VTIAB rfstring
 XSELB TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TB10 TB11 TB12 TB13 TB14 TB15 RT0 RT1 RT2 RT3 INNB VDDA 0 tia_tapsel
-XCFB1 VTIAB INNB sky130_fd_pr__cap_mim_m3_1 W=47.3 L=47.3
-XCFB2 VTIAB INNB sky130_fd_pr__cap_mim_m3_1 W=47.3 L=47.3
-XCFB3 VTIAB INNB sky130_fd_pr__cap_mim_m3_1 W=47.3 L=47.3
-XCFB4 VTIAB INNB sky130_fd_pr__cap_mim_m3_1 W=47.3 L=47.3
+XCFB1 INNB VTIAB sky130_fd_pr__cap_mim_m3_1 W=52.4 L=52.4
+XCFB2 INNB VTIAB sky130_fd_pr__cap_mim_m3_1 W=52.4 L=52.4
+XCFB3 INNB VTIAB sky130_fd_pr__cap_mim_m3_1 W=52.4 L=52.4
+XCFB4 INNB VTIAB sky130_fd_pr__cap_mim_m3_1 W=52.4 L=52.4
 XOPB VCM INNB OAB IBTB VDDA 0 tia_opamp
 VPB VTIAB OAB DC 0 AC {acv}
 IPB 0 OAB DC 0 AC {aci}
 CWB1 INNB 0 20f
 CWB2 IINB 0 20f
+CWB5 VTIAB 0 0.17p
 CWB3 VTIAB 0 30f
 CWB4 IINB 0 20f
 * load: first integrator in P2 (P2, P2D high; P1, P1D low; B = 0; RST = 0)

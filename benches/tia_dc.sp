@@ -1,20 +1,7 @@
 tia_dc: TIA DC transresistance against the string's own Rt, at 0, 10 and 20 uA
-* What it runs:
-* - the `tia` cell with its real bias (`bias` fed 10 uA || 10 Mohm at IBIAS), the trim DAC at code 64
-*   and the 5 pF + 1 Gohm photodiode model on IIN, VCM 0.800 V and VREFN 0.550 V through 10 ohm;
-* - load on VTIA: the top level's 30 fF wire estimate and the first integrator's mean DC current. At
-*   1 MHz each of int1's two Cs (4 pF) takes Cs (VTIA - VREFN) from VTIA per clock (bottom plate
-*   from VREFN to VTIA, top plate between VCM and the summing node, both at VCM), so the sampler is
-*   2 Cs fclk = 8 uA/V to VREFN on average: RSMP = 125 kohm (up to 2 uA more to sink at 20 uA);
-* - factory code: 10 uA forced through a separate rfstring copy (A driven, B held at 0.8 V), the RTRIM
-*   code whose R(Tk -> B) is nearest 25 kohm is set; that R is this corner's Rt (as dc_step does it);
-* - operating points at 0, 10 and 20 uA into IIN (RTRIM through 1 kohm, logic levels from {vdd}).
-* Figures: rt_ohm, rtrim_code, vtia_0_v, vtia_10_v, vtia_20_v (V(VTIA) at 0, 10, 20 uA),
-* gain_err_10_pct and gain_err_20_pct = 100 ((V(0) - V(I)) / (I Rt) - 1), gain_err_pct = the one of
-* larger magnitude; what makes it up: iin_20_v (IIN sits at VCM + I R(A -> Tk), up to about 0.89 V),
-* dac_shift_20_na (change of the trim DAC's current into IIN from 0 to 20 uA: its output compliance)
-* and inn_shift_20_uv (change of the op-amp's inverting input: its finite loop gain); idd_ua = the
-* TIA's VDDA current (op-amp with its 5 uA bias diode, decoder) at 0 uA.
+* The tia cell with its bias cell, trim DAC (code 64), photodiode model and factory RTRIM code (string copy);
+* VTIA loaded by the sampler's mean current (RSMP). gain_err_pct: the larger of the 10 and 20 uA errors against
+* Rt; tail_margin_mv: the op-amp tail's Vsd - Vdsat at 0 uA.
 VDD VDDA 0 {vdd}
 * references through 10 ohm
 VCMS VCM0 0 0.8
@@ -96,6 +83,10 @@ let x = i(vdm)
 set id00 = $&x
 let x = v(xtia.inn)
 set vn00 = $&x
+let x = 1000 * (abs(@m.xtia.xa.xmpt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xtia.xa.xmpt.msky130_fd_pr__pfet_01v8[vdsat]))
+set tm = $&x
+let x = 1000 * abs(@m.xtia.xa.xmpt.msky130_fd_pr__pfet_01v8[vds])
+set tvsd = $&x
 alter ipd dc = 10u
 op
 let x = v(vtia)
@@ -116,6 +107,8 @@ let vtia_0_v = $v00
 let vtia_10_v = $v10
 let vtia_20_v = $v20
 let idd_ua = $idd
+let tail_margin_mv = $tm
+let tail_vsd_mv = $tvsd
 let iin_20_v = $vi20
 let dac_shift_20_na = ($id20 - $id00) * 1e9
 let inn_shift_20_uv = ($vn20 - $vn00) * 1e6
@@ -126,6 +119,6 @@ if abs(gain_err_20_pct) > abs(gain_err_10_pct)
   let gain_err_pct = gain_err_20_pct
 end
 print rt_ohm rtrim_code vtia_0_v vtia_10_v vtia_20_v gain_err_10_pct gain_err_20_pct gain_err_pct
-print iin_20_v dac_shift_20_na inn_shift_20_uv idd_ua
+print iin_20_v dac_shift_20_na inn_shift_20_uv idd_ua tail_margin_mv tail_vsd_mv
 .endc
 .end

@@ -1,28 +1,7 @@
-tia_noise: in-band (1 Hz to 2 kHz) noise at VTIA of the transresistance stage, thermal and flicker apart
-* An estimate from .noise: ngspice has no periodic noise analysis, so the clocked first integrator
-* is held in P1 as the TIA's load and the noise is that of the continuous-time stage alone.
-* What runs: the `tia` cell with its trim DAC at code 64 (TRIM6 high) and its own bias cell (IBIAS
-* 10 uA || 10 Mohm), the 5 pF + 1 Gohm photodiode model and an AC current source (the noise input)
-* on IIN, references through 10 ohm, and the real first integrator (int1_sc + ota1) held in P1 on
-* VTIA with the top level's estimated wire loads (30 fF on VTIA, 20 fF on IIN).
-* RTRIM: the factory rule (architecture, "Factory code"), as the TIA's AC bench does it: 10 uA is
-* forced through a separate rfstring copy (B held at 0.8 V), R(Tk -> B) is read for k = 0..15 and
-* the code nearest 25 kohm is applied. The operating point is DC-coupled throughout (0 uA
-* photocurrent, VTIA near VCM).
-* Method: one .noise run from 1 Hz to 2 kHz (the band itself, so ngspice's integrated totals are
-* the in-band figures). ngspice reports each device's noise generators apart, already integrated
-* and referred to VTIA; for the kit's MOSFETs (BSIM4) the flicker generator is the '1overf' one,
-* the rest (channel thermal, gate-current shot, the terminal and body resistances) are white.
-* Generators are uncorrelated, so squares add:
-*   flicker of a group = sqrt(sum of its devices' 1overf^2); thermal = sqrt(total^2 - flicker^2)
-* per device, summed in squares over the group. Groups: the op-amp, tap selector, Rz and wiring of
-* the tia cell without its string (tia_*); the rfstring (rf_uv); the trim DAC and the bias cell
-* (dacbias_*). rest_uv is what is left of the total (bench resistors, the held integrator): it
-* checks that no device was left out of the lists below.
-* The string's thermal noise is checked against 4 k T Rt (2 kHz - 1 Hz) with the factory Rt, at
-* the corner's temperature (rf_expect_uv): res_high_po must make noise in .noise.
-* Input-referred current noise at 1 kHz (in_pa_rthz): ngspice's input-referred density, referred to
-* the AC current source on IIN.
+tia_noise: noise at VTIA of the transresistance stage, in band (thermal, flicker) and sampled white noise folded into band
+* Estimates from .noise (ngspice has no periodic noise analysis): the first integrator is held in P1 as the load.
+* The tia cell with its bias cell, trim DAC (code 64), photodiode model and factory RTRIM code; noise input ISIG.
+* Two runs: 1 Hz to 2 kHz (in band) and 1 Hz to 1 GHz (white noise sampled by Cs, folded as 1/250 of its variance).
 .param rb0 = 0 rb1 = 0 rb2 = 0 rb3 = 0
 VDD VDDA 0 {vdd}
 VDDD VDDD 0 {vddd}
@@ -108,18 +87,16 @@ let x = v(vtia)
 set vt = $&x
 let x = v(tk)
 set tc = $&x
-* ---- noise over the band: 1 Hz to 2 kHz, 20 points a decade (1 kHz is a grid point) ----
-noise v(VTIA) ISIG dec 20 1 2k 1
+* ---- in band (to 2 kHz), then wide (to 1 GHz); 20 points a decade, 1 kHz is a grid point ----
+foreach fs 2k 1G
+noise v(VTIA) ISIG dec 20 1 $fs 1
 set pint = $curplot
-* the density plot is the one made just before the integrated one
-setplot previous
-set pden = $curplot
-setplot $pint
+* each device's generators, integrated and referred to VTIA; flicker = '1overf', the rest white
 let tot = onoise_total
-* ---- tia cell without its string: op-amp, tap selector, Rz ----
+* ---- tia cell without its string: op-amp, tap selector ----
 let tf2 = 0
 let tt2 = 0
-foreach d xa.xmpb xa.xmpt xa.xmp7 xsel.xpi0 xsel.xpi1 xsel.xpi2 xsel.xpi3
+foreach d xa.xmpb xa.xcb1 xa.xcb2 xa.xcb3 xa.xmpt xa.xmp7 xsel.xpi0 xsel.xpi1 xsel.xpi2 xsel.xpi3
   let f = onoise_total.m.xtia.{$d}.msky130_fd_pr__pfet_01v8.1overf
   let a = onoise_total.m.xtia.{$d}.msky130_fd_pr__pfet_01v8
   let tf2 = tf2 + f^2
@@ -165,10 +142,12 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let tt2 = tt2 + a^2 - f^2
   end
 end
-* Rz (res_high_po: head and body)
-foreach d rhead rbody
-  let a = onoise_total_r.xtia.xa.xrz.{$d}
-  let tt2 = tt2 + a^2
+* res_high_po (head and body): Rz, the mirror's degeneration, the bias filter
+foreach u xrz xr3 xr4 xrb
+  foreach d rhead rbody
+    let a = onoise_total_r.xtia.xa.{$u}.{$d}
+    let tt2 = tt2 + a^2
+  end
 end
 * ---- the string ----
 let rf2 = 0
@@ -187,19 +166,7 @@ end
 * ---- trim DAC and bias cell ----
 let df2 = 0
 let dt2 = 0
-foreach d xdac.xp0 xdac.xp1
-  let f = onoise_total.m.{$d}.msky130_fd_pr__pfet_01v8.1overf
-  let a = onoise_total.m.{$d}.msky130_fd_pr__pfet_01v8
-  let df2 = df2 + f^2
-  let dt2 = dt2 + a^2 - f^2
-end
-foreach d xdac.xn0 xdac.xn1 xdac.xn2a xdac.xn2b xdac.xnd xbias.xmr1 xbias.xmr2 xbias.xmt xbias.xm1 xbias.xm2 xbias.xmd
-  let f = onoise_total.m.{$d}.msky130_fd_pr__nfet_01v8.1overf
-  let a = onoise_total.m.{$d}.msky130_fd_pr__nfet_01v8
-  let df2 = df2 + f^2
-  let dt2 = dt2 + a^2 - f^2
-end
-foreach u xpd1 xpd2 xpd3 xpd4 xb6u1 xb6u2 xb6u3 xb6u4 xb6u5 xb6u6 xb6u7 xb6u8 xb5u1 xb5u2 xb5u3 xb5u4 xb4u1 xb4u2 xb3u1 xb2u1 xb2u2 xb1u1 xb1u2 xb1u3 xb1u4 xb0u1 xb0u2 xb0u3 xb0u4 xb0u5 xb0u6 xb0u7 xb0u8
+foreach u xpd1 xpd2 xpd3 xpd4 xb5u1 xb5u2 xb5u3 xb5u4 xb4u1 xb4u2 xb3u1 xb2u1 xb2u2 xb1u1 xb1u2 xb1u3 xb1u4 xb0u1 xb0u2 xb0u3 xb0u4 xb0u5 xb0u6 xb0u7 xb0u8 xbxu1 xbxu2 xbxu3 xbxu4 xbxu5 xbxu6 xbxu7 xbxu8
   foreach d xm1 xm2 xm3
     let f = onoise_total.m.xdac.{$u}.{$d}.msky130_fd_pr__pfet_01v8.1overf
     let a = onoise_total.m.xdac.{$u}.{$d}.msky130_fd_pr__pfet_01v8
@@ -207,23 +174,92 @@ foreach u xpd1 xpd2 xpd3 xpd4 xb6u1 xb6u2 xb6u3 xb6u4 xb6u5 xb6u6 xb6u7 xb6u8 xb
     let dt2 = dt2 + a^2 - f^2
   end
 end
-foreach k 0 1 2 3 4 5 6
-  let f = onoise_total.m.xdac.xs{$k}.xin.msky130_fd_pr__nfet_01v8.1overf
-  let a = onoise_total.m.xdac.xs{$k}.xin.msky130_fd_pr__nfet_01v8
+foreach u xmi xmo
+  foreach d xm1 xm2 xm3
+    let f = onoise_total.m.xdac.{$u}.{$d}.msky130_fd_pr__nfet_01v8.1overf
+    let a = onoise_total.m.xdac.{$u}.{$d}.msky130_fd_pr__nfet_01v8
+    let df2 = df2 + f^2
+    let dt2 = dt2 + a^2 - f^2
+  end
+end
+foreach d xdac.xt6p
+  let f = onoise_total.m.{$d}.msky130_fd_pr__pfet_01v8.1overf
+  let a = onoise_total.m.{$d}.msky130_fd_pr__pfet_01v8
   let df2 = df2 + f^2
   let dt2 = dt2 + a^2 - f^2
+end
+foreach d xdac.xrp xdac.xrn xdac.xsxo xdac.xsxd
+  let f = onoise_total.m.{$d}.msky130_fd_pr__pfet_01v8_lvt.1overf
+  let a = onoise_total.m.{$d}.msky130_fd_pr__pfet_01v8_lvt
+  let df2 = df2 + f^2
+  let dt2 = dt2 + a^2 - f^2
+end
+foreach d xdac.xt6n xdac.xnd xbias.xmr1 xbias.xmr2 xbias.xmt xbias.xm1 xbias.xm2
+  let f = onoise_total.m.{$d}.msky130_fd_pr__nfet_01v8.1overf
+  let a = onoise_total.m.{$d}.msky130_fd_pr__nfet_01v8
+  let df2 = df2 + f^2
+  let dt2 = dt2 + a^2 - f^2
+end
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22
+  let f = onoise_total.m.xbias.xmd{$k}.msky130_fd_pr__nfet_01v8.1overf
+  let a = onoise_total.m.xbias.xmd{$k}.msky130_fd_pr__nfet_01v8
+  let df2 = df2 + f^2
+  let dt2 = dt2 + a^2 - f^2
+end
+foreach k 0 1 2 3 4 5
+  foreach d xin xan xbn xon
+    let f = onoise_total.m.xdac.xs{$k}.{$d}.msky130_fd_pr__nfet_01v8.1overf
+    let a = onoise_total.m.xdac.xs{$k}.{$d}.msky130_fd_pr__nfet_01v8
+    let df2 = df2 + f^2
+    let dt2 = dt2 + a^2 - f^2
+  end
+  foreach d xip xap xbp xop
+    let f = onoise_total.m.xdac.xs{$k}.{$d}.msky130_fd_pr__pfet_01v8.1overf
+    let a = onoise_total.m.xdac.xs{$k}.{$d}.msky130_fd_pr__pfet_01v8
+    let df2 = df2 + f^2
+    let dt2 = dt2 + a^2 - f^2
+  end
   foreach d xmo xmd
     let f = onoise_total.m.xdac.xs{$k}.{$d}.msky130_fd_pr__pfet_01v8_lvt.1overf
     let a = onoise_total.m.xdac.xs{$k}.{$d}.msky130_fd_pr__pfet_01v8_lvt
     let df2 = df2 + f^2
     let dt2 = dt2 + a^2 - f^2
   end
-  let f = onoise_total.m.xdac.xs{$k}.xip.msky130_fd_pr__pfet_01v8.1overf
-  let a = onoise_total.m.xdac.xs{$k}.xip.msky130_fd_pr__pfet_01v8
-  let df2 = df2 + f^2
-  let dt2 = dt2 + a^2 - f^2
 end
-* ---- input-referred current density at 1 kHz ----
+* what is left: bench resistors and the held integrator (and a device left out of the lists above)
+let rest2 = abs(tot^2 - tf2 - tt2 - rf2 - df2 - dt2)
+let x = tot
+set vtot = $&x
+let x = tf2
+set vtf2 = $&x
+let x = tt2
+set vtt2 = $&x
+let x = rf2
+set vrf2 = $&x
+let x = df2
+set vdf2 = $&x
+let x = dt2
+set vdt2 = $&x
+let x = rest2
+set vrest2 = $&x
+if $fs eq 2k
+  set tot_2k = $vtot
+  set tf2_2k = $vtf2
+  set tt2_2k = $vtt2
+  set rf2_2k = $vrf2
+  set df2_2k = $vdf2
+  set dt2_2k = $vdt2
+  set rest2_2k = $vrest2
+  setplot previous
+  set pden = $curplot
+  setplot $pint
+else
+  set tt2_1G = $vtt2
+  set rf2_1G = $vrf2
+  set rest2_1G = $vrest2
+end
+end
+* ---- input-referred current density at 1 kHz, from the in-band run's density plot ----
 setplot $pden
 let fr = frequency
 let nf = length(fr)
@@ -242,17 +278,22 @@ let x = onoise_spectrum[ibest] * 1e9
 set onn = $&x
 let x = fr[ibest]
 set fin = $&x
-setplot $pint
-* ---- figures, uV rms at VTIA over 1 Hz to 2 kHz ----
-let tia_total_uv = 1e6 * tot
-let tia_flicker_uv = 1e6 * sqrt(tf2)
-let tia_thermal_uv = 1e6 * sqrt(tt2)
-let rf_uv = 1e6 * sqrt(rf2)
-let dacbias_flicker_uv = 1e6 * sqrt(df2)
-let dacbias_thermal_uv = 1e6 * sqrt(dt2)
-let all_flicker_uv = 1e6 * sqrt(tf2 + df2)
-let all_thermal_uv = 1e6 * sqrt(tot^2 - tf2 - df2)
-let rest_uv = 1e6 * sqrt(abs(tot^2 - tf2 - tt2 - rf2 - df2 - dt2))
+* ---- figures, uV rms at VTIA; in band 1 Hz to 2 kHz, folded = 1/250 of the white variance to 1 GHz ----
+let tia_total_uv = 1e6 * $tot_2k
+let tia_flicker_uv = 1e6 * sqrt($tf2_2k)
+let tia_thermal_uv = 1e6 * sqrt($tt2_2k)
+let rf_uv = 1e6 * sqrt($rf2_2k)
+let dacbias_flicker_uv = 1e6 * sqrt($df2_2k)
+let dacbias_thermal_uv = 1e6 * sqrt($dt2_2k)
+let all_flicker_uv = 1e6 * sqrt($tf2_2k + $df2_2k)
+let all_thermal_uv = 1e6 * sqrt(abs($tot_2k^2 - $tf2_2k - $df2_2k))
+let rest_uv = 1e6 * sqrt($rest2_2k)
+let tia_opamp_folded_uv = 1e6 * sqrt($tt2_1G / 250)
+let rf_folded_uv = 1e6 * sqrt($rf2_1G / 250)
+let tia_folded_uv = 1e6 * sqrt(($tt2_1G + $rf2_1G) / 250)
+let tia_wide_uv = 1e6 * sqrt($tt2_1G)
+let rf_wide_uv = 1e6 * sqrt($rf2_1G)
+let load_wide_uv = 1e6 * sqrt($rest2_1G)
 let rtrim_code = $sc
 let rt_ohm = $sr
 let temp_c = $tc
@@ -262,6 +303,8 @@ let in_pa_rthz = $inn
 let vtia_nv_rthz = $onn
 let f_in_hz = $fin
 let vtia_dc_v = $vt
-print tia_total_uv tia_thermal_uv tia_flicker_uv rf_uv rf_expect_uv rf_ratio dacbias_thermal_uv dacbias_flicker_uv all_thermal_uv all_flicker_uv rest_uv in_pa_rthz vtia_nv_rthz f_in_hz rtrim_code rt_ohm temp_c vtia_dc_v
+print tia_total_uv tia_thermal_uv tia_flicker_uv rf_uv rf_expect_uv rf_ratio dacbias_thermal_uv dacbias_flicker_uv all_thermal_uv all_flicker_uv rest_uv
+print tia_folded_uv tia_opamp_folded_uv rf_folded_uv tia_wide_uv rf_wide_uv load_wide_uv
+print in_pa_rthz vtia_nv_rthz f_in_hz rtrim_code rt_ohm temp_c vtia_dc_v
 .endc
 .end
