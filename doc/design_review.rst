@@ -1,38 +1,130 @@
-rolux: cases from the second review of the plan
-===============================================
+rolux review table
+==================
 
-Two cases found by reading the plan and the specification held for the plan as it was written.
-Both were dealt with by changing the plan before any circuit was built; the changes are in the
-project's signal-chain conventions ("rolux signal chain: conventions that every block keeps",
-section "Changes to the plan"), and the project's review table ("rolux review table") names what
-covers each.
+The project's one table of review findings: the design review of the plan (DR 1-8), its second
+review (cases 1 and 2) and the review of the first circuit (R1-R12). For each finding, what in this
+tree covers it: a bench, a row (judged by ``signoff run`` in CI), a test, or a recorded run outside
+CI. "Pending" means the row or part stands in ``signoff/pending`` with its figure. Figures name their
+source: schematic, extracted (the drawn first-integrator core), or a hand calculation.
 
-Case 1: the sampler's charge through the string's tap offsets the zero-current code
------------------------------------------------------------------------------------
+Design review of the plan
+-------------------------
 
-The plan took VTIA from a tap of the feedback string. The swap sampler draws about 1 pC from VTIA
-every half clock; with the tap up to about 4.8 kohm from the op-amp's output at the slow corner, the
-dips that this charge makes are corrected by the loop only on average, so the level that the
-sampler sees sits a few mV high. That is a systematic offset near -200 nA, about half of the trim
-range, on top of the random offset that the trim must take, and a static offset bench would not
-show it.
+.. list-table::
+   :header-rows: 1
+   :widths: 22 55 23
 
-Now the taps select the op-amp's inverting input (Cf is returned there too), and the sampler sits
-on the op-amp's output, so no sampler charge flows through the string. What remains is the
-op-amp's own recovery from the sampler's load within each phase. The whole-circuit bench prints the
-zero-current code's offset as an input current (``dc_step.offset_low_na``), which holds every
-systematic offset of the channel, clocked ones included. Budgeting that residue and passing it to
-the model waits for the model; it stands on the pending list.
+   * - finding
+     - what covers it
+     - state
+   * - DR 1: 20 uA overloads the modulator at the slow corners
+     - tapped ``rfstring`` and ``tia`` (taps select the op-amp input); the factory-code search in
+       ``dc_step``, ``full_scale``, ``tia_ac``, ``tia_noise``, ``offset_blocks``; rows
+       ``full_scale_density`` and ``full_scale_error`` (every corner)
+     - covered; the model's recovery from 25 uA comes with the model (pending ``model``)
+   * - DR 2: start-up and overload leave the integrators clipped
+     - RST on ``int1_sc``, ``int2_sc`` and ``comparator``; the comparator skips the first decision
+       after release and gives B = 1 (R8); bench ``startup`` from both rails, row ``startup_clocks``
+     - covered; the logic's reset and overload handling come with the logic (pending)
+   * - DR 3: SC CMFB refresh too weak for 10 mV in 5 us
+     - refresh in both phases (ratio 1.5) in ``ota1`` and ``ota2``; ``ota1_cmfb``/``ota2_cmfb`` from
+       either rail with the real clock generator; the four locked rows; the same in 10 mismatch
+       samples (``*_cmfb_*_mismatch``)
+     - covered (ota1 extracted)
+   * - DR 4: AC rows without a DC operating point
+     - pseudo-resistors on each CMFB control node; ``tia_ac``, ``ota1_ac``, ``ota2_ac`` break the loop
+       bench-side with the clocks held and print the DC point; the transient cross-check is
+       ``int1_settle`` (overshoot and the phase margin it implies)
+     - covered
+   * - DR 5: calibration residual can exceed 15 nA
+     - ``trimdac`` sign and magnitude from repeated units; ``trimdac_dc`` with rows ``trimdac_lsb``,
+       ``trimdac_compliance``, ``trimdac_dnl32`` and ``trimdac_dnl64`` (30 mismatch samples)
+     - covered for the DAC; the threshold, k/k+1 trial and 4096-clock residual come with the logic
+       and the model (pending)
+   * - DR 6: flicker noise left out
+     - lvt input pairs sized for flicker; ``tia_noise`` and ``ota1_noise`` with flicker and thermal
+       apart at every corner; rows at the budget's lines; the noise budget table in the
+       signal-chain page
+     - covered; ``ota1_thermal_noise`` pending
+   * - DR 7: reference source impedance distorts the input
+     - references through 10 ohm in every bench; ``int1_refload`` prints each reference's current per
+       volt of VTIA at every corner
+     - covered as a bench figure; its use in the model is pending (``model``)
+   * - DR 8: CI time
+     - lean whole-channel decks, ``minutes`` per bench; planted faults on short benches; ``.ci/run``
+       prints each bench's time and CI's time
+     - covered
 
-Case 2: the corner row's ideal code was taken from VTIA itself
---------------------------------------------------------------
+Second review of the plan
+-------------------------
 
-The plan measured Rt as the change of V(VTIA) over the 10 uA step. Any gain error of the TIA or
-the sampler then moves the measured Rt and the converted code together, so the corner row would
-report no error where the code is off by more than the 1 % limit.
+Case 1, the sampler's charge through the string's tap offsets the zero-current code. Now the taps
+select the op-amp's inverting input and the sampler sits on the op-amp's output (signal-chain page,
+"Changes to the plan", 1). ``dc_step`` prints ``offset_low_na`` (row ``zero_offset``), which holds
+every systematic offset of the channel, clocked ones included; ``tia_settle`` measures what is left
+of the sampler's kick at each sampling instant (row ``tia_sample_settle``, pending). Feeding the
+residue to the model comes with the model.
 
-Now Rt comes from the resistor alone: before the transient, the deck forces 10 uA through a copy
-of the string cell (``rfstring``) at the same corner, reads R(Tk to B) for every code, picks the
-factory code nearest 25 kohm and uses that R as the corner's Rt. The bench prints the V(VTIA)-based
-figure beside it (``dc_step.rt_from_vtia_ohm``), so the gain error that the old method would have
-hidden can be read.
+Case 2, the corner row's ideal came from VTIA itself. Now Rt comes from a copy of ``rfstring`` with
+10 uA forced, in each deck's control block; ``dc_step`` prints ``rt_from_vtia_ohm`` beside it, and
+``tia_dc`` (row ``tia_dc_gain``) holds the TIA's DC transresistance within 0.2 % of the string
+copy.
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 55 23
+
+   * - finding
+     - what covers it
+     - state
+   * - R1: the TIA's wideband noise is sampled and folds into band
+     - ``tia_noise`` integrates the TIA's and the string's white noise at VTIA to 1 GHz and folds
+       1/250 of it into band; row ``tia_folded_noise`` (2.3 uV)
+     - met at every corner (schematic)
+   * - R2: flicker over its lines by 4 to 15 times
+     - redesigned TIA op-amp (degenerated mirror), ``ota1`` (degenerated static sinks and loads,
+       tail on the CMFB), trim DAC (sign and magnitude: nothing reaches IIN at code 64); rows
+       ``tia_flicker_noise``, ``ota1_flicker_noise``, ``dacbias_flicker_noise``, and the thermal rows
+     - flicker met at every corner; ``ota1_thermal_noise`` pending after three recorded attempts
+       (design failures, noise)
+   * - R3: OTA sinks no larger than the tail
+     - ``ota1``: sink/tail 11/8 = 1.375 by construction; ``int1_settle`` (row) shows the full step
+     - met on the schematic at every corner (1.375 to 1.394, recorded runs); ``int1_settle`` on the
+       extracted core pending
+   * - R4: OTA2's swing short of x2's peaks
+     - ``int2_sc`` scaled to K2 = 0.167 V (Cs2 3, Cr2 1 units); rows ``int2_step``,
+       ``ota2_phase_margin``; the swing margin in the signal-chain page
+     - covered (x2 peak 0.28 V at ss_cold against OTA2's 0.66 V)
+   * - R5: MIM plates reversed
+     - every ``cap_mim_m3_1`` top plate on the high-impedance node in ``tia``, ``ota1``,
+       ``int1_sc``, ``ota2``, ``int2_sc``; bottom-plate parasitics as marked estimated wire loads,
+       from the extracted layout in the drawn core; LVS compares the plates in order
+     - covered
+   * - R6: the clock generator's bench load is not the real one
+     - ``clkgen_tran`` and ``comparator_tran`` carry the real integrators, OTAs and comparator;
+       gap rows
+     - met at every corner (schematic)
+   * - R7: the TIA's tail at the edge of saturation
+     - ``tia_dc`` prints the tail's Vsd - Vdsat; rows ``tia_tail_margin`` and
+       ``tia_tail_margin_1v60`` (ss_cold at 1.60 V)
+     - met (63 mV at 1.60 V, ss_cold)
+   * - R8: start-up takes 17 clocks at tt
+     - the comparator forces B = 1 for the first clock after RST's release; ``startup``, row
+       ``startup_clocks``
+     - met at every corner
+   * - R9: the simulator's tolerance is the default
+     - ``dc_step`` at tt at reltol 1e-4 outside CI, both runs recorded in the design failures
+     - 0.030 %FS and 0 nA apart: CI keeps the default; microvolt benches set 1e-4 themselves
+   * - R10: two document folders and two review tables
+     - one folder ``doc/``, this table
+     - done
+   * - R11: CI installs into the system Python
+     - ``.ci/run`` makes a virtual environment under ``build/`` (python3-venv from apt if needed)
+     - done
+   * - R12: the factory code's range is one-sided
+     - the 1.4 dB at the res-low corner counted in the noise budget (signal-chain page, "Factory
+       code range at the resistor extremes")
+     - counted; the string is unchanged
