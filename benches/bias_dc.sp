@@ -1,8 +1,5 @@
-* bias_dc: the bias cell's four 5 uA sinks at a held drain level and over the drain range
-* IBIAS: 10 uA bench current in parallel with 10 Mohm, from VDDA. Each sink pin is held by a DC
-* source at 1.0 V, the level of the pfet diode that takes it in the receiving block; one sink (IB_TIA)
-* is then swept from 0.4 V to 1.4 V, the others held, for the worst change of current.
-* Operating point: plain DC (.op and .dc); the cell is static, with no capacitor-only node.
+bias_dc: the bias cell's sink currents at a held drain, and the TIA sink over 0.4 to 1.4 V
+* each sink pin held at 1.0 V (the level of the pfet diode that takes it in its block)
 VDDA vdda 0 {vdd}
 VSNS vdda vddac 0
 IREF vdda ibias 10u

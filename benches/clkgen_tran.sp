@@ -1,10 +1,5 @@
-* clkgen_tran: non-overlap gaps, delayed-phase delays, comparator-clock timing and VDDD current
-* The real clkgen, driven by a 1 MHz pulse (0 to vddd, 1 ns edges) through 50 ohm, loaded by the estimated
-* switch-gate load of both integrators (0.3 pF on each of P1 P1B P1D P1DB P2 P2B P2D P2DB) and by the real
-* comparator on CLKC (inputs at 0.8 V +- 1 mV through 2 kohm, B and BB loaded by 0.1 pF each).
-* Four clocks; timing is read on clocks 2 and 3, at 50 % of vddd. iddd_ua is the mean VDDD current of
-* clkgen and comparator together over clocks 1 to 3 (whole clocks); the two are also printed apart.
-* Transient only: the operating point is the .tran start (both clocks held by the pulse at 0).
+clkgen_tran: non-overlap gaps, delayed phases, comparator clock and VDDD current, real phase loads
+* timing read on clocks 1 and 2 at 50 % of vddd; iddd_ua: clkgen and comparator over clocks 1 and 2
 VDDD vddd 0 {vddd}
 VSC vddd vddd_clk 0
 VSM vddd vddd_cmp 0
@@ -17,53 +12,68 @@ RHI vhi 0 1Meg
 VCK ck_s 0 PULSE(0 {vddd} 0 1n 1n 499n 1u)
 RCK ck_s clk 50
 XCG clk p1 p1b p1d p1db p2 p2b p2d p2db clkc vddd_clk 0 clkgen
-CL1 p1 0 0.3p
-CL2 p1b 0 0.3p
-CL3 p1d 0 0.3p
-CL4 p1db 0 0.3p
-CL5 p2 0 0.3p
-CL6 p2b 0 0.3p
-CL7 p2d 0 0.3p
-CL8 p2db 0 0.3p
-VIP ip_s 0 0.8005
-VIN in_s 0 0.7995
-RIP ip_s inp 2k
-RIN in_s inn 2k
-CIP inp 0 0.5p
-CIN inn 0 0.5p
-XCMP inp inn clkc 0 b bb vddd_cmp 0 comparator
-CB b 0 0.1p
-CBB bb 0 0.1p
-.save v(clk) v(p1) v(p1d) v(p2) v(p2d) v(clkc) v(vh) v(vlo) v(vhi) i(vsc) i(vsm) i(vddd)
-.tran 0.05n 4u
+* real phase loads: both integrators with their OTAs and the comparator, wired as in the top level,
+* in a closed loop at the 0 uA level (VTIA held at VCM); references through 10 ohm, bias from 10 uA
+VDDA vdda 0 {vdd}
+VCMS vcm_s 0 0.8
+RCM vcm_s vcm 10
+VRNS vrefn_s 0 0.55
+RRN vrefn_s vrefn 10
+VRPS vrefp_s 0 1.175
+RRP vrefp_s vrefp 10
+IBS 0 ibias 10u
+RBS ibias 0 10Meg
+XBIAS ibias vdda ib1 ib2 vdda vdda 0 bias
+VTIA vtia 0 0.8
+VRST rst 0 0
+XI1 vtia vrefn vrefp vcm b bb rst p1 p1b p1d p1db p2 p2b p2d p2db s1p s1n o1p o1n vdda 0 int1_sc
+XA1 s1p s1n o1p o1n vcm p1 p1b p2 p2b ib1 vdda 0 ota1
+XI2 o1p o1n vrefn vrefp vcm b bb rst p1 p1b p1d p1db p2 p2b p2d p2db s2p s2n o2p o2n vdda 0 int2_sc
+XA2 s2p s2n o2p o2n vcm p1 p1b p2 p2b ib2 vdda 0 ota2
+XCMP o2p o2n clkc rst b bb vddd_cmp 0 comparator
+* the top level's estimated wire loads
+CW2 o1p 0 20f
+CW3 o1n 0 20f
+CW4 o2p 0 20f
+CW5 o2n 0 20f
+CW6 b 0 30f
+CW7 bb 0 30f
+.ic v(o1p)=0.8 v(o1n)=0.8 v(s1p)=0.8 v(s1n)=0.8 v(o2p)=0.8 v(o2n)=0.8 v(s2p)=0.8 v(s2n)=0.8
+.save v(clk) v(p1) v(p1b) v(p1d) v(p2) v(p2b) v(p2d) v(clkc) v(vh) v(vlo) v(vhi) i(vsc) i(vsm) i(vddd)
+.tran 0.1n 3u
 .control
 run
-* P2 -> P1 (clock start) and P1 -> P2 (clock middle), at 2 us and 3 us
-meas tran t21a_f when v(p2)=v(vh) fall=1 td=1.9u
-meas tran t21a_r when v(p1)=v(vh) rise=1 td=1.9u
-meas tran t12a_f when v(p1)=v(vh) fall=1 td=2.4u
-meas tran t12a_r when v(p2)=v(vh) rise=1 td=2.4u
-meas tran t21b_f when v(p2)=v(vh) fall=1 td=2.9u
-meas tran t21b_r when v(p1)=v(vh) rise=1 td=2.9u
-meas tran t12b_f when v(p1)=v(vh) fall=1 td=3.4u
-meas tran t12b_r when v(p2)=v(vh) rise=1 td=3.4u
+* P2 -> P1 (clock start) and P1 -> P2 (clock middle), at 1 us and 2 us
+meas tran t21a_f when v(p2)=v(vh) fall=1 td=0.9u
+meas tran t21a_r when v(p1)=v(vh) rise=1 td=0.9u
+meas tran t12a_f when v(p1)=v(vh) fall=1 td=1.4u
+meas tran t12a_r when v(p2)=v(vh) rise=1 td=1.4u
+meas tran t21b_f when v(p2)=v(vh) fall=1 td=1.9u
+meas tran t21b_r when v(p1)=v(vh) rise=1 td=1.9u
+meas tran t12b_f when v(p1)=v(vh) fall=1 td=2.4u
+meas tran t12b_r when v(p2)=v(vh) rise=1 td=2.4u
 * delayed phases, both edges
-meas tran p1d_r when v(p1d)=v(vh) rise=1 td=1.9u
-meas tran p1d_f when v(p1d)=v(vh) fall=1 td=2.4u
-meas tran p2d_f when v(p2d)=v(vh) fall=1 td=1.9u
-meas tran p2d_r when v(p2d)=v(vh) rise=1 td=2.4u
+meas tran p1d_r when v(p1d)=v(vh) rise=1 td=0.9u
+meas tran p1d_f when v(p1d)=v(vh) fall=1 td=1.4u
+meas tran p2d_f when v(p2d)=v(vh) fall=1 td=0.9u
+meas tran p2d_r when v(p2d)=v(vh) rise=1 td=1.4u
 * comparator clock
-meas tran tck_r when v(clkc)=v(vh) rise=1 td=1.9u
-meas tran tck_f when v(clkc)=v(vh) fall=1 td=2.4u
-* edges of P1 into its 0.3 pF load, 10 % to 90 %
-meas tran e_r1 when v(p1)=v(vlo) rise=1 td=1.9u
-meas tran e_r2 when v(p1)=v(vhi) rise=1 td=1.9u
-meas tran e_f1 when v(p1)=v(vhi) fall=1 td=2.4u
-meas tran e_f2 when v(p1)=v(vlo) fall=1 td=2.4u
+meas tran tck_r when v(clkc)=v(vh) rise=1 td=0.9u
+meas tran tck_f when v(clkc)=v(vh) fall=1 td=1.4u
+* edges of P1 into its load, 10 % to 90 %
+meas tran e_r1 when v(p1)=v(vlo) rise=1 td=0.9u
+meas tran e_r2 when v(p1)=v(vhi) rise=1 td=0.9u
+meas tran e_f1 when v(p1)=v(vhi) fall=1 td=1.4u
+meas tran e_f2 when v(p1)=v(vlo) fall=1 td=1.4u
+* P1B and P2B, the heaviest loads (pfet halves of the transmission gates)
+meas tran eb_r1 when v(p1b)=v(vlo) rise=1 td=1.4u
+meas tran eb_r2 when v(p1b)=v(vhi) rise=1 td=1.4u
+meas tran ec_r1 when v(p2b)=v(vlo) rise=1 td=0.9u
+meas tran ec_r2 when v(p2b)=v(vhi) rise=1 td=0.9u
 * currents
-meas tran idd_all avg i(vddd) from=1u to=4u
-meas tran idd_clk avg i(vsc) from=1u to=4u
-meas tran idd_cmp avg i(vsm) from=1u to=4u
+meas tran idd_all avg i(vddd) from=1u to=3u
+meas tran idd_clk avg i(vsc) from=1u to=3u
+meas tran idd_cmp avg i(vsm) from=1u to=3u
 let g = vector(4)
 let g[0] = (t21a_r - t21a_f)*1e9
 let g[1] = (t12a_r - t12a_f)*1e9
@@ -97,7 +107,9 @@ print p1d_delay_min_ns p1d_delay_max_ns p2d_delay_min_ns p2d_delay_max_ns p1d_ri
 print clkc_rise_after_p2_fall_ns clkc_rise_after_p2d_fall_ns clkc_rise_before_p1_rise_ns clkc_fall_before_p2_rise_ns
 let p1_rise_ns = (e_r2 - e_r1)*1e9
 let p1_fall_ns = (e_f2 - e_f1)*1e9
-print p1_rise_ns p1_fall_ns
+let p1b_rise_ns = (eb_r2 - eb_r1)*1e9
+let p2b_rise_ns = (ec_r2 - ec_r1)*1e9
+print p1_rise_ns p1_fall_ns p1b_rise_ns p2b_rise_ns
 print iddd_ua iddd_clkgen_ua iddd_comparator_ua
 .endc
 .end

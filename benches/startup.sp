@@ -1,44 +1,18 @@
 rolux startup: whole channel from either supply rail, RST for clocks 0-15, clocks to steady state after release
-* What it runs (conventions of the project's signal-chain page; design review DR 2):
-* - the whole channel ip/rolux.spice on transistors in the dc_step fixture (benches/channel_bench.inc):
-*   supplies from {vdd} and {vddd}; references VCM 0.800, VREFN 0.550, VREFP 1.175 V through 10 ohm;
-*   IBIAS 10 uA with 10 Mohm; CLK 1 MHz, 0 to {vddd}, 1 ns edges, 50 ohm, clock n starting at n us;
-*   RST high for clocks 0-15 (released at 16 us, 1 ns edge, 50 ohm); trim held at code 64;
-* - photodiode: 0 uA throughout (5 pF and 1 Gohm from the fixture, no current source);
-* - factory code RTRIM: found before each transient as in dc_step (10 uA through a separate copy of
-*   the string, the code whose R(Tk -> B) is nearest 25 kohm).
-* Start (.ic without uic: the operating point is solved with the listed nodes held, so the bias,
-*   the TIA, VTIA and the clock generator start settled; the listed nodes are released at t = 0):
-*   - both integrators' outputs (xdut.o1p/o1n, xdut.o2p/o2n) and summing nodes (xdut.s1p/s1n,
-*     xdut.s2p/s2n; RST shorts each to its output) at the rail vst;
-*   - each OTA's CMFB capacitors hold the charge they would after the outputs sat at the rail: the
-*     output-side plates of Cc and of the four Cs_cm (apo, ano, bpo, bno) at vst, the control-side
-*     plates and CMC (cmc, apc, anc, bpc, bnc) at vbi = 0.75 V, the control node's rest level (VBN),
-*     as in the ota1_cmfb and ota2_cmfb benches. The stored common-mode error is the full rail - VCM.
-*   - every other node (Cs and Cr plates, the comparator, the TIA) starts at the operating point.
-*   CLK is low at t = 0 (its pulse starts at 0 V), so the operating point is solved in P2 (seen in
-*   the run log: P2 high, P1 low); the Cs_cm set whose plates P2 switches to VCM and VBN gives up its
-*   rail charge through those switches at t = 0, while Cc and the other set keep theirs.
-*   First transient: vst = {vdd} (VDDA); second: vst = 0, by alterparam and reset.
-* Record: each run writes the bitstream, the integrator outputs' differences and common modes and the
-* summing nodes' common modes over 80 clocks (RST 0-15, then 64 clocks, 16-79) to startup_vdd.wr and
-* startup_gnd.wr; factory.txt holds the RTRIM code, Rt, VDDA and VDDD. The post script
-* (benches/startup_post.py) reads the states once a clock and counts clocks from the release to
-* steady state; its criterion is written there. Why 64 clocks after the release and not fewer: the
-* steady loop at 0 uA puts a one about every 10 clocks and its states wander by up to about 0.13 V
-* from one such cycle to the next, so the steady band is taken over the last 32 clocks (three
-* cycles), and the clocks before that window must leave room for a start transient of about 20
-* clocks (seen at tt) to be measured rather than voided.
+* the dc_step fixture at 0 uA, trim 64, factory RTRIM as in dc_step; two 80-clock runs (RST 0-15, then
+* 64 clocks), integrator and CMFB charge started at VDDA, then at 0 V; the post script
+* (startup_post.py) holds the criterion. .ic without uic: only the listed nodes are held for the
+* operating point and released at t = 0; CLK is low then, so the start is in P2.
 .param vst = {vdd}
 .param vbi = 0.75
 
 .include $ROOT/ip/rolux.spice
 .include $ROOT/benches/channel_bench.inc
 
-* integrators' outputs and summing nodes at the rail
+* integrators' outputs and summing nodes (RST shorts each to its output) at the rail vst
 .ic v(xdut.o1p)={vst} v(xdut.o1n)={vst} v(xdut.s1p)={vst} v(xdut.s1n)={vst}
 .ic v(xdut.o2p)={vst} v(xdut.o2n)={vst} v(xdut.s2p)={vst} v(xdut.s2n)={vst}
-* ota1's CMFB charge: output-side plates at the rail, control side at VBN
+* ota1's CMFB charge: output-side plates of Cc and Cs_cm at the rail, control side and CMC at VBN
 .ic v(xdut.xa1.apo)={vst} v(xdut.xa1.ano)={vst} v(xdut.xa1.bpo)={vst} v(xdut.xa1.bno)={vst}
 .ic v(xdut.xa1.cmc)={vbi} v(xdut.xa1.apc)={vbi} v(xdut.xa1.anc)={vbi} v(xdut.xa1.bpc)={vbi} v(xdut.xa1.bnc)={vbi}
 * ota2's CMFB charge, likewise

@@ -167,7 +167,7 @@ end
 let df2 = 0
 let dt2 = 0
 foreach u xpd1 xpd2 xpd3 xpd4 xb5u1 xb5u2 xb5u3 xb5u4 xb4u1 xb4u2 xb3u1 xb2u1 xb2u2 xb1u1 xb1u2 xb1u3 xb1u4 xb0u1 xb0u2 xb0u3 xb0u4 xb0u5 xb0u6 xb0u7 xb0u8 xbxu1 xbxu2 xbxu3 xbxu4 xbxu5 xbxu6 xbxu7 xbxu8
-  foreach d xm1 xm2 xm3
+  foreach d xm1 xm2 xm3 xm4 xm5
     let f = onoise_total.m.xdac.{$u}.{$d}.msky130_fd_pr__pfet_01v8.1overf
     let a = onoise_total.m.xdac.{$u}.{$d}.msky130_fd_pr__pfet_01v8
     let df2 = df2 + f^2

@@ -2,7 +2,7 @@
 
 - ip/rfstring.spice whole: 96 identical res_high_po units (one a step, 78 + 2 in parallel for the rest);
 - ip/tia.spice, between its 'begin generated' and 'end generated' marks: the 16 tap slices;
-- ip/trimdac.spice, between its marks: the bit units of the trim DAC.
+- ip/trimdac.spice, between its marks: the unit diode and bit units of the trim DAC.
 Everything else in tia.spice and trimdac.spice is hand-written.
 
     python3 ip/gen_regular.py           rewrite the three files' generated parts
@@ -58,20 +58,21 @@ def tapslices():
 def trimdac_units():
     out = []
     for n in range(1, 5):
-        out.append(f"XPD{n} PREF PREF VDDA VDDA trimdac_unit $ unit diode {n} of 4")
-    for bit in (6, 5, 4, 3):
+        out.append(f"XPD{n} IB_DAC IB_DAC VDDA VDDA trimdac_unit $ unit diode {n} of 4: the bias cell's 200 nA")
+    for bit in (5, 4, 3):
         units = 2 ** (bit - 3)
         out.append(f"* ---- bit {bit}: {50 * units} nA = {units} unit{'s' if units > 1 else ''} in parallel ----")
         for n in range(1, units + 1):
-            out.append(f"XB{bit}U{n} S{bit} PREF VDDA VDDA trimdac_unit $ bit {bit} unit {n} of {units}")
-    for bit in (2, 1, 0):
-        units = 2 ** (3 - bit)
+            out.append(f"XB{bit}U{n} S{bit} IB_DAC VDDA VDDA trimdac_unit $ bit {bit} unit {n} of {units}")
+    for bit in (2, 1, 0, "X"):
+        units = 2 ** (3 - bit) if bit != "X" else 8
         amps = 50 / units
-        out.append(f"* ---- bit {bit}: {amps:g} nA = {units} units in series ----")
+        name = f"bit {bit}" if bit != "X" else "extra LSB"
+        out.append(f"* ---- {name}: {amps:g} nA = {units} units in series ----")
         for n in range(1, units + 1):
             drain = f"S{bit}" if n == units else f"B{bit}N{n}"
             source = "VDDA" if n == 1 else f"B{bit}N{n - 1}"
-            out.append(f"XB{bit}U{n} {drain} PREF {source} VDDA trimdac_unit $ bit {bit} stack {n} of {units}")
+            out.append(f"XB{bit}U{n} {drain} IB_DAC {source} VDDA trimdac_unit $ {name} stack {n} of {units}")
     return out
 
 
