@@ -143,13 +143,27 @@ edges): top-plate switches run on P1/P2, bottom-plate switches on P1D/P2D, so th
 opens first. xB are the inverses (for PMOS halves of transmission gates). CLKC rises at the end of P2
 (in the gap before P1) and falls before P2 rises: the comparator decides at the start of each clock,
 on int2's output as P2 left it, and its SR latch holds B and BB through that whole clock. Bit n is B
-during clock n (read at n us + 400 ns).
+during clock n (read at n us + 400 ns). With the real switch gates as loads the gap is 5.8 to 8.5 ns
+over the corners (`clkgen_tran`).
+
+RST is released at a clock's start (CLK's rise, before CLKC rises). RST high holds B = 0 and no
+evaluation; in the first clock after the release the comparator skips its decision and gives B = 1
+(a flag of two static NOR latches, set by RST, cleared over the next CLKC edges), then decides
+normally. From x1 = x2 = 0 at 0 uA a first 1 puts the loop on its 0 uA orbit at once; a first 0
+costs about 17 clocks (the first cut's start-up). A release later in the clock than CLKC's fall
+gives no forced bit.
 
 ## Bias
 
-`bias` takes IBIAS (10 uA into a diode-connected nfet) and sinks 5 uA from each of IB_TIA, IB1, IB2
-and IB_DAC (nfet mirror drains). Each block takes its current at its IB pin into a diode-connected
-pfet of its own and mirrors from there. No block has a self-biased loop.
+`bias` takes IBIAS (10 uA into a diode of two W 5/L 10 nfet units) and sinks 5 uA from each of
+IB_TIA, IB1 and IB2 (one unit each) and 200 nA from IB_DAC (22 units in series with one gate). Each
+block takes its current at its IB pin into a diode-connected pfet of its own and mirrors from there.
+No block has a self-biased loop.
+
+Trim DAC: I(into IOUT) = (code - 64) x 6.25 nA, made as sign and magnitude. The magnitude
+|code - 64| (TRIM[5:0] when TRIM6 = 1; not(TRIM[5:0]) + 1 LSB when TRIM6 = 0) comes from one array of
+50 nA pfet units and is sourced into IOUT, or sunk from it through a 1:1 nfet mirror. At code 64 no
+DAC current reaches IIN; the DAC's error and noise scale with |code - 64|. VDDA 0.6 uA.
 
 ## Changes to the plan
 

@@ -114,8 +114,10 @@ schematic simulations (`signoff sim signoff/rolux.toml BENCH --corner C --sample
    near -0.33 V; the first decision is taken on x2 at about 0, so it is the comparator's offset
    that picks it. At tt the first bit is 0 and then two ones follow, x2 swings to -0.745 V (steady
    range down to about -0.35 V), and the loop is back at clock 32, where dc_step's first window
-   opens. Not fixed yet; a reset that leaves the integrators at the 0 uA state, or a first forced
-   bit, are the candidates.
+   opens. Fixed by a forced first bit (clock generator, comparator and bias, 11): 1 clock at tt.
+   What remains at ff_cold (12 clocks from either rail) is int2's summing-node common mode, which
+   drifts from 0.791 V into a 0.749 to 0.773 V band after the release; the bits are right from the
+   first clock. In the pending list.
 
 ## Noise (estimates from .noise; benches tia_noise and ota1_noise)
 
@@ -167,6 +169,30 @@ schematic simulations (`signoff sim signoff/rolux.toml BENCH --corner C --sample
 4. comparator bench: the output-flip measure found nothing when the bit did not change, which voided
    the run. Fix: t_decide is taken on the buffered latch nodes, which switch at every decision;
    t_flip is measured only when both flips happened.
+
+7. Trim DAC and bias flicker 3.5 uV at VTIA against 0.8 (design review R2): at code 64 the DAC
+   sourced 400 nA and sank 400 nA, both carrying the noise of small 200 nA copies in weak inversion.
+   Fix: sign and magnitude inside the cell, the reference straight from the bias cell: 0.0125 uV at
+   code 64 and at most 0.78 uV at full scale (tt, a private copy of `tia_noise` at each code);
+   `dacbias_flicker_uv` 0.15 to 0.18 uV at code 64 over the corners.
+8. LSB 5.25 to 5.48 nA with a 25-unit series reference: the stack carries about 14 % less than 1/N
+   of a unit. Fix: 22 units: 5.97 to 6.23 nA. The 14 % is read at the four corners only; a
+   different stack length would need it read again.
+9. DNL at the 32 carry, mean + 3 sd 0.504 LSB over 30 samples with W 1/L 60 units (every sample
+   within 0.5, the 3-sigma target of DR 5 not). Fix: W 1.5/L 90 units (five L 18): worst 0.198,
+   mean + 3 sd 0.25.
+10. Clock generator gap 5.27 ns at ff_cold under the real phase loads (design review R6): they are
+    lighter than the 0.3 pF of the first bench, so edges are faster. Fix: feedback resistors l = 48:
+    5.8 to 8.5 ns.
+11. Forced first bit, first try: a master-slave flag clocked on CLKC raced (whole channel at tt,
+    12 and then 25 clocks): RST's 0 passed through as CLKC rose. Second try, the master clocked two
+    gates late: at ff_cold from VDDA a wrong B = 1 at clock 28 (x2 = -0.104 V): the small keeper
+    node was kicked past its threshold at a CLKC edge. Fix: the flag as two static cross-coupled
+    NOR latches, every node driven at all times; B = 1 in the first clock only, at every release
+    time swept over 0.7 to 1.2 us at ff_cold.
+12. `clkgen_tran` with the real loads took 4 min 35 s: now 3 us at a 0.1 ns step (gap within
+    0.02 ns of the finer run). A 0.2 ns step gave a wrong offset in `comparator_offset`
+    (-1.39 mV against -0.02).
 
 ## Benches
 
