@@ -283,6 +283,16 @@ proc rl::master {model w l nf} {
     return $key
 }
 
+# the generated master (geometry dict) of a netlist device
+proc rl::master_of {d} {
+    variable masters
+    set model [dict get $d model]
+    set w [expr {double([dict get $d w])}]
+    set l [expr {double([dict get $d l])}]
+    set nf [expr {[string match *fet* $model] ? [rl::fingers $w $l [dict get $d nf]] : 1}]
+    return $masters([rl::master $model $w $l $nf])
+}
+
 # ---- a placed device: its local (master) coordinates to the cell's; row 1 is mirrored ----
 proc rl::T {pl x y} {
     lassign $pl row ox oy mx1 my1 mx2 my2
@@ -337,11 +347,7 @@ proc rl::begin {cell spice} {
     # every master first: the tallest sets the pitch of the bands (row pairs about a channel)
     set hmax 0
     foreach d $devs {
-        set model [dict get $d model]
-        set w [expr {double([dict get $d w])}]
-        set l [expr {double([dict get $d l])}]
-        set nf [expr {[string match *fet* $model] ? [rl::fingers $w $l [dict get $d nf]] : 1}]
-        set m $masters([rl::master $model $w $l $nf])
+        set m [rl::master_of $d]
         lassign [dict get $m bbox] mx1 my1 mx2 my2
         set h [expr {$my2 - [dict get $m low]}]
         if {$h > $hmax} { set hmax $h }
@@ -420,13 +426,9 @@ proc rl::plan_pass {bands ntr} {
         for {set r 0} {$r < 2} {incr r} {
             foreach it [lindex $b $r] {
                 set d [rl::dev [expr {[llength $it] == 3 ? [lindex $it 1] : $it}]]
-                set model [dict get $d model]
-                set w [expr {double([dict get $d w])}]
-                set l [expr {double([dict get $d l])}]
-                set nf [expr {[string match *fet* $model] ? [rl::fingers $w $l [dict get $d nf]] : 1}]
-                set m $masters([rl::master $model $w $l $nf])
+                set m [rl::master_of $d]
                 lassign [dict get $m bbox] mx1 my1 mx2 my2
-                set margin [expr {[string match *cap_mim* $model] ? $P(capmargin) : $P(margin)}]
+                set margin [expr {[string match *cap_mim* [dict get $d model]] ? $P(capmargin) : $P(margin)}]
                 set hh [expr {$my2 - [dict get $m low] + $margin}]
                 if {$hh > [lindex $h $r]} { lset h $r $hh }
             }
