@@ -7,74 +7,98 @@ stream for 80 dB SNDR in a 2 kHz band (oversampling ratio 250), from 1.62 to 1.9
 A 7-bit trim DAC at the TIA input, set by calibration logic, nulls the offset at zero current. The
 references place 0 uA at 10 % and 20 uA at 90 % ones density.
 
-This tree holds the whole channel as transistors (first cut) with its benches. The model, the
-calibration logic and the drawn first integrator are not built yet; they stand in `signoff/pending`.
+This tree holds the whole channel as transistors with its benches, closed on noise, start-up,
+mismatch and the crossings, and the first integrator's core (`ota1` and `int1_sc`) drawn in Magic
+from the kit's generators, extracted and simulated as drawn in every bench that uses it. The model,
+the calibration logic and the datasheet are not built yet; they stand in `signoff/pending` with the
+rows still unmet.
 
 ## Block diagram
 
 ```
              rfstring (25 k res_high_po, 16 taps)          int1_sc + ota1              int2_sc + ota2         comparator
- photodiode   IIN --[R]--T0--[R]--T1 ... T15--[R]--+ VTIA   Cs 4 pF swap-sampled,       Cs2 1.2 pF, Cr2,       StrongARM
+ photodiode   IIN --[R]--T0--[R]--T1 ... T15--[R]--+ VTIA   Cs 4 pF swap-sampled,       Cs2 0.6 pF, Cr2,       StrongARM
  0..20 uA --->-+         \_____ RTRIM[3:0] ____/   |  ----> Cr 2 pF charge-swap DAC, -> Ci2 3 pF, SC CMFB -> + SR latch --> BS
- 5 pF          |                 |   Cf 18 pF      |        Ci1 12 pF, SC CMFB              ^                  |
+ 5 pF          |                 |   Cf 22 pF      |        Ci1 12 pF, SC CMFB              ^                  |
  trim DAC ---->+            -|tia_opamp>-----------+        RST shorts Ci1 and Ci2          |  VREFP/VREFN      |
  TRIM[6:0]                   +| VCM                         ^ bit B, BB --------------------+-------------------+
- (code-64)*6.25 nA                                          clkgen: CLK -> P1, P2, P1D, P2D (+ inverses), CLKC
- bias: IBIAS 10 uA -> 5 uA sinks for the TIA, OTA1, OTA2 and trim DAC
+ (code-64)*6.25 nA, sign and magnitude                      clkgen: CLK -> P1, P2, P1D, P2D (+ inverses), CLKC
+ bias: IBIAS 10 uA -> 5 uA sinks for the TIA, OTA1 and OTA2, 200 nA for the trim DAC
 ```
 
 Cells (one block a file in `ip/`, hand-written SPICE; the regular lines of three files are typed
 out by `ip/gen_regular.py`, and the files say which): `rfstring`, `tia`, `trimdac`, `bias`, `ota1`,
 `int1_sc`, `ota2`, `int2_sc`, `comparator`, `clkgen`; the top `ip/rolux.spice` (ports VDDA VSSA VDDD
 VSSD IIN IBIAS VCM VREFP VREFN CLK RST TRIM[6:0] RTRIM[3:0] BS). Levels, signs and timing that the
-blocks share: `doc/chain.md`.
+blocks share, the blocks' sizing summaries and how each bench works: `doc/chain.md`.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit e806bb1, which ran
-`make test` and so `signoff run signoff/rolux.toml`, on 2026-12-24 (started 01:32 UTC). Every figure is
-from the **schematic** (hand-written SPICE with estimated wire loads, no layout extracted) at the four
-corners, without mismatch samples; noise figures are estimates from `.noise` (ngspice has no periodic
-noise analysis). "Worst" is the corner figure nearest its limit. Nothing is from the model yet.
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 5f77307, with CI=true
+and an empty HOME, on 2026-12-24 (started 07:27 UTC, 3510 s on 8 cores). It ran `make test`: 76
+tests passed, the core was drawn, and `signoff run` gave **SIGNOFF PASS** for `int1_core` and
+**SIGNOFF OPEN** for `rolux` (40 of 59 rows met; every failing row stands in `signoff/pending`).
+Source of each figure: **extracted** is the drawn `ota1` and `int1_sc` from their layout (capacitance
+only) with the rest of the circuit from its schematic; every bench that contains `ota1` or
+`int1_sc` (the rows marked *) simulates them extracted; **schematic** is hand-written SPICE with
+junction areas and estimated wire loads. Noise figures are estimates from `.noise` (ngspice has no
+periodic noise analysis). Mismatch rows: fixed seeds at tt. "Worst" is signoff's worst corner; the
+range spans the four corners (tt; ss_hot, ss_cold at 1.62 V; ff_cold at 1.98 V). Nothing is from
+the model yet. The commits after 5f77307 change documents, the pending list's words and a
+refactor of the layout library that draws the same GDS (compared shape by shape).
 
-| row | limit | worst (corner) | other corners | state |
-|---|---|---|---|---|
-| dc_step_typical: DC step code difference vs nominal | +-0.5 %FS, tt | -0.104 %FS (tt) | - | met |
-| dc_step_corners: DC step vs the corner's own Rt | +-1 %FS | -0.093 (tt) | -0.075, -0.070, -0.000 | met |
-| supply_current: VDDA + IBIAS, clocked | <= 400 uA, tt | 210.6 uA (tt) | - | met |
-| tia_phase_margin | >= 55 deg | 62.1 (ff_cold) | 64.1, 71.5, 73.5 | met |
-| tia_bandwidth | >= 200 kHz | 321.5 (ss_cold) | 369.9, 328.0, 496.8 | met |
-| ota1_dc_gain (schematic; the row asks for the extracted OTA) | >= 60 dB | 66.2 (ff_cold) | 67.3, 68.3, 68.0 | met on the schematic |
-| ota1_phase_margin (schematic) | >= 60 deg | 90.5 (ff_cold) | 92.5, 96.2, 101.7 | met on the schematic |
-| ota1_cmfb_from_vdd / _from_gnd | <= 10 mV | 2.62 / 1.67 (ss_hot) | | met |
-| ota2_phase_margin | >= 60 deg | 90.0 (ff_cold) | 91.0, 94.2, 102.6 | met |
-| ota2_cmfb_from_vdd / _from_gnd | <= 10 mV | 6.11 / 7.11 (ff_cold) | | met |
-| model_agreement, cal_offset_after_trim, sndr, logic and flow rows | | not measured | | not built (pending) |
-| full_scale_density (project, DR 1) | <= 0.95 | 0.901 (ss_cold) | 0.900, 0.894, 0.780 | met |
-| full_scale_error (project, DR 1) | +-1 %FS | -0.168 (ss_hot) | +0.070, -0.067, -0.079 | met |
-| startup_clocks (project, DR 2) | <= 8 clocks | 17 (tt) | 1, 1, 1 | **missed** (pending) |
-| zero_offset (project, second review case 1) | +-190 nA | 14.7 nA (tt) | 8.6, 2.4, -4.3 | met |
-| tia_dc_gain (project, second review case 2) | +-0.2 % | -0.070 (ss_hot) | -0.058, -0.059, -0.064 | met |
-| trimdac_compliance (project) | <= 3.125 nA | 2.08 (ff_cold) | 1.89, 1.70, 2.02 | met |
-| trimdac_lsb (project, DR 5) | 5.625 to 6.875 nA | 5.93 (ss_cold) | 6.16, 6.03, 6.34 | met |
-| tia_flicker_noise (project, DR 6) | <= 2.0 uV rms | 15.2 (ff_cold) | 14.9, 14.6, 14.2 | **missed** (pending) |
-| tia_thermal_noise (project) | <= 1.1 uV rms | 1.46 (ss_hot) | 1.32, 1.21, 1.25 | **missed** (pending) |
-| rf_noise (project) | <= 1.1 uV rms | 0.97 (ss_hot) | 0.91, 0.87, 0.80 | met |
-| dacbias_flicker_noise (project) | <= 0.8 uV rms | 3.52 (ss_cold) | 3.48, 3.20, 3.14 | **missed** (pending) |
-| ota1_flicker_noise (project) | <= 1.8 uV rms | 27.7 (ff_cold) | 26.5, 23.7, 26.2 | **missed** (pending) |
-| ota1_thermal_noise (project, folded into band) | <= 1.0 uV rms | 3.07 (ff_cold) | 2.98, 2.89, 2.59 | **missed** (pending) |
-| int1_step / int2_step (project) | +-1 % of DAC step | -0.165 / -0.204 (ss_hot) | | met |
-| clkgen_gap / clkgen_gap_max (project) | >= 5 / <= 10 ns | 5.57 (ff_cold) / 8.18 (ss_cold) | | met |
-| comparator_pos / _neg / _reset (project) | 1 / 0 / 0 | 1 / 0 / 0 at every corner | | met |
-| comparator_decision (project) | <= 10 ns | 2.87 (ss_cold) | 1.90, 2.49, 1.54 | met |
-| bias_sink_min / _max (project) | 4.75 / 5.25 uA | 4.97 (ss_hot) / 5.12 (ff_cold) | | met |
+| row | limit | worst (corner) | range over corners or samples | source | state |
+|---|---|---|---|---|---|
+| ota1_dc_gain_extracted (locked, int1_core) | >= 60 dB | 65.84 (ss_cold) | 65.84 .. 70.94 | extracted ota1 + int1_sc | met |
+| ota1_phase_margin_extracted (locked, int1_core) | >= 60 deg | 82.17 (ff_cold) | 82.17 .. 90.86 | extracted | met |
+| int1_core drc, lvs, pex, planted layout fault | 0 errors, match | KLayout and Magic clean; LVS match; fault caught by LVS | | layout | met |
+| dc_step_typical * | +-0.5 %FS | -0.134 (tt) | | schematic + extracted core | met |
+| dc_step_corners * | +-1 %FS | -0.136 (ss_hot) | -0.136 .. -0.009 | schematic + extracted core | met |
+| supply_current * | <= 400 uA | 316.8 (tt) | | schematic + extracted core | met |
+| tia_phase_margin * | >= 55 deg | 57.85 (ff_cold) | 57.85 .. 64.60 | schematic TIA, extracted load | met |
+| tia_bandwidth * | >= 200 kHz | 266.6 (ss_cold) | 266.6 .. 416.2 | schematic TIA, extracted load | met |
+| ota1_dc_gain * | >= 60 dB | 65.96 (ss_cold) | 65.96 .. 70.96 | extracted, real bias and next stage | met |
+| ota1_phase_margin * | >= 60 deg | 82.17 (ff_cold) | 82.17 .. 90.86 | extracted | met |
+| ota1_cmfb_from_vdd / _from_gnd * | <= 10 mV | 9.83 / 9.67 (ff_cold) | 1.49 .. 9.83 | extracted | met |
+| ota2_phase_margin * | >= 60 deg | 89.00 (ff_cold) | 89.00 .. 100.5 | schematic ota2, extracted int1 | met |
+| ota2_cmfb_from_vdd / _from_gnd * | <= 10 mV | 4.67 / 5.76 (ff_cold) | 0.43 .. 5.76 | schematic | met |
+| model, calibration, sndr, logic and flow rows | | not measured | | | not built (pending) |
+| full_scale_density * (DR 1) | <= 0.95 | 0.902 (ss_cold) | 0.781 .. 0.902 | schematic + extracted core | met |
+| full_scale_error * (DR 1) | +-1 %FS | 0.137 (ss_hot) | 0.070 .. 0.137 | schematic + extracted core | met |
+| startup_clocks * (DR 2, R8) | <= 8 clocks | 12 (tt) | 10 .. 12 | schematic + extracted core | **missed** (pending) |
+| zero_offset * | +-190 nA | 76.1 (ss_hot) | 53.1 .. 76.1 | schematic + extracted core | met |
+| tia_dc_gain | +-0.2 % | -0.060 (ss_hot) | -0.060 .. -0.053 | schematic | met |
+| tia_tail_margin / at 1.60 V (R7) | >= 50 mV | 82.9 (ss_cold) / 63.3 (ss_cold, 1.60 V) | 82.9 .. 607.8 | schematic | met |
+| trimdac_compliance | <= 3.125 nA | 0.049 (ss_hot) | 0.040 .. 0.049 | schematic | met |
+| trimdac_lsb (DR 5) | 5.625 .. 6.875 nA | 5.978 (ss_hot) | 5.978 .. 6.235 | schematic | met |
+| trimdac_dnl32 / _dnl64, 30 samples (DR 5) | <= 0.5 LSB | 0.198 / 0.021 | | schematic | met |
+| tia_flicker_noise * (R2) | <= 2.0 uV rms | 1.80 (ff_cold) | 1.64 .. 1.80 | schematic TIA, extracted load | met |
+| tia_thermal_noise * | <= 1.1 uV rms | 0.48 (ss_hot) | 0.40 .. 0.48 | schematic | met |
+| tia_folded_noise * (R1) | <= 2.3 uV rms | 2.22 (ff_cold) | 1.87 .. 2.22 | schematic | met |
+| rf_noise * | <= 1.1 uV rms | 0.97 (ss_hot) | 0.80 .. 0.97 | schematic | met |
+| dacbias_flicker_noise * (R2) | <= 0.8 uV rms | 0.178 (ss_hot) | 0.152 .. 0.178 | schematic | met |
+| ota1_flicker_noise * (R2) | <= 1.8 uV rms | 1.38 (ff_cold) | 1.25 .. 1.38 | extracted | met |
+| ota1_thermal_noise * (folded) | <= 1.0 uV rms | 2.11 (tt) | 1.84 .. 2.11 | extracted | **missed** (pending) |
+| tia_sample_settle * | <= 50 uV | 1166 (ss_hot) | 549 .. 1166 | schematic TIA, extracted load | **missed** (pending) |
+| int1_settle * (DR 4, R3) | +-0.1 % | 0.176 (ss_hot) | 0.123 .. 0.176 | extracted | **missed** (pending) |
+| int1_step / int2_step * | +-1 % | 0.168 / -0.267 (ff_cold) | | extracted int1 | met |
+| clkgen_gap / _gap_max * (R6) | >= 5 / <= 10 ns | 5.85 (ff_cold) / 8.65 (ss_cold) | 5.85 .. 8.65 | schematic, real loads | met |
+| comparator_pos / _neg / _reset / _first_bit * | 1 / 0 / 0 / 1 | as required at every corner | | schematic | met |
+| comparator_decision * | <= 10 ns | 3.09 (ss_cold) | 1.65 .. 3.09 | schematic | met |
+| comparator_offset, 30 samples (stretch) | <= 10 mV | 13.2 (sample 23) | 0.37 .. 13.2 | schematic | missed, gates nothing |
+| bias_sink_min / _max | 4.75 / 5.25 uA | 4.974 (ss_hot) / 5.123 (ff_cold) | | schematic | met |
+| channel_offset *, 30 samples | <= 380 nA | 109.5 (sample 22) | | schematic + extracted OTA1 | met |
+| ota1_cmfb_*_mismatch *, 10 samples | <= 10 mV | 13.1 / 13.5 (sample 10) | 5.1 .. 13.5 | extracted | **missed** (pending) |
+| ota2_cmfb_*_mismatch *, 10 samples | <= 10 mV | 10.6 / 11.8 (sample 2) | 0.4 .. 11.8 | schematic | **missed** (pending) |
 
-"Other corners" lists the remaining corners in the order tt, ss_hot, ss_cold, ff_cold. The planted
-fault (the TIA's Miller capacitor at a tenth, `tests/faults/`) turned tia_phase_margin into a failing
-row in the same run. The verdict of that run: SIGNOFF OPEN (the spec check open, every failing row on
-the pending list). The same run measured, at tt: the factory code 0 with Rt 24995 ohm from the string
-copy, the zero-current code 0.1006 and the 10 uA code 0.4998 (`make` prints them), VDDD current
-2.2 uA.
+The planted TIA fault (Miller capacitor at a tenth) turned `tia_phase_margin` into a failing row,
+and the planted layout fault failed LVS, in the same run. Bench times (`.ci/run` prints them):
+dc_step 32.4 minutes at its slowest corner (117.6 core-minutes), full_scale 15.4, startup 14.5,
+tia_ac 6.8, comparator_tran 5.3, clkgen_tran 4.9; CI took 58.5 minutes on 8 cores, over the 30
+minutes it aims at (the whole-channel decks carry the redesigned blocks and the extracted core).
+`int1_refload` (each reference's current per volt of VTIA, for the model) has no row, so signoff
+does not run it in CI; its figures are in the signal-chain page. The crossings (`make crossings`,
+outside CI) are in `doc/crossings.md`: every row met at all six.
 
 ## Operating conditions (datasheet and bench conditions)
 
@@ -96,27 +120,45 @@ ss_cold (1.62 V, 0 C, res and cap high) and ff_cold (1.98 V, 0 C, res and cap lo
 ## Tools and sign-off
 
 The project needs `signoff`, the sign-off command of this workplace: it supplies the kit's models,
-corners and seeds to every bench, judges every figure against the specification's locked rows
-(`signoff/rolux.limits.toml`, an equal copy of the lock) and the project's own rows
-(`signoff/rolux.toml`), and plants the faults in `tests/faults/`. Its last line is the verdict: only
-**SIGNOFF PASS** is signed off. While rows or parts stand in `signoff/pending`, the verdict is
-SIGNOFF OPEN. It also needs ngspice, Python 3 with pytest (`requirements.txt`) and GNU make.
+corners and seeds to every bench, extracts the drawn cells, judges every figure against the
+specification's locked rows (`signoff/rolux.limits.toml` and `signoff/int1_core.limits.toml`, equal
+copies of the lock) and the project's own rows (`signoff/rolux.toml`, `signoff/int1_core.toml`), and
+plants the faults in `tests/faults/`. Its last line is the verdict: only **SIGNOFF PASS** is signed
+off. While rows or parts stand in `signoff/pending`, the verdict is SIGNOFF OPEN. It also needs
+ngspice, Magic (with the kit's `$PDK_ROOT`), Python 3 with pytest (`requirements.txt`, installed by
+`.ci/run` into `build/venv`) and GNU make; `make plots` needs KLayout's Python module
+(`$PYTHON_EXE`).
 
 | command | what it does |
 |---|---|
 | `make` | the main job: the `dc_step` bench at tt through `signoff sim`, printing its codes and errors |
-| `make test` | the project's own tests (pytest), then `signoff run` on every configuration in `signoff/` |
+| `make test` | the project's own tests (pytest), the drawn core (`make layout`), then `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws `ota1` and `int1_sc` (`layout/*.tcl`, Magic) into `build/layout/` |
 | `make bench BENCH=tia_ac CORNER=ss_cold` | one bench at one corner while designing |
+| `make crossings` | outside CI: each block's shortest bench at the six crossings (`doc/crossings.md`) |
+| `make plots` | the layout picture `doc/int1_core_layout.png` (generated; the PNG says so) |
 | `.ci/run` | CI: installs what the project uses, runs `make test`, prints `signoff/pending` and each bench's time |
 
-CI's time on 8 cores: 984 s (16.4 minutes) for the run above; the longest bench is dc_step, at most
-14.3 minutes a corner on one thread (the corners run side by side). The same `.ci/run` on a clean
-clone of the next commit (ed31474, which adds this README) gave identical figures in 854 s.
+## Layout of the first-integrator core
+
+![drawn core: ota1 (left), int1_sc (right)](doc/int1_core_layout.png)
+
+`layout/lib.tcl` reads a cell's own SPICE (sizes and nets, so LVS compares like with like), draws
+each device with the kit's generator (each transistor in its own guard ring) and wires it by straight
+risers to one met3 track a net in a channel between two rows; a large cell is several such bands,
+joined by one spine a shared net. `layout/int1_sc.tcl`: the 36 capacitor units (1 pF) in a 4 x 9
+common-centroid array (each group's units in pairs symmetric about the centre) inside a ring of
+dummy units on VSSA, the switches above. `layout/ota1.tcl`: input pair, sinks and loads interleaved
+ABBA with a dummy at each end of a group, each leg beside its degeneration resistor. The GDS is built
+in `build/layout/` and never committed. A planted fault (`tests/faults/layout_drain_via_skipped.patch`)
+drops drain contacts in the layout script and must fail LVS.
 
 ## Files
 
-`ip/` cells; `benches/` decks, post scripts and the measurement library (`benches/measure.py`);
-`signoff/` configuration, locked limits and the pending list; `tests/` pytest tests, own inputs in
-`tests/cases/` (generated by `tests/cases/make_cases.py`), planted faults in `tests/faults/`;
-`docs/` signal-chain conventions, design failures (`docs/failures.md`), review table
-(`docs/review.md`); `doc/design_review.rst` the cases of the plan's second review.
+`ip/` cells; `layout/` the Magic scripts of the drawn core; `benches/` decks, post scripts and the
+measurement code (`benches/measure.py`, `benches/noise_sum.py`); `signoff/` configurations, locked
+limits, the pending list and the crossings configuration; `tests/` pytest tests, own inputs in
+`tests/cases/` (generated by the scripts there), planted faults in `tests/faults/`; `tools/` the
+bench-time report and the layout picture; `doc/` signal-chain conventions and noise budget
+(`chain.md`), design failures (`failures.md`), the review table (`design_review.rst`), the
+crossings (`crossings.md`) and the layout picture.

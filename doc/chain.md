@@ -174,3 +174,35 @@ DAC current reaches IIN; the DAC's error and noise scale with |code - 64|. VDDA 
 2. Rt from the resistor alone. The plan measured Rt as the change of V(VTIA) over the 10 uA step,
    which cancels any gain error of the TIA and sampler. The corner row's ideal now comes from Rt read
    on a copy of `rfstring` at the same corner, with a known current forced through it.
+
+## Noise budget at VTIA (in band, 1 Hz to 2 kHz, uV rms)
+
+Each line's worst corner from the CI run of commit 5f77307 (`signoff run signoff/rolux.toml`, bench
+in brackets), estimates from `.noise` (ngspice has no periodic noise analysis); OTA1 from the
+extracted core, the rest from the schematic. Two lines are not simulated: kT/C is the budget's hand
+figure and the quantisation residue waits for the model. The total is the root sum of squares of the
+worst lines, each from its own corner, so it bounds every corner.
+
+| line | budget | worst (corner) | source |
+|---|---|---|---|
+| kT/C of Cs and Cr | 2.7 | 2.7 | hand calculation (architecture budget), not simulated |
+| feedback string, in band | 1.1 | 0.97 (ss_hot) | `tia_noise`, rf_noise |
+| TIA thermal, in band | 1.1 | 0.48 (ss_hot) | `tia_noise` |
+| TIA flicker | 2.0 | 1.80 (ff_cold) | `tia_noise` |
+| TIA and string white noise sampled and folded | 2.3 | 2.22 (ff_cold) | `tia_noise`, tia_folded |
+| OTA1 thermal, folded | 1.0 | 2.11 (tt) | `ota1_noise`, extracted |
+| OTA1 flicker | 1.8 | 1.38 (ff_cold) | `ota1_noise`, extracted |
+| trim DAC and bias (code 64) | 0.8 | 0.18 (ss_hot) | `tia_noise` |
+| quantisation and sinc residue | 0.5 | 0.5 | budget figure; the model will measure it |
+| total (root sum of squares) | 5.0 | 4.82 | |
+
+With 88.4 mV rms at -6 dBFS, 4.82 uV is 85.3 dB; at the res-low corner, where the factory code
+leaves Rt 15 % short, 83.9 dB. OTA1's thermal line is over its own budget (pending) and is paid for
+by the other lines being under theirs; the sndr row itself waits for the model.
+
+## Reference loading (for the model)
+
+Average current drawn from each reference per volt of VTIA by the clocked first integrator
+(`int1_refload`, schematic, `signoff sim ... int1_refload --corner C --samples 0`, 2026-12-24; the
+bench has no row, so CI does not run it): VREFN -8.32 (tt), -9.26 (ss_hot), -9.26 (ss_cold), -7.38
+(ff_cold) uA/V; VREFP and VCM within +-0.012 uA/V. Through 10 ohm that is about 90 uV/V on VREFN.
