@@ -28,10 +28,10 @@ FS = 1e6        # clock
 FB = 2e3        # band edge
 
 
-def figures(run_dir):
-    band = ns.read_raw(os.path.join(run_dir, "ota1_band.raw"))
+def figures(run_dir, band_name="ota1_band.raw", wide_name="ota1_wide.raw"):
+    band = ns.read_raw(os.path.join(run_dir, band_name))
     f2, t2, n = ns.group_noise(band, "inoise", "xa1")
-    wide = ns.read_raw(os.path.join(run_dir, "ota1_wide.raw"))
+    wide = ns.read_raw(os.path.join(run_dir, wide_name))
     _, w2, n2 = ns.group_noise(wide, "onoise", "xa1")
     if n2 != n:
         raise ns.NoiseError(f"ota1 has {n} devices in the band plot and {n2} in the wide one")

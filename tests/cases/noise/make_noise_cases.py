@@ -1,4 +1,4 @@
-"""Writes the small ngspice ASCII raw files that tests/test_noise_sum.py reads (python3 make_noise_cases.py).
+"""Writes the small ngspice ASCII raw files (as .txt: they are test inputs, not waveforms) that tests/test_noise_sum.py reads (python3 make_noise_cases.py).
 
 Known answers of band.raw (inoise, integrated): instance xa1 holds two MOSFETs and one resistor
 element; xa2 one MOSFET, which must not be counted with xa1.
@@ -48,19 +48,19 @@ PAIRS = [
 ]
 
 if __name__ == "__main__":
-    write("band.raw", PAIRS)
-    write("complex.raw", PAIRS, flags="complex")
-    write("two_points.raw", PAIRS, npoints=2)
-    write("short.raw", PAIRS, drop_last=True)
-    write("garbled.raw", PAIRS, garble=True)
-    write("no_flicker.raw", [p for p in PAIRS if not p[0].endswith("xm2.msky130_fd_pr__nfet_01v8.1overf")])
+    write("band.txt", PAIRS)
+    write("complex.txt", PAIRS, flags="complex")
+    write("two_points.txt", PAIRS, npoints=2)
+    write("short.txt", PAIRS, drop_last=True)
+    write("garbled.txt", PAIRS, garble=True)
+    write("no_flicker.txt", [p for p in PAIRS if not p[0].endswith("xm2.msky130_fd_pr__nfet_01v8.1overf")])
     # a run folder for the ota1_noise post script: the band plot above and a wide output-referred
     # plot of the same devices at ten times the values (white^2 4.5e-9 for xa1)
     import os
     os.makedirs("ota1_run", exist_ok=True)
-    write("ota1_run/ota1_band.raw", PAIRS)
-    write("ota1_run/ota1_wide.raw", [(n.replace("inoise", "onoise"), 10 * v) for n, v in PAIRS])
+    write("ota1_run/ota1_band.txt", PAIRS)
+    write("ota1_run/ota1_wide.txt", [(n.replace("inoise", "onoise"), 10 * v) for n, v in PAIRS])
     os.makedirs("ota1_run_short", exist_ok=True)
-    write("ota1_run_short/ota1_band.raw", PAIRS)
-    write("ota1_run_short/ota1_wide.raw", [(n.replace("inoise", "onoise"), 10 * v) for n, v in PAIRS
+    write("ota1_run_short/ota1_band.txt", PAIRS)
+    write("ota1_run_short/ota1_wide.txt", [(n.replace("inoise", "onoise"), 10 * v) for n, v in PAIRS
                                            if "xa1.xm2" not in n])
