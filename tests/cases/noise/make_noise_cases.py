@@ -1,6 +1,6 @@
 """Writes the small ngspice ASCII raw files (as .txt: they are test inputs, not waveforms) that tests/test_noise_sum.py reads (python3 make_noise_cases.py).
 
-Known answers of band.raw (inoise, integrated): instance xa1 holds two MOSFETs and one resistor
+Known answers of band.txt (inoise, integrated): instance xa1 holds two MOSFETs and one resistor
 element; xa2 one MOSFET, which must not be counted with xa1.
   xa1.xm1: total 5e-6, 1overf 3e-6  -> flicker^2 9e-12,  white^2 1.6e-11
   xa1.xm2: total 1.3e-5, 1overf 1.2e-5 -> flicker^2 1.44e-10, white^2 2.5e-11
