@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all dc_step test unit layout signoff bench crossings plots clean
+.PHONY: all dc_step test unit layout gds signoff bench crossings plots clean
 
 # main job: the whole channel's DC step at the typical corner, printing its codes and errors
 all: dc_step
@@ -19,7 +19,9 @@ test: unit layout signoff
 # the drawn first-integrator core: one Magic script a cell (layout/), GDS into build/layout/
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := ota1 int1_sc
-layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+layout: gds $(LAYOUT_CELLS:%=build/extracted/%.merged.spice)
+gds: $(LAYOUT_CELLS:%=build/layout/%.gds)
+.SECONDARY: $(LAYOUT_CELLS:%=build/extracted/%.spice)
 
 build/layout/%.gds: layout/%.tcl layout/lib.tcl ip/%.spice
 	@mkdir -p build/layout
@@ -27,6 +29,15 @@ build/layout/%.gds: layout/%.tcl layout/lib.tcl ip/%.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 || true
 	@if grep -q "^Error" build/layout/$*.log || [ ! -s $@ ]; then \
 	  grep -v "^Diagnostic" build/layout/$*.log | tail -20; echo "layout: $* failed"; rm -f $@; exit 1; fi
+
+# the drawn cells as Magic extracts them for signoff (`signoff extract`, which also matches them to
+# the schematic), then each cell's parallel fingers merged into one multiplied instance: the netlist
+# that the whole-channel benches simulate (tools/merge_parallel.py says how)
+build/extracted/%.spice: build/layout/%.gds
+	$(SIGNOFF) extract signoff/int1_core.toml $*
+
+build/extracted/%.merged.spice: build/extracted/%.spice tools/merge_parallel.py
+	$(PYTHON) tools/merge_parallel.py $< $@
 
 unit:
 	$(PYTHON) -m pytest -q tests
