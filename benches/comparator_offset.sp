@@ -21,6 +21,8 @@ XCMP inp inn clkc rst b bb vddd 0 comparator
 CB b 0 30f
 CBB bb 0 30f
 .save v(b) v(vh)
+* KLU solver: the same bits as the default one in three quarters of the time (dc_step, first 60 clocks, tt)
+.option klu
 .control
 * bisection on vd in -40 .. +40 mV: B = 1 above the offset, 0 below; 11 steps to 0.04 mV
 let lo = -0.04

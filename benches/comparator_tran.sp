@@ -45,6 +45,8 @@ CW7 bb 0 30f
 .ic v(o1p)=0.8 v(o1n)=0.8 v(s1p)=0.8 v(s1n)=0.8 v(o2p)=0.8 v(o2n)=0.8 v(s2p)=0.8 v(s2n)=0.8
 .save v(clkc) v(b) v(bb) v(vh) v(inp) v(inn) v(xcmp.sn) v(xcmp.rn)
 .tran 0.1n 3.5u
+* KLU solver: the same bits as the default one in three quarters of the time (dc_step, first 60 clocks, tt)
+.option klu
 .control
 run
 * bits read at n us + 400 ns

@@ -7,6 +7,8 @@ rolux dc_step: whole channel on transistors, 0 -> 10 uA at clock 160, 320 clocks
 * photodiode current: 0 -> 10 uA at 160 us, 10 ns edge
 IPD 0 iin PWL(0 0 160u 0 160.01u 10u)
 
+* KLU solver: the same bits as the default one in three quarters of the time (dc_step, first 60 clocks, tt)
+.option klu
 .control
 op
 * factory code: the tap whose R(Tk -> B) on the string copy is nearest 25 kohm; that R is Rt

@@ -8,6 +8,8 @@ rolux full_scale: whole channel on transistors, steady 20 uA (top of the range),
 * photodiode current: steady 20 uA
 IPD 0 iin 20u
 
+* KLU solver: the same bits as the default one in three quarters of the time (dc_step, first 60 clocks, tt)
+.option klu
 .control
 op
 * R(Tk -> B) for every code; the code nearest 25 kohm is the factory code

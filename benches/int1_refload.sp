@@ -45,6 +45,8 @@ XI2 o1p o1n vrefn2 vrefp2 vcm2 b bb rst p1 p1b p1d p1db p2 p2b p2d p2db s2p s2n 
 XA2 s2p s2n o2p o2n vcm2 p1 p1b p2 p2b ib2 vdda 0 ota2
 XCMP o2p o2n clkc rst bq bqb vddd 0 comparator
 .save i(VRNS) i(VRPS) i(VCMS) v(o1p) v(o1n)
+* KLU solver: the same bits as the default one in three quarters of the time (dc_step, first 60 clocks, tt)
+.option klu
 .control
 * run 1: VTIA 0.30 V, ones density 0.9 (B low in the last clock of each ten)
 alterparam blo = 0

@@ -32,6 +32,8 @@ XCMP o2p o2n clkc rst bq bqb vddd 0 comparator
 .save v(o1p) v(o1n) v(p2) v(vddd)
 * no device currents: ota1 is simulated extracted, whose devices are renumbered (the cascode and
 * sink-to-tail currents were read on the schematic; see the failure notes, integrators)
+* KLU solver: the same bits as the default one in three quarters of the time (dc_step, first 60 clocks, tt)
+.option klu
 .control
 tran 0.5n 3.5u
 let x1 = v(o1p) - v(o1n)

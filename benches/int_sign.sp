@@ -31,6 +31,8 @@ XA1 s1p s1n o1p o1n vcm p1 p1b p2 p2b ib1 vdda 0 ota1
 XI2 o1p o1n vrefn vrefp vcm b bb rst p1 p1b p1d p1db p2 p2b p2d p2db s2p s2n o2p o2n vdda 0 int2_sc
 XA2 s2p s2n o2p o2n vcm p1 p1b p2 p2b ib2 vdda 0 ota2
 .save v(o1p) v(o1n) v(o2p) v(o2n)
+* KLU solver: the same bits as the default one in three quarters of the time (dc_step, first 60 clocks, tt)
+.option klu
 .control
 tran 1n 6u
 let d1 = v(o1p)-v(o1n)

@@ -40,6 +40,8 @@ XCMP o2p o2n clkc rst b bb vddd 0 comparator
 .ic v(xa1.cmc)={vbi} v(xa1.apc)={vbi} v(xa1.anc)={vbi} v(xa1.bpc)={vbi} v(xa1.bnc)={vbi}
 
 .save v(o1p) v(o1n) v(vcm)
+* KLU solver: the same bits as the default one in three quarters of the time (dc_step, first 60 clocks, tt)
+.option klu
 .control
 tran 1n 5u
 let cmv = 0.5*(v(o1p)+v(o1n))-v(vcm)

@@ -40,6 +40,8 @@ XCMP o2p o2n clkc rst b bb vddd 0 comparator
 .ic v(xa2.cmc)={vbi} v(xa2.apc)={vbi} v(xa2.anc)={vbi} v(xa2.bpc)={vbi} v(xa2.bnc)={vbi}
 
 .save v(o2p) v(o2n) v(vcm)
+* KLU solver: the same bits as the default one in three quarters of the time (dc_step, first 60 clocks, tt)
+.option klu
 .control
 tran 1n 5u
 let cmv = 0.5*(v(o2p)+v(o2n))-v(vcm)

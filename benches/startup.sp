@@ -23,6 +23,8 @@ rolux startup: whole channel from either supply rail, RST for clocks 0-15, clock
 * VDDA, the rail of the first start
 .save v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n) v(vdda)
 
+* KLU solver: the same bits as the default one in three quarters of the time (dc_step, first 60 clocks, tt)
+.option klu
 .control
 op
 * R(Tk -> B) for every code; the code nearest 25 kohm is the factory code (as in dc_step)

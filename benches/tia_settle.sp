@@ -57,6 +57,8 @@ VFB FB 0 0.8
 
 .save v(vdda) v(vtia) v(p1) v(p2) v(o1p) v(o1n)
 .save v(fb) v(ft0) v(ft1) v(ft2) v(ft3) v(ft4) v(ft5) v(ft6) v(ft7) v(ft8) v(ft9) v(ft10) v(ft11) v(ft12) v(ft13) v(ft14) v(ft15)
+* KLU solver: the same bits as the default one in three quarters of the time (dc_step, first 60 clocks, tt)
+.option klu
 .control
 * ---- factory code: the tap whose R(Tk -> B) is nearest 25 kohm ----
 op
