@@ -11,12 +11,20 @@ foreach n [rl::transistors] { rl::place $n 0 }
 # 36 units of 1 pF below it: 4 x 9 in common centroid (each group's units in pairs symmetric about
 # the array's centre), a ring of dummy units around them.
 #   A +Cs (4)  B -Cs (4)  C +Cr (2)  D -Cr (2)  E Ci on INP (12)  F Ci on INN (12)
+# Each gap between columns carries the left units' bottom plates and the right units' top plates,
+# and the far row's two run side by side the whole height: every row's neighbour pairs are
+# balanced between the halves (A|F against B|E and so on), so a switched bottom plate couples
+# alike into both summing nodes. (An earlier order put +Cs's bottom plate beside INN alone: 13 fF,
+# which moved x1 by 0.5 mV at each phase change; design failures, integrators.)
 set rows {
-    EFEFAFEFE
-    FEBCADBEF
-    FEBDACBEF
-    EFEFAFEFE
+    FFEEEEFFF
+    EABCFBADE
+    EDABFCBAE
+    FFFEEEEFF
 }
+# the clocks, reset and the switched bottom plates on tracks of their own, apart from the summing
+# nodes and the top plates
+set rl::noisy {P1 P1B P1D P1DB P2 P2B P2D P2DB RST RSTB B BB SPB SNB RPB RNB}
 rl::cap_array 0 $rows [dict create \
     A [rl::names XCSP*] B [rl::names XCSN*] C [rl::names XCRP*] D [rl::names XCRN*] \
     E [rl::names XCIP*] F [rl::names XCIN*]] VSSA

@@ -35,6 +35,8 @@ namespace eval rl {
     array set bandtop {}
     variable top ""
     variable done {}
+    # nets whose tracks keep apart from the others (a cell's clocks), set by the cell's script
+    variable noisy {}
 }
 
 proc rl::rect {layer x1 y1 x2 y2} {
@@ -718,18 +720,31 @@ proc rl::tracks {b spines} {
     set order {}
     dict for {n sp} $span { lappend order [list $n [lindex $sp 0] [lindex $sp 1]] }
     set order [lsort -integer -index 1 $order]
-    set ends {}
+    # the quiet nets first; the noisy ones (clocks) after them, past one empty track, so that no
+    # clock runs beside a bias or signal track
+    variable noisy
     set out {}
-    foreach it $order {
-        lassign $it n a c
-        set t 0
-        for {set k 0} {$k < [llength $ends]} {incr k} {
-            if {[lindex $ends $k] + 400 < $a} { set t [expr {$k + 1}]; break }
+    set base 0
+    foreach pass {quiet noisy} {
+        set ends {}
+        foreach it $order {
+            lassign $it n a c
+            if {($pass eq "noisy") != ([lsearch -exact -nocase $noisy $n] >= 0)} continue
+            set t 0
+            for {set k 0} {$k < [llength $ends]} {incr k} {
+                if {[lindex $ends $k] + 400 < $a} { set t [expr {$k + 1}]; break }
+            }
+            if {$t == 0} { lappend ends $c; set t [llength $ends] } else { lset ends [expr {$t - 1}] $c }
+            lappend out $n [expr {$base + $t}]
         }
-        if {$t == 0} { lappend ends $c; set t [llength $ends] } else { lset ends [expr {$t - 1}] $c }
-        lappend out $n $t
+        if {$pass eq "quiet"} {
+            set base [expr {[llength $ends] + 1}]
+            set total [llength $ends]
+        } elseif {[llength $ends] > 0} {
+            set total [expr {$base + [llength $ends]}]
+        }
     }
-    return [list $out [llength $ends]]
+    return [list $out $total]
 }
 
 # ---- the channels: in each band, tracks in order of each net's leftmost riser; risers run to their

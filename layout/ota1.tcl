@@ -53,6 +53,9 @@ foreach n [rl::others $named] {
 }
 set h [expr {[llength $restt] / 2}]
 
+# the CMFB's clocks on tracks of their own: beside VBNC and VBPC they kicked the cascodes' bias
+# by some 30 fF each (design failures, integrators)
+set rl::noisy {P1 P1B P2 P2B}
 rl::plan [list \
     [list [concat $pair $tail] $sink1] \
     [list $sink2 $load1] \
