@@ -1,55 +1,70 @@
-* ota2: second-integrator OTA, the first cut's folded cascode at about 40 uA with a switched-capacitor CMFB (hand-written)
+* ota2: second-integrator OTA, the first cut's folded cascode at about 44 uA with a switched-capacitor CMFB (hand-written)
 .subckt ota2 INP INN OUTP OUTN VCM P1 P1B P2 P2B IB2 VDDA VSSA
 
 * ---- bias: IB2 (5 uA sunk by the bias cell) into a diode pfet; every current is a copy of it ----
-XMB0 IB2 IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ PMOS unit, 5 uA: 12/1 keeps Vsg low (IB2 >= 0.45 V at ss_cold for the bias sink)
-* VBN branch: a replica of one output branch at a quarter of its current. Its pfet unit and nfet sink sit
+XMB0 IB2 IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=25 L=2 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ diode, 5 uA: 2.5 units of 9.6/2 and 4 % for this wider device's lower |Vth|, so each unit carries 2.0 uA; Vsg as the old 12/1 (IB2 >= 0.45 V at ss_cold for the bias sink)
+* VBN branch: a replica of one output branch at half its current (two PMOS units, two NMOS units). Its units sit
 * under cascodes biased like the output branch's, so their Vsd/Vds equal those of the PMOS loads and the
 * sinks, and channel-length modulation cancels in the sink-to-load ratio at every corner.
-XMB1 PB1 IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=4.8 L=1 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ one 0.4 unit, 2 uA (a quarter of the 8 uA loads), Vsd as the 19.2/1 loads
-XMB1C VBN VBPC PB1 VDDA sky130_fd_pr__pfet_01v8 W=4.8 L=0.5 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ replica of the 19.2/0.5 PMOS cascode at a quarter
-XMB2C VBN VBNC NB2 VSSA sky130_fd_pr__nfet_01v8 W=1.6 L=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ replica of the 6.4/0.5 NMOS cascode at a quarter
-XMB2 NB2 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.86 L=1 nf=1 ad=0.2494 as=0.2494 pd=2.3 ps=2.3 $ VBN: wide-swing diode (gate on the cascode's drain), 2 uA, Vds as the sinks; 0.86 against the sinks' 8 x 0.72 takes out the loads' shortfall and the narrow-width Vth step (about 15 % at this width)
-XMB3 VBNC IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=2.4 L=1 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 0.2 unit, 1 uA for the NMOS cascode bias
-XMB4 VBNC VBNC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak diode at 1 uA: Vgs about 0.95 V puts the folding nodes near 0.25 V
+XMB1A PB1 IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=9.6 L=2 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ PMOS unit 1 of 2, together 4 uA (half the 4-unit loads): the same 9.6/2 as every load and tail unit, so no width effect in the ratio; this current sets VBN (1.2 mV of output CM a mV of its Vth), two L=2 units: 1.1 mV sigma (the old 4.8/1: 3.2 mV)
+XMB1B PB1 IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=9.6 L=2 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ PMOS unit 2 of 2
+XMB1C VBN VBPC PB1 VDDA sky130_fd_pr__pfet_01v8 W=9.6 L=0.5 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ replica of the 19.2/0.5 PMOS cascode at half
+XMB2C VBN VBNC NB2 VSSA sky130_fd_pr__nfet_01v8 W=3.2 L=0.5 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ replica of the 6.4/0.5 NMOS cascode at half
+XMB2A NB2 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.44 L=2 nf=1 ad=0.4176 as=0.4176 pd=3.46 ps=3.46 $ VBN: wide-swing diode (gate on the cascode's drain), unit 1 of 2 at 2 uA each, Vds as the sinks; exactly the sink unit, so the ratio holds at every corner; its Vth goes 1:1 to the output CM, two 1.44/2 units: 1.7 mV sigma (the old 0.86/1: 5.1 mV)
+XMB2B NB2 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.44 L=2 nf=1 ad=0.4176 as=0.4176 pd=3.46 ps=3.46 $ VBN diode unit 2 of 2
+XMB3 VBNC IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=6.5 L=2 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ about 1.43 uA for the NMOS cascode bias, as the old 2.4/1 carried (its narrow-width |Vth| drop made it 1.46 uA, not 1): keeps VBNC, the folding nodes and the cascodes' headroom where they were
+XMB4 VBNC VBNC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak diode at about 1.4 uA: Vgs about 0.95 V puts the folding nodes near 0.25 V
 XMB5 VBPC VBNC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the VBNC diode, 1 uA for the PMOS cascode bias (from VBNC, not VBN: VBN's branch runs through the PMOS cascode, and a loop there could rest at zero current)
 XMB6 VBPC VBPC VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak diode at 1 uA: VDDA - VBPC about 0.25 V above the cascode's Vsg
 
 * ---- input pair and tail ----
-XMT TAIL IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=38.4 L=1 nf=1 ad=11.14 as=11.14 pd=77.38 ps=77.38 $ tail, 3.2 units = 16 uA
+XMT1 TAIL IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=9.6 L=2 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ tail unit 1 of 8 = 16 uA: PMOS unit 9.6/2, 2 uA (the old 38.4/1 at four times the area; L=2 for every mirror pfet, so the ratios hold)
+XMT2 TAIL IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=9.6 L=2 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ tail unit 2 of 8 = 16 uA
+XMT3 TAIL IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=9.6 L=2 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ tail unit 3 of 8 = 16 uA
+XMT4 TAIL IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=9.6 L=2 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ tail unit 4 of 8 = 16 uA
+XMT5 TAIL IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=9.6 L=2 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ tail unit 5 of 8 = 16 uA
+XMT6 TAIL IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=9.6 L=2 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ tail unit 6 of 8 = 16 uA
+XMT7 TAIL IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=9.6 L=2 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ tail unit 7 of 8 = 16 uA
+XMT8 TAIL IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=9.6 L=2 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ tail unit 8 of 8 = 16 uA
 XMIP1 FN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=50 L=1 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ input INP, 1 of 2 repeated 50/1
 XMIP2 FN INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=50 L=1 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ input INP, 2 of 2 repeated 50/1
 XMIN1 FP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=50 L=1 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ input INN, 1 of 2 repeated 50/1
 XMIN2 FP INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=50 L=1 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ input INN, 2 of 2 repeated 50/1
 
 * ---- NMOS sinks (on the CMFB node CMC, which rests at VBN) and NMOS cascodes ----
-XMSN1 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTN sink unit 1 of 8: 0.72/1, the VBN diode's length and near its width, so the ratio holds without a large narrow-width Vth error
-XMSN2 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTN sink unit 2 of 8
-XMSN3 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTN sink unit 3 of 8
-XMSN4 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTN sink unit 4 of 8
-XMSN5 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTN sink unit 5 of 8
-XMSN6 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTN sink unit 6 of 8
-XMSN7 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTN sink unit 7 of 8
-XMSN8 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTN sink unit 8 of 8
-XMSP1 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTP sink unit 1 of 8: 0.72/1, the VBN diode's length and near its width, so the ratio holds without a large narrow-width Vth error
-XMSP2 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTP sink unit 2 of 8
-XMSP3 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTP sink unit 3 of 8
-XMSP4 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTP sink unit 4 of 8
-XMSP5 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTP sink unit 5 of 8
-XMSP6 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTP sink unit 6 of 8
-XMSP7 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTP sink unit 7 of 8
-XMSP8 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.72 L=1 nf=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 $ OUTP sink unit 8 of 8
+XMSN1 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.44 L=2 nf=1 ad=0.4176 as=0.4176 pd=3.46 ps=3.46 $ OUTN sink unit 1 of 8, 2 uA: 1.44/2, the VBN diode's unit; four times the old 0.72/1's area (output CM sigma from the 16: 0.6 mV, was 1.5), the same W/L and Vds,sat
+XMSN2 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.44 L=2 nf=1 ad=0.4176 as=0.4176 pd=3.46 ps=3.46 $ OUTN sink unit 2 of 8
+XMSN3 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.44 L=2 nf=1 ad=0.4176 as=0.4176 pd=3.46 ps=3.46 $ OUTN sink unit 3 of 8
+XMSN4 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.44 L=2 nf=1 ad=0.4176 as=0.4176 pd=3.46 ps=3.46 $ OUTN sink unit 4 of 8
+XMSN5 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.44 L=2 nf=1 ad=0.4176 as=0.4176 pd=3.46 ps=3.46 $ OUTN sink unit 5 of 8
+XMSN6 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.44 L=2 nf=1 ad=0.4176 as=0.4176 pd=3.46 ps=3.46 $ OUTN sink unit 6 of 8
+XMSN7 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.44 L=2 nf=1 ad=0.4176 as=0.4176 pd=3.46 ps=3.46 $ OUTN sink unit 7 of 8
+XMSN8 FN CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.44 L=2 nf=1 ad=0.4176 as=0.4176 pd=3.46 ps=3.46 $ OUTN sink unit 8 of 8
+XMSP1 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.44 L=2 nf=1 ad=0.4176 as=0.4176 pd=3.46 ps=3.46 $ OUTP sink unit 1 of 8, 2 uA: 1.44/2, the VBN diode's unit; four times the old 0.72/1's area (output CM sigma from the 16: 0.6 mV, was 1.5), the same W/L and Vds,sat
+XMSP2 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.44 L=2 nf=1 ad=0.4176 as=0.4176 pd=3.46 ps=3.46 $ OUTP sink unit 2 of 8
+XMSP3 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.44 L=2 nf=1 ad=0.4176 as=0.4176 pd=3.46 ps=3.46 $ OUTP sink unit 3 of 8
+XMSP4 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.44 L=2 nf=1 ad=0.4176 as=0.4176 pd=3.46 ps=3.46 $ OUTP sink unit 4 of 8
+XMSP5 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.44 L=2 nf=1 ad=0.4176 as=0.4176 pd=3.46 ps=3.46 $ OUTP sink unit 5 of 8
+XMSP6 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.44 L=2 nf=1 ad=0.4176 as=0.4176 pd=3.46 ps=3.46 $ OUTP sink unit 6 of 8
+XMSP7 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.44 L=2 nf=1 ad=0.4176 as=0.4176 pd=3.46 ps=3.46 $ OUTP sink unit 7 of 8
+XMSP8 FP CMC VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.44 L=2 nf=1 ad=0.4176 as=0.4176 pd=3.46 ps=3.46 $ OUTP sink unit 8 of 8
 XMCNN OUTN VBNC FN VSSA sky130_fd_pr__nfet_01v8 W=6.4 L=0.5 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ NMOS cascode, 8 uA: small Vds,sat, folding pole far above the loop's unity gain
 XMCNP OUTP VBNC FP VSSA sky130_fd_pr__nfet_01v8 W=6.4 L=0.5 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ NMOS cascode, OUTP side
 
 * ---- PMOS loads and cascodes ----
-XMSPN PN IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=19.2 L=1 nf=1 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ PMOS load, 1.6 units = 8 uA
-XMSPP PP IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=19.2 L=1 nf=1 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ PMOS load, OUTP side
+XMSPN1 PN IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=9.6 L=2 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ OUTN PMOS load unit 1 of 4 = 8 uA: the old 19.2/1 at four times the area
+XMSPN2 PN IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=9.6 L=2 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ OUTN PMOS load unit 2 of 4 = 8 uA
+XMSPN3 PN IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=9.6 L=2 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ OUTN PMOS load unit 3 of 4 = 8 uA
+XMSPN4 PN IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=9.6 L=2 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ OUTN PMOS load unit 4 of 4 = 8 uA
+XMSPP1 PP IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=9.6 L=2 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ OUTP PMOS load unit 1 of 4 = 8 uA: the old 19.2/1 at four times the area
+XMSPP2 PP IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=9.6 L=2 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ OUTP PMOS load unit 2 of 4 = 8 uA
+XMSPP3 PP IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=9.6 L=2 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ OUTP PMOS load unit 3 of 4 = 8 uA
+XMSPP4 PP IB2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=9.6 L=2 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ OUTP PMOS load unit 4 of 4 = 8 uA
 XMCPN OUTN VBPC PN VDDA sky130_fd_pr__pfet_01v8 W=19.2 L=0.5 nf=1 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ PMOS cascode: small Vsd,sat for the 1.2 V output top at ss_cold
 XMCPP OUTP VBPC PP VDDA sky130_fd_pr__pfet_01v8 W=19.2 L=0.5 nf=1 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ PMOS cascode, OUTP side
 
 * ---- switched-capacitor CMFB ----
-XCCP CMC OUTP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Cc = 0.2 pF: 5x the CMC gate load
+XCCP CMC OUTP sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Cc = 0.2 pF; with a Cs_cm across it, 0.5 pF against the 16 sinks' 0.26 pF of gate on CMC (CM loop about a quarter slower than with 0.06 pF; settled well inside 5 us)
 XCCN CMC OUTN sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 $ Cc = 0.2 pF
 * set A: across outputs and CMC in P1, refreshed to VCM / VBN in P2
 XCAP APC APO sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 $ Cs_cm = 0.3 pF = 1.5 Cc (refresh ratio 1.5 each phase)

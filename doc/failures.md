@@ -50,7 +50,40 @@ schematic simulations (`signoff sim signoff/rolux.toml BENCH --corner C --sample
     -0.045 %, extracted int1_sc alone +0.128 %. The drawn array adds about 4.5 % in parallel to
     every unit (fringe between the plates: 177 fF on Cs, 537 fF on each Ci) and some cross-coupling
     between the halves (94 fF between the summing nodes); x1 still moves by 0.5 mV in the last
-    100 ns of P2 (a component of about 140 ns). Not fixed: the row stands in the pending list.
+    100 ns of P2 (a component of about 140 ns). Not fixed at first: the row stood in the pending list.
+    Cause, found later by writing x1 and the summing nodes through clock 3 (private probe deck, tt,
+    extracted): x1 was settled at P2's end (0.02 mV in its last 10 ns), and moved by 0.56 mV in the
+    following P1, when the summing nodes hold their charge. The extracted int1_sc coupled +Cs's
+    bottom plate (SPB) into INN by 13 fF against 0.3 fF into INP, and P2B into INN by 3.0 fF against
+    1.7 fF: in the array, the far row's risers of one gap run side by side the whole height, and
+    that row put +Cs (A) between two INN units (F) with no -Cs beside an INP unit. Fix (layout
+    only): an array order whose every row pairs its neighbours alike in both halves, and the
+    clocks, reset and switched bottom plates on channel tracks of their own. SPB and SNB now couple
+    below 1 fF into either summing node; `int1_settle` 0.029 % at tt, 0.087 % at ss_hot, 0.062 % at
+    ss_cold, 0.028 % at ff_cold (extracted, `signoff sim ... int1_settle`, 2026-12-24).
+16. `ota1_cmfb` on the extracted core: 6.2 mV at tt and 9.8 mV at ff_cold without mismatch (1.0 on
+    the schematic), 13.5 mV in the worst of 10 mismatch samples. Cause: the output common mode
+    was 4.5 mV higher at P2's end than at P1's, because P1B's channel track ran beside VBNC and
+    VBPC (28 and 31 fF) and P1 beside the CMFB plate ANO (32 fF): every clock edge kicked the
+    cascode biases. Fix (layout only): the CMFB's clocks on tracks of their own, past one empty
+    track. 0.95 and 1.33 mV at tt, 3.7 mV at ff_cold; 4.0 and 4.4 mV in the worst of 10 samples
+    (extracted, `signoff sim ... ota1_cmfb --samples 10`, 2026-12-24). The mismatch part (sd
+    about 2.2 mV over those samples) was not analysed further.
+17. `ota2_cmfb` mismatch rows: 10.6 and 11.8 mV in 1 of 10 tt samples (schematic ota2). Cause: the
+    switched-capacitor CMFB sets CMC - VBN = Vocm - VCM, so every threshold error between the VBN
+    diode and the sinks on CMC, and every error in the diode's current, goes 1:1 to the output
+    common mode. Read from a private copy whose ideal source holds the CMFB's steady state, each
+    device's threshold shifted by 1 mV in turn: the 0.86/1 diode gave 5.1 mV sd, the 4.8/1
+    replica pfet 3.2 mV (1.18 mV a mV), the sinks 1.5 mV; 6.2 mV in all (6.3 over the 10 samples).
+    The diode's width had been set against the width effects of mirror devices of different
+    sizes, which also left -6.6 to +2.9 mV of systematic error over the corners. Attempts (runs in
+    private folders, tt, 10 samples): (1) every mirror from one PMOS unit 9.6/2 and one NMOS unit
+    1.44/2, the replica still a quarter of a branch: worst 7.4 and 6.6 mV, sd 2.9 mV; (2) as (1)
+    with the replica at half a branch (two units each, 2 uA more): worst 4.1 and 3.9 mV, sd 2.1 mV,
+    systematic -0.31 to +0.21 mV over the corners, gain 69.5 to 70.7 dB, phase margin 88.6 to 101
+    degrees. (2) is built. A fixed seed does not fix which device gets which draw: ngspice draws in
+    netlist order, so a re-extracted ota1 or int1_sc moves every later draw; sized for the spread,
+    not for one set of 10 samples.
 
 ## Transresistance stage and trim DAC (rfstring, tia, trimdac)
 
