@@ -92,8 +92,9 @@ Review of the first circuit
        (design failures, noise)
    * - R3: OTA sinks no larger than the tail
      - ``ota1``: sink/tail 11/8 = 1.375 by construction; ``int1_settle`` (row) shows the full step
-     - met on the schematic at every corner (1.375 to 1.394, recorded runs); ``int1_settle`` on the
-       extracted core pending
+     - met on the schematic at every corner (1.375 to 1.394, recorded runs); ``int1_settle`` met on
+       the extracted core at every corner (0.029 to 0.087 %) once the drawn array stopped coupling
+       a bottom plate into one summing node (design failures, integrators 15)
    * - R4: OTA2's swing short of x2's peaks
      - ``int2_sc`` scaled to K2 = 0.167 V (Cs2 3, Cr2 1 units); rows ``int2_step``,
        ``ota2_phase_margin``; the swing margin in the signal-chain page
@@ -114,7 +115,8 @@ Review of the first circuit
    * - R8: start-up takes 17 clocks at tt
      - the comparator forces B = 1 for the first clock after RST's release; ``startup``, row
        ``startup_clocks``
-     - met at every corner
+     - met at every corner (1 clock) on the extracted core since the layout fixes of design
+       failures, integrators 15 and 16; before them 10 to 12 clocks (whole channel 1)
    * - R9: the simulator's tolerance is the default
      - ``dc_step`` at tt at reltol 1e-4 outside CI, both runs recorded in the design failures
      - 0.030 %FS and 0 nA apart: CI keeps the default; microvolt benches set 1e-4 themselves

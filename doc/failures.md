@@ -150,7 +150,12 @@ schematic simulations (`signoff sim signoff/rolux.toml BENCH --corner C --sample
    opens. Fixed by a forced first bit (clock generator, comparator and bias, 11): 1 clock at tt.
    What remains at ff_cold (12 clocks from either rail) is int2's summing-node common mode, which
    drifts from 0.791 V into a 0.749 to 0.773 V band after the release; the bits are right from the
-   first clock. In the pending list.
+   first clock. It stood in the pending list until the layout fixes of integrators 15 and 16
+   (clocks off the bias and summing-node tracks, the balanced capacitor array): since then
+   `startup` reads 1 clock from either rail at tt, ss_hot, ss_cold and ff_cold (extracted core,
+   `signoff sim ... startup`, 2026-12-24). Int2's summing nodes follow OTA1's output common mode,
+   which no longer steps between the phases; that this was the drift's whole cause was not checked
+   by a run of its own.
 
 ## Noise (estimates from .noise; benches tia_noise and ota1_noise)
 
