@@ -43,7 +43,8 @@ XCMP o2p o2n clkc rst b bb vddd 0 comparator
 * KLU solver: the same bits as the default one in three quarters of the time (dc_step, first 60 clocks, tt)
 .option klu
 .control
-tran 1n 5u
+* 5 ns print step: the edges set their own steps; against 1 ns, 0.02 to 0.11 mV apart in half the time (tt)
+tran 5n 5u
 let cmv = 0.5*(v(o1p)+v(o1n))-v(vcm)
 meas tran cm1 find cmv at=4.49u
 meas tran cm2 find cmv at=4.99u
@@ -53,7 +54,7 @@ let err_from_vdd_mv = 0.5*(e1 + e2 + abs(e1 - e2))
 print err_from_vdd_mv
 alterparam vst = 0
 reset
-tran 1n 5u
+tran 5n 5u
 let cmv = 0.5*(v(o1p)+v(o1n))-v(vcm)
 meas tran cm3 find cmv at=4.49u
 meas tran cm4 find cmv at=4.99u

@@ -118,6 +118,8 @@ VFB FB 0 0.8
 
 .save v(vcm) v(vtiac) v(vtiad) v(vtiaa) v(vtiab) v(oaa) v(oab) v(inna) v(innb) i(vpa) i(vpb) i(vida)
 .save v(fb) v(ft0) v(ft1) v(ft2) v(ft3) v(ft4) v(ft5) v(ft6) v(ft7) v(ft8) v(ft9) v(ft10) v(ft11) v(ft12) v(ft13) v(ft14) v(ft15)
+* KLU solver: the same figures as the default one in three quarters of the time (ff_cold)
+.option klu
 .control
 * ---- factory code: the tap whose R(Tk -> B) is nearest 25 kohm ----
 op
