@@ -51,9 +51,11 @@ Design review of the plan
        volt of VTIA at every corner
      - covered as a bench figure; its use in the model is pending (``model``)
    * - DR 8: CI time
-     - lean whole-channel decks, ``minutes`` per bench; planted faults on short benches; ``.ci/run``
-       prints each bench's time and CI's time
-     - covered
+     - lean whole-channel decks, ``minutes`` per bench; planted faults on short benches; the drawn
+       core simulated with its parallel fingers merged (``tools/merge_parallel.py``) and KLU in the
+       transient benches; ``.ci/run`` prints each bench's time and CI's time
+     - covered: 25.8 minutes on 8 cores (CI run of bf83cfe; 61 minutes before the merge and KLU,
+       design failures, benches 4)
 
 Second review of the plan
 -------------------------

@@ -34,39 +34,40 @@ blocks share, the blocks' sizing summaries and how each bench works: `doc/chain.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit 5f77307, with CI=true
-and an empty HOME, on 2026-12-24 (started 07:27 UTC, 3510 s on 8 cores). It ran `make test`: 76
-tests passed, the core was drawn, and `signoff run` gave **SIGNOFF PASS** for `int1_core` and
-**SIGNOFF OPEN** for `rolux` (40 of 59 rows met; every failing row stands in `signoff/pending`).
-Source of each figure: **extracted** is the drawn `ota1` and `int1_sc` from their layout (capacitance
-only) with the rest of the circuit from its schematic; every bench that contains `ota1` or
-`int1_sc` (the rows marked *) simulates them extracted; **schematic** is hand-written SPICE with
-junction areas and estimated wire loads. Noise figures are estimates from `.noise` (ngspice has no
-periodic noise analysis). Mismatch rows: fixed seeds at tt. "Worst" is signoff's worst corner; the
-range spans the four corners (tt; ss_hot, ss_cold at 1.62 V; ff_cold at 1.98 V). Nothing is from
-the model yet. The commits after 5f77307 change documents, the pending list's words and a
-refactor of the layout library that draws the same GDS (compared shape by shape).
+Every figure below comes from one run: `.ci/run` on a clean clone of commit bf83cfe, with CI=true
+and an empty HOME, on 2026-12-24 (started 16:37 UTC, 1545 s on 8 cores). It ran `make test`: 84
+tests passed, the core was drawn and extracted, and `signoff run` gave **SIGNOFF PASS** for
+`int1_core` and **SIGNOFF OPEN** for `rolux` (46 of 59 rows met; every failing row stands in
+`signoff/pending`). Source of each figure: **extracted** is the drawn `ota1` and `int1_sc` from their
+layout (capacitance only; Magic's extraction with each device's parallel fingers merged into one
+multiplied instance for the `rolux` benches, Magic's own netlist for `int1_core`) with the rest of
+the circuit from its schematic; every bench that contains `ota1` or `int1_sc` (the rows marked *)
+simulates them extracted; **schematic** is hand-written SPICE with junction areas and estimated wire
+loads. Noise figures are estimates from `.noise` (ngspice has no periodic noise analysis). Mismatch
+rows: fixed seeds at tt. "Worst" is signoff's worst corner; the range spans the four corners (tt;
+ss_hot, ss_cold at 1.62 V; ff_cold at 1.98 V). Nothing is from the model yet. The commits after
+bf83cfe change documents and the pending list's words only.
 
 | row | limit | worst (corner) | range over corners or samples | source | state |
 |---|---|---|---|---|---|
 | ota1_dc_gain_extracted (locked, int1_core) | >= 60 dB | 65.84 (ss_cold) | 65.84 .. 70.94 | extracted ota1 + int1_sc | met |
-| ota1_phase_margin_extracted (locked, int1_core) | >= 60 deg | 82.17 (ff_cold) | 82.17 .. 90.86 | extracted | met |
+| ota1_phase_margin_extracted (locked, int1_core) | >= 60 deg | 82.11 (ff_cold) | 82.11 .. 90.97 | extracted | met |
 | int1_core drc, lvs, pex, planted layout fault | 0 errors, match | KLayout and Magic clean; LVS match; fault caught by LVS | | layout | met |
-| dc_step_typical * | +-0.5 %FS | -0.134 (tt) | | schematic + extracted core | met |
-| dc_step_corners * | +-1 %FS | -0.136 (ss_hot) | -0.136 .. -0.009 | schematic + extracted core | met |
-| supply_current * | <= 400 uA | 316.8 (tt) | | schematic + extracted core | met |
-| tia_phase_margin * | >= 55 deg | 57.85 (ff_cold) | 57.85 .. 64.60 | schematic TIA, extracted load | met |
+| dc_step_typical * | +-0.5 %FS | -0.073 (tt) | | schematic + extracted core | met |
+| dc_step_corners * | +-1 %FS | -0.075 (ss_hot) | -0.075 .. -0.009 | schematic + extracted core | met |
+| supply_current * | <= 400 uA | 320.0 (tt) | | schematic + extracted core | met |
+| tia_phase_margin * | >= 55 deg | 57.82 (ff_cold) | 57.82 .. 64.57 | schematic TIA, extracted load | met |
 | tia_bandwidth * | >= 200 kHz | 266.6 (ss_cold) | 266.6 .. 416.2 | schematic TIA, extracted load | met |
-| ota1_dc_gain * | >= 60 dB | 65.96 (ss_cold) | 65.96 .. 70.96 | extracted, real bias and next stage | met |
-| ota1_phase_margin * | >= 60 deg | 82.17 (ff_cold) | 82.17 .. 90.86 | extracted | met |
-| ota1_cmfb_from_vdd / _from_gnd * | <= 10 mV | 9.83 / 9.67 (ff_cold) | 1.49 .. 9.83 | extracted | met |
-| ota2_phase_margin * | >= 60 deg | 89.00 (ff_cold) | 89.00 .. 100.5 | schematic ota2, extracted int1 | met |
-| ota2_cmfb_from_vdd / _from_gnd * | <= 10 mV | 4.67 / 5.76 (ff_cold) | 0.43 .. 5.76 | schematic | met |
+| ota1_dc_gain * | >= 60 dB | 65.94 (ss_cold) | 65.94 .. 70.96 | extracted, real bias and next stage | met |
+| ota1_phase_margin * | >= 60 deg | 82.11 (ff_cold) | 82.11 .. 90.97 | extracted | met |
+| ota1_cmfb_from_vdd / _from_gnd * | <= 10 mV | 3.40 / 3.14 (ff_cold) | 0.24 .. 3.40 | extracted | met |
+| ota2_phase_margin * | >= 60 deg | 88.63 (ff_cold) | 88.63 .. 101.0 | schematic ota2, extracted int1 | met |
+| ota2_cmfb_from_vdd / _from_gnd * | <= 10 mV | 1.98 / 1.25 (ff_cold) | 0.27 .. 1.98 | schematic ota2, extracted int1 | met |
 | model, calibration, sndr, logic and flow rows | | not measured | | | not built (pending) |
 | full_scale_density * (DR 1) | <= 0.95 | 0.902 (ss_cold) | 0.781 .. 0.902 | schematic + extracted core | met |
-| full_scale_error * (DR 1) | +-1 %FS | 0.137 (ss_hot) | 0.070 .. 0.137 | schematic + extracted core | met |
-| startup_clocks * (DR 2, R8) | <= 8 clocks | 12 (tt) | 10 .. 12 | schematic + extracted core | **missed** (pending) |
-| zero_offset * | +-190 nA | 76.1 (ss_hot) | 53.1 .. 76.1 | schematic + extracted core | met |
+| full_scale_error * (DR 1) | +-1 %FS | 0.085 (ss_cold) | 0.040 .. 0.085 | schematic + extracted core | met |
+| startup_clocks * (DR 2, R8) | <= 8 clocks | 1 (every corner) | 1 .. 1 | schematic + extracted core | met |
+| zero_offset * | +-190 nA | 70.0 (ss_hot) | 53.1 .. 70.0 | schematic + extracted core | met |
 | tia_dc_gain | +-0.2 % | -0.060 (ss_hot) | -0.060 .. -0.053 | schematic | met |
 | tia_tail_margin / at 1.60 V (R7) | >= 50 mV | 82.9 (ss_cold) / 63.3 (ss_cold, 1.60 V) | 82.9 .. 607.8 | schematic | met |
 | trimdac_compliance | <= 3.125 nA | 0.049 (ss_hot) | 0.040 .. 0.049 | schematic | met |
@@ -78,27 +79,29 @@ refactor of the layout library that draws the same GDS (compared shape by shape)
 | rf_noise * | <= 1.1 uV rms | 0.97 (ss_hot) | 0.80 .. 0.97 | schematic | met |
 | dacbias_flicker_noise * (R2) | <= 0.8 uV rms | 0.178 (ss_hot) | 0.152 .. 0.178 | schematic | met |
 | ota1_flicker_noise * (R2) | <= 1.8 uV rms | 1.38 (ff_cold) | 1.25 .. 1.38 | extracted | met |
-| ota1_thermal_noise * (folded) | <= 1.0 uV rms | 2.11 (tt) | 1.84 .. 2.11 | extracted | **missed** (pending) |
-| tia_sample_settle * | <= 50 uV | 1166 (ss_hot) | 549 .. 1166 | schematic TIA, extracted load | **missed** (pending) |
-| int1_settle * (DR 4, R3) | +-0.1 % | 0.176 (ss_hot) | 0.123 .. 0.176 | extracted | **missed** (pending) |
-| int1_step / int2_step * | +-1 % | 0.168 / -0.267 (ff_cold) | | extracted int1 | met |
-| clkgen_gap / _gap_max * (R6) | >= 5 / <= 10 ns | 5.85 (ff_cold) / 8.65 (ss_cold) | 5.85 .. 8.65 | schematic, real loads | met |
+| ota1_thermal_noise * (folded) | <= 1.0 uV rms | 2.13 (tt) | 1.85 .. 2.13 | extracted | **missed** (pending) |
+| tia_sample_settle * | <= 50 uV | 1169 (ss_hot) | 539 .. 1169 | schematic TIA, extracted load | **missed** (pending) |
+| int1_settle * (DR 4, R3) | +-0.1 % | 0.087 (ss_hot) | 0.028 .. 0.087 | extracted | met |
+| int1_step / int2_step * | +-1 % | -0.620 (ss_hot) / -0.174 (ss_cold) | -0.620 .. -0.096 | extracted int1 | met |
+| clkgen_gap / _gap_max * (R6) | >= 5 / <= 10 ns | 5.82 (ff_cold) / 8.66 (ss_cold) | 5.82 .. 8.66 | schematic, real loads | met |
 | comparator_pos / _neg / _reset / _first_bit * | 1 / 0 / 0 / 1 | as required at every corner | | schematic | met |
-| comparator_decision * | <= 10 ns | 3.09 (ss_cold) | 1.65 .. 3.09 | schematic | met |
-| comparator_offset, 30 samples (stretch) | <= 10 mV | 13.2 (sample 23) | 0.37 .. 13.2 | schematic | missed, gates nothing |
-| bias_sink_min / _max | 4.75 / 5.25 uA | 4.974 (ss_hot) / 5.123 (ff_cold) | | schematic | met |
-| channel_offset *, 30 samples | <= 380 nA | 109.5 (sample 22) | | schematic + extracted OTA1 | met |
-| ota1_cmfb_*_mismatch *, 10 samples | <= 10 mV | 13.1 / 13.5 (sample 10) | 5.1 .. 13.5 | extracted | **missed** (pending) |
-| ota2_cmfb_*_mismatch *, 10 samples | <= 10 mV | 10.6 / 11.8 (sample 2) | 0.4 .. 11.8 | schematic | **missed** (pending) |
+| comparator_decision * | <= 10 ns | 3.17 (ss_cold) | 1.69 .. 3.17 | schematic | met |
+| comparator_offset, 30 samples (stretch) | <= 10 mV | 13.2 (sample 23) | 0.39 .. 13.2 | schematic | missed, gates nothing |
+| bias_sink_min / _max | 4.75 / 5.25 uA | 4.974 (ss_hot) / 5.122 (ff_cold) | | schematic | met |
+| channel_offset *, 30 samples | <= 380 nA | 98.2 (sample 25) | 15.5 .. 98.2 | schematic + extracted OTA1 | met |
+| ota1_cmfb_*_mismatch *, 10 samples | <= 10 mV | 4.30 / 4.61 (samples 8, 10) | 0.86 .. 4.61 | extracted | met |
+| ota2_cmfb_*_mismatch *, 10 samples | <= 10 mV | 4.17 / 4.23 (samples 9, 2) | 0.15 .. 4.23 | schematic ota2, extracted int1 | met |
 
 The planted TIA fault (Miller capacitor at a tenth) turned `tia_phase_margin` into a failing row,
 and the planted layout fault failed LVS, in the same run. Bench times (`.ci/run` prints them):
-dc_step 32.4 minutes at its slowest corner (117.6 core-minutes), full_scale 15.4, startup 14.5,
-tia_ac 6.8, comparator_tran 5.3, clkgen_tran 4.9; CI took 58.5 minutes on 8 cores, over the 30
-minutes it aims at (the whole-channel decks carry the redesigned blocks and the extracted core).
-`int1_refload` (each reference's current per volt of VTIA, for the model) has no row, so signoff
-does not run it in CI; its figures are in the signal-chain page. The crossings (`make crossings`,
-outside CI) are in `doc/crossings.md`: every row met at all six.
+dc_step 14.4 minutes at its slowest corner (49.9 core-minutes), full_scale 6.6, startup 6.9,
+clkgen_tran 2.6, comparator_tran 2.2, tia_ac 2.0; the sign-off's rows took 1342 s and CI 25.8
+minutes on 8 cores, within the 30 it aims at. The run of 268593f took 61 minutes: the merged fingers
+(444 transistors of the drawn OTA as 96 instances) and the KLU solver in the transient benches
+halved the whole-channel benches, with the same codes (design failures, benches). `int1_refload`
+(each reference's current per volt of VTIA, for the model) has no row, so signoff does not run it
+in CI; its figures are in the signal-chain page. The crossings (`make crossings`, outside CI) are in
+`doc/crossings.md`.
 
 ## Operating conditions (datasheet and bench conditions)
 

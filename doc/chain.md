@@ -177,7 +177,7 @@ DAC current reaches IIN; the DAC's error and noise scale with |code - 64|. VDDA 
 
 ## Noise budget at VTIA (in band, 1 Hz to 2 kHz, uV rms)
 
-Each line's worst corner from the CI run of commit 5f77307 (`signoff run signoff/rolux.toml`, bench
+Each line's worst corner from the CI run of commit bf83cfe (`signoff run signoff/rolux.toml`, bench
 in brackets), estimates from `.noise` (ngspice has no periodic noise analysis); OTA1 from the
 extracted core, the rest from the schematic. Two lines are not simulated: kT/C is the budget's hand
 figure and the quantisation residue waits for the model. The total is the root sum of squares of the
@@ -190,14 +190,14 @@ worst lines, each from its own corner, so it bounds every corner.
 | TIA thermal, in band | 1.1 | 0.48 (ss_hot) | `tia_noise` |
 | TIA flicker | 2.0 | 1.80 (ff_cold) | `tia_noise` |
 | TIA and string white noise sampled and folded | 2.3 | 2.22 (ff_cold) | `tia_noise`, tia_folded |
-| OTA1 thermal, folded | 1.0 | 2.11 (tt) | `ota1_noise`, extracted |
+| OTA1 thermal, folded | 1.0 | 2.13 (tt) | `ota1_noise`, extracted |
 | OTA1 flicker | 1.8 | 1.38 (ff_cold) | `ota1_noise`, extracted |
 | trim DAC and bias (code 64) | 0.8 | 0.18 (ss_hot) | `tia_noise` |
 | quantisation and sinc residue | 0.5 | 0.5 | budget figure; the model will measure it |
-| total (root sum of squares) | 5.0 | 4.82 | |
+| total (root sum of squares) | 5.0 | 4.83 | |
 
-With 88.4 mV rms at -6 dBFS, 4.82 uV is 85.3 dB; at the res-low corner, where the factory code
-leaves Rt 15 % short, 83.9 dB. OTA1's thermal line is over its own budget (pending) and is paid for
+With 88.4 mV rms at -6 dBFS, 4.83 uV is 85.2 dB; at the res-low corner, where the factory code
+leaves Rt 15 % short, 83.8 dB. OTA1's thermal line is over its own budget (pending) and is paid for
 by the other lines being under theirs; the sndr row itself waits for the model.
 
 ## Reference loading (for the model)

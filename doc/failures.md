@@ -60,7 +60,10 @@ schematic simulations (`signoff sim signoff/rolux.toml BENCH --corner C --sample
     only): an array order whose every row pairs its neighbours alike in both halves, and the
     clocks, reset and switched bottom plates on channel tracks of their own. SPB and SNB now couple
     below 1 fF into either summing node; `int1_settle` 0.029 % at tt, 0.087 % at ss_hot, 0.062 % at
-    ss_cold, 0.028 % at ff_cold (extracted, `signoff sim ... int1_settle`, 2026-12-24).
+    ss_cold, 0.028 % at ff_cold (extracted, `signoff sim ... int1_settle`, 2026-12-24). The new
+    order puts more Ci units on the array's edge: each Ci gains about 50 fF of fringe (591 against
+    537 fF between OUTN and INP), and `int1_step` reads -0.50 to -0.62 % of the DAC step (it read
+    -0.13 to +0.17 % in the CI run of 268593f), inside its +-1 %.
 16. `ota1_cmfb` on the extracted core: 6.2 mV at tt and 9.8 mV at ff_cold without mismatch (1.0 on
     the schematic), 13.5 mV in the worst of 10 mismatch samples. Cause: the output common mode
     was 4.5 mV higher at P2's end than at P1's, because P1B's channel track ran beside VBNC and
@@ -251,6 +254,19 @@ schematic simulations (`signoff sim signoff/rolux.toml BENCH --corner C --sample
    clocks 41-53, against -0.354 V over the band window (clocks 48-79). Fix: 100 mV margin on x1 and
    x2, a quarter of the start excursion seen at tt (x2 down to -0.745 V against a steady range
    down to -0.349 V).
+4. CI took 61 minutes (run of 268593f) against the 30 it aims at: dc_step 32 minutes a corner.
+   Causes, read from private timings of dc_step's first 60 clocks at tt: the drawn OTA extracts as
+   444 transistors (each finger an instance, 40 of them shorted dummies) against about 115 in the
+   schematic, which took the run from 181 s on the schematic core to 340 s extracted; and
+   ngspice's default solver. Fixes: the whole-channel benches simulate Magic's extraction with
+   each device's parallel fingers merged into one instance with m and mult (tools/merge_parallel.py,
+   tested; ota1 as 96 instances; 239 s, the same bits, x1 within 20 uV; ota1_ac identical to five
+   digits); KLU in the transient benches (359 s against 461 s with the default solver, same bits;
+   it stops clkgen_tran on a too-small step, so that bench keeps the default, and it breaks
+   .noise); the CMFB benches at a 5 ns print step and comparator_offset in 9 bisection steps over
+   0.7 us (figures within 0.11 and 0.06 mV of the finer runs). A coarser step for dc_step (250 ns)
+   and for clkgen_tran (0.5 ns) was tried and left: dc_step took as long (its clock edges set the
+   steps), and the clock gap moved by 0.25 ns. CI then took 25.8 minutes (run of bf83cfe).
 
 ## Simulator tolerance (design review R9)
 
