@@ -203,6 +203,7 @@ by the other lines being under theirs; the sndr row itself waits for the model.
 ## Reference loading (for the model)
 
 Average current drawn from each reference per volt of VTIA by the clocked first integrator
-(`int1_refload`, schematic, `signoff sim ... int1_refload --corner C --samples 0`, 2026-12-24; the
-bench has no row, so CI does not run it): VREFN -8.32 (tt), -9.26 (ss_hot), -9.26 (ss_cold), -7.38
-(ff_cold) uA/V; VREFP and VCM within +-0.012 uA/V. Through 10 ohm that is about 90 uV/V on VREFN.
+(`int1_refload`, the drawn core extracted, `signoff sim ... int1_refload --corner C --samples 0` on
+the circuits of bf83cfe, 2026-12-24; the bench has no row, so CI does not run it): VREFN -8.86 (tt),
+-9.83 (ss_hot), -9.78 (ss_cold), -7.95 (ff_cold) uA/V; VREFP and VCM within +-0.015 uA/V. Through
+10 ohm that is about 100 uV/V on VREFN.
