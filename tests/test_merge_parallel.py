@@ -54,7 +54,7 @@ def test_shorted_dummy_dropped_and_counted():
     assert not [c for c in cards(CASES / "fingers.spice") if c.startswith("X3 ")]
 
 
-@pytest.mark.parametrize("case", ["garbled", "multiplied", "unended", "unknown"])
+@pytest.mark.parametrize("case", ["garbled", "multiplied", "fingered", "unended", "unknown"])
 def test_bad_netlists_fail(case, tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "tools" / "merge_parallel.py"),
                            str(CASES / f"{case}.spice"), str(tmp_path / "out.spice")],

@@ -47,8 +47,11 @@ def parse_mos(words, lineno):
     for key in ("w", "l"):
         if key not in params:
             raise NetlistError(f"line {lineno}: transistor without {key}")
-    if "m" in params or "mult" in params:
-        raise NetlistError(f"line {lineno}: transistor already multiplied (m or mult): merge a flat extraction only")
+    # the merged card carries w, l and the four junction sizes only: any other parameter (m, mult,
+    # nf, sa, ...) would be lost, so it fails here rather than being dropped
+    others = sorted(set(params) - {"w", "l", *SIZE_KEYS})
+    if others:
+        raise NetlistError(f"line {lineno}: transistor parameters the merge does not carry: {', '.join(others)}")
     return words[0], words[1], words[2], words[3], words[4], words[5], params
 
 
