@@ -1,6 +1,6 @@
 comparator_offset: comparator input offset by bisection over clocked decisions, and its size at VTIA
 * the real comparator on the real clkgen (phases unloaded: the comparator sees only CLKC), inputs at
-* 0.8 V common mode through 2 kohm and 0.5 pF (an int2 output node); each trial is a fresh 0.9 us
+* 0.8 V common mode through 2 kohm and 0.5 pF (an int2 output node); each trial is a fresh 0.7 us
 * transient at one differential input vd = INP - INN. CLK starts high, so the first-bit flag takes
 * RST = 0 at CLKC's fall (50 ns); B is read at 0.65 us, 100 ns after the decision at CLK's rise (0.55 us)
 .param vd = 0
