@@ -46,7 +46,10 @@ simulates them extracted; **schematic** is hand-written SPICE with junction area
 loads. Noise figures are estimates from `.noise` (ngspice has no periodic noise analysis). Mismatch
 rows: fixed seeds at tt. "Worst" is signoff's worst corner; the range spans the four corners (tt;
 ss_hot, ss_cold at 1.62 V; ff_cold at 1.98 V). Nothing is from the model yet. The commits after
-bf83cfe change documents and the pending list's words only.
+bf83cfe change documents, the pending list's words, a comment and the finger merger's input checks
+(it now refuses a transistor parameter it would drop; the drawn core's merged netlists are the same
+file for file). A last `.ci/run` on a clean clone of 66eaab7 (17:25 UTC, exit 0, 85 tests, 1718 s:
+the run-to-run spread of the same benches) printed every figure of this table unchanged.
 
 | row | limit | worst (corner) | range over corners or samples | source | state |
 |---|---|---|---|---|---|
