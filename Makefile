@@ -42,13 +42,20 @@ build/extracted/%.merged.spice: build/extracted/%.spice tools/merge_parallel.py
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side (the drawn core's own run is short and mostly one thread);
+# each log is printed whole when both have ended, and any failing run fails the target
 signoff:
 	@mkdir -p build
-	@for c in $(CONFIGS); do \
+	@pids=""; for c in $(CONFIGS); do \
 	  n=$$(basename $$c .toml); \
-	  echo "== signoff run $$c"; \
-	  $(SIGNOFF) run $$c 2>&1 | tee build/signoff.$$n.log; \
-	done
+	  $(SIGNOFF) run $$c > build/signoff.$$n.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	st=0; for p in $$pids; do wait $$p || st=1; done; \
+	for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c"; cat build/signoff.$$n.log; \
+	done; \
+	exit $$st
 
 # one bench at one corner while designing: make bench BENCH=tia_ac CORNER=ss_cold
 BENCH ?= dc_step

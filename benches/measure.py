@@ -88,6 +88,20 @@ def sample_bits(t, v, n_clocks, threshold):
     return [1 if value_at(t, v, n * CLOCK_S + BIT_READ_S) > threshold else 0 for n in range(n_clocks)]
 
 
+def read_bits(path, n_clocks):
+    """A bitstream file of one bit a line (0 or 1), exactly n_clocks lines (the model's output)."""
+    try:
+        with open(path) as f:
+            lines = f.read().split()
+    except OSError as e:
+        raise MeasureError(f"{path}: {e}")
+    if len(lines) != n_clocks:
+        raise MeasureError(f"{path}: {len(lines)} bits, expected {n_clocks}")
+    if any(x not in ("0", "1") for x in lines):
+        raise MeasureError(f"{path}: a line that is not 0 or 1")
+    return [int(x) for x in lines]
+
+
 def sinc2_code(bits, first, length):
     """sinc2 code of the window of `length` clocks starting at clock `first`.
 

@@ -1,0 +1,60 @@
+"""model_dc: the 320-clock step of dc_step on the model and on the transistors, in one run.
+
+Runs benches/dc_step.sp on the transistors (the drawn core extracted) and its post script's code
+reading, takes the model's parameters from the block benches at the same corner (model/bench.py),
+runs the model through the same step (RST for clocks 0-15, 0 uA, 10 uA from clock 160, trim 64)
+and reads both with the same sinc2 windows (clocks 32-159 and 192-319). Prints agreement_pct, the
+model's code difference minus the transistors', in % of full scale (0.8 of density), with both
+differences beside it. Noise in the model is an estimate from .noise, seed 1.
+"""
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+import bench as B  # noqa: E402
+import measure as m  # noqa: E402
+import dc_step_post  # noqa: E402
+
+STEP_A = 10e-6
+STEP_CLOCK = 160
+
+
+def body():
+    d = B.run_dir()
+    # the transistors
+    B.ngspice("dc_step", "benches/dc_step.sp", ["rt_ohm", "rtrim_code"])
+    tr, bits_t = dc_step_post.figures(d)
+    # the model
+    p, info = B.block_params(full=True)
+    if info["rtrim_code"] != m.read_figures(os.path.join(d, "factory.txt"), ["rtrim_code"])["rtrim_code"]:
+        raise B.BenchError("the block benches chose another factory code than dc_step")
+    path = B.write_params(p, note="bench model_dc")
+    vvp = B.compile_model("model/rolux_model_tb.sv")
+    B.run_model(vvp, ["+params=" + path, "+seed=1", "+bits=model_bits.txt", "+clocks=%d" % dc_step_post.N_CLOCKS,
+                      "+step", "+i1=%g" % STEP_A, "+k=%d" % STEP_CLOCK], "model_run.log")
+    bits_m = m.read_bits(os.path.join(d, "model_bits.txt"), dc_step_post.N_CLOCKS)
+    (a0, n), (b0, _) = dc_step_post.WINDOWS
+    lo_m, hi_m = m.sinc2_code(bits_m, a0, n), m.sinc2_code(bits_m, b0, n)
+    diff_t = tr["code_high"] - tr["code_low"]
+    diff_m = hi_m - lo_m
+    ideal = m.ideal_difference(STEP_A, tr["rt_ohm"])
+    return {
+        "agreement_pct": 100.0 * (diff_m - diff_t) / m.FS_DENSITY,
+        "diff_model": diff_m,
+        "diff_transistors": diff_t,
+        "err_model_pct": m.step_error_pct(lo_m, hi_m, ideal),
+        "err_transistors_pct": tr["err_corner_pct"],
+        "code_low_model": lo_m,
+        "code_low_transistors": tr["code_low"],
+        "rt_ohm": tr["rt_ohm"],
+        "tia_gain": p["tia_gain"],
+        "tia_clk0_uv": 1e6 * p["tia_clk0_v"],
+        "tia_clk20_uv": 1e6 * p["tia_clk20_v"],
+        "ota1_gain_db": 20 * math.log10(p["a1_vv"]),
+        "noise_white_uv": 1e6 * p["noise_white_v"],
+    }
+
+
+if __name__ == "__main__":
+    sys.exit(B.main(body))

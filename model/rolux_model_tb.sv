@@ -1,0 +1,47 @@
+// rolux model bench: RST for clocks 0-15, trim held, one stimulus; writes one bit a line
+//   +params=FILE  +seed=N  +bits=FILE  +clocks=N  +trim=C
+//   +step: 0 uA, +i1 from clock +k      +sine: +dc + amplitude +amp at +cycles per +clocks
+`timescale 1ns/1ps
+module rolux_model_tb;
+  logic clk = 1'b0, rst = 1'b1;
+  logic [6:0] trim;
+  real iin;
+  logic bs;
+  rolux_model dut(.clk(clk), .rst(rst), .trim(trim), .iin(iin), .bs(bs));
+
+  localparam real PI = 3.141592653589793;
+  string bits_file;
+  integer fd, n, clocks, tcode, kstep, cycles;
+  real i1, idc, amp;
+  bit is_step, is_sine;
+
+  initial begin
+    if (!$value$plusargs("bits=%s", bits_file)) $fatal(1, "no +bits=FILE");
+    if (!$value$plusargs("clocks=%d", clocks)) $fatal(1, "no +clocks=N");
+    if (!$value$plusargs("trim=%d", tcode)) tcode = 64;
+    is_step = $test$plusargs("step");
+    is_sine = $test$plusargs("sine");
+    if (is_step == is_sine) $fatal(1, "give one of +step and +sine");
+    if (is_step && (!$value$plusargs("i1=%g", i1) || !$value$plusargs("k=%d", kstep)))
+      $fatal(1, "+step needs +i1 and +k");
+    if (is_sine && (!$value$plusargs("dc=%g", idc) || !$value$plusargs("amp=%g", amp) ||
+                    !$value$plusargs("cycles=%d", cycles) || !$value$plusargs("n=%d", n)))
+      $fatal(1, "+sine needs +dc, +amp, +cycles and +n (record length)");
+    trim = tcode[6:0];
+    fd = $fopen(bits_file, "w");
+    if (fd == 0) $fatal(1, "cannot write %s", bits_file);
+    iin = 0.0;
+    for (int c = 0; c < clocks; c++) begin
+      // clock c: RST for clocks 0-15; the input as it stands through P1 of this clock
+      rst = (c < 16);
+      if (is_step) iin = (c >= kstep) ? i1 : 0.0;
+      else iin = idc + amp * $sin(2.0 * PI * cycles * c / n);
+      #1 clk = 1'b1;
+      #2 $fwrite(fd, "%0d\n", bs);
+      #497 clk = 1'b0;
+      #500;
+    end
+    $fclose(fd);
+    $finish;
+  end
+endmodule
