@@ -82,8 +82,8 @@ build/crossings/%.log: FORCE
 FORCE:
 
 # the datasheet's layout picture (KLayout through $$PYTHON_EXE), from the built GDS
-plots: layout
-	$(PYTHON_EXE) tools/layout_png.py build/layout/ota1.gds build/layout/int1_sc.gds doc/int1_core_layout.png
+plots: gds
+	$(PYTHON_EXE) tools/plots.py layout doc/plots/layout.png
 
 clean:
 	rm -rf build
