@@ -127,10 +127,10 @@ def read_wr(path, ncols):
 
 def dc_figures():
     """Factory code, Rt, the TIA's DC gain, offset and clip, OTA1's input offset, both OTAs' DC
-    gain in their integrators held in P2 (model/decks/dc_params.sp)."""
+    gain and output swing in their integrators held in P2 (model/decks/dc_params.sp)."""
     return ngspice("dc_params", "model/decks/dc_params.sp",
                    ["rtrim_code", "rt_ohm", "tia_vos_v", "tia_gain_10", "tia_gain_20", "vtia_min_v",
-                    "vtia_max_v", "vos1_v", "a1_vv", "a2_vv"])
+                    "vtia_max_v", "vos1_v", "a1_vv", "a2_vv", "x1_max_v", "x2_max_v"])
 
 
 def dac_currents():
@@ -231,6 +231,8 @@ def block_params(full=True):
     p.update(capacitors())
     p["a1_vv"] = dc["a1_vv"]
     p["a2_vv"] = dc["a2_vv"]
+    p["x1_max_v"] = dc["x1_max_v"]
+    p["x2_max_v"] = dc["x2_max_v"]
     info = {"rtrim_code": dc["rtrim_code"], "tia_gain_10": dc["tia_gain_10"],
             "tia_gain_20": dc["tia_gain_20"]}
     if full:

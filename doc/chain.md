@@ -207,3 +207,40 @@ Average current drawn from each reference per volt of VTIA by the clocked first 
 the circuits of bf83cfe, 2026-12-24; the bench has no row, so CI does not run it): VREFN -8.86 (tt),
 -9.83 (ss_hot), -9.78 (ss_cold), -7.95 (ff_cold) uA/V; VREFP and VCM within +-0.015 uA/V. Through
 10 ohm that is about 100 uV/V on VREFN.
+
+## The model (`model/`)
+
+`model/rolux_model.sv` is the channel in real numbers, one clock at a time, with the equations of
+"Modulator" and "Transimpedance stage" above; its ports are the top cell's signal pins (CLK, RST,
+TRIM[6:0], the photodiode current IIN as a real, BS; supplies, references and RTRIM are
+parameters). It starts as the circuit does: a clock that begins with RST high shorts both
+integrators and gives B = 0, the first clock after the release gives B = 1.
+
+| parameter | in the model | from (at the run's corner and sample) |
+|---|---|---|
+| Rt, RTRIM code | VTIA = VCM + Vos - g Rt (I + I_trim) | `model/decks/dc_params.sp`: string copy with 10 uA forced, as `dc_step` |
+| g, Vos, clip | DC transresistance ratio, VTIA - VCM at 0 uA, VTIA at -40 and +60 uA | the same deck: the `tia` cell with its bias and photodiode model, sampler mean current as in `tia_dc` |
+| clocked residual | sampled VTIA minus its DC value, at 0 and 20 uA, interpolated | `model/decks/tia_clocked.sp`: the `tia_settle` circuit, mean of VTIA where P1 and where P2 fall, clocks 4 to 7 |
+| I_trim(code) | the measured current of each of the 128 codes | `model/decks/dac_codes.sp`: one `.dc` sweep of the code, IOUT at VCM |
+| OTA1, OTA2 gain A | leak 1 - (Cs + Cr) / (Ci A), charge gain 1 - (1 + (Cs + Cr) / Ci) / A | `dc_params.sp`: each integrator held in P2 with 1 Gohm across Ci; 200 pA into a summing node |
+| OTA1 offset | -(Cs + Cr) Vd0 in the charge per clock | `dc_params.sp`, as `offset_blocks` |
+| reference loading | VREFN - 10 ohm x k (VTIA - VCM) | `int1_refload` (design review DR 7) |
+| capacitors | Cs, Cr, Ci1 = 4, 2, 12 pF; Cs2, Cr2, Ci2 = 0.6, 0.2, 3 pF | the cells' MIM unit counts (their ratios; LVS holds the drawn core to them) |
+| white noise | a fresh Gaussian at the sampler each clock, variance 250 x (in-band folded figures) | `tia_noise` (tia_folded_uv), `ota1_noise` (thermal, folded), kT/C 2.7 uV at 300 K scaled by sqrt(T) (hand figure) |
+| flicker | 13 one-pole sequences, two a decade from 0.1 Hz, summing to K / f | `tia_noise` (TIA and trim DAC with bias), `ota1_noise`: K = (in-band rms)^2 / ln 2000 |
+| comparator offset | x2 + Vos > 0 | 0: behind both integrators, an offset at the comparator moves no DC code; not simulated |
+| integrator clip | +-x_max | `dc_params.sp`: the largest differential output reached with an incremental gain of at least 40 dB (0.3 V steps) |
+
+Noise in the model is an estimate from `.noise` wherever it is printed. All sequences have fixed
+seeds (seed 1). The spectrum method (`model/spectrum.py`) counts 23 Hz to 2 kHz: flicker below
+23 Hz, about 40 % of a pure 1/f density's power from 1 Hz, is not in the SNDR figures (about 0.4 dB
+at the budget's flicker lines). Left out of the model: the reference current at VTIA = VCM (49 uV
+on VREFN at tt; an offset and a 0.008 % gain change), the drawn integrator's parasitic
+capacitance (int1_step, -0.5 to -0.6 % of the step; it moves the loop's gain, not its DC transfer).
+
+Benches: `model_dc` (tt) runs `dc_step` on the transistors and the same step on the model in one run
+and prints their code differences; `model_spectrum` (every corner) the -6 dBFS sine and the
+amplitude sweep; `model_cal` (every corner, 10 mismatch samples) the calibration logic on the
+model, with the DC benches only (the clocked residual, reference loading and noise are left at zero
+there: each needs a clocked transient of one to two minutes, 40 times a run; the calibration bench
+covers measurement noise).
