@@ -127,10 +127,10 @@ def read_wr(path, ncols):
 
 def dc_figures():
     """Factory code, Rt, the TIA's DC gain, offset and clip, OTA1's input offset, both OTAs' DC
-    gain and output swing in their integrators held in P2 (model/decks/dc_params.sp)."""
+    gain in their integrators held in P2 (model/decks/dc_params.sp)."""
     return ngspice("dc_params", "model/decks/dc_params.sp",
                    ["rtrim_code", "rt_ohm", "tia_vos_v", "tia_gain_10", "tia_gain_20", "vtia_min_v",
-                    "vtia_max_v", "vos1_v", "a1_vv", "a2_vv", "x1_max_v", "x2_max_v"])
+                    "vtia_max_v", "vos1_v", "a1_vv", "a2_vv"])
 
 
 def dac_currents():
@@ -141,6 +141,11 @@ def dac_currents():
     if len(rows) != 128 or any(abs(r[0] - k) > 1e-6 for k, r in enumerate(rows)):
         raise BenchError("dac_codes.wr: not the 128 codes in order")
     return [r[1] for r in rows]
+
+
+def swing():
+    """OTA1's and OTA2's differential output swing in their integrators (model/decks/ota_swing.sp)."""
+    return ngspice("ota_swing", "model/decks/ota_swing.sp", ["x1_max_v", "x2_max_v"])
 
 
 def clocked_residual():
@@ -217,7 +222,9 @@ def block_params(full=True):
     """The model's parameters at this run's corner and sample.
 
     full: every block bench; otherwise the DC ones only (offsets, Rt, trim steps, gains), with the
-    clocked residual, reference loading and noise left at zero, for the calibration bench."""
+    clocked residual, reference loading and noise left at zero and the integrators' clip at the
+    ideal file's 1.2 V, for the calibration bench (at zero current x1 and x2 stay within +-0.6 V
+    and +-0.3 V, so no clip acts there)."""
     p = P.ideal()
     dc = dc_figures()
     p["rt_ohm"] = dc["rt_ohm"]
@@ -231,11 +238,12 @@ def block_params(full=True):
     p.update(capacitors())
     p["a1_vv"] = dc["a1_vv"]
     p["a2_vv"] = dc["a2_vv"]
-    p["x1_max_v"] = dc["x1_max_v"]
-    p["x2_max_v"] = dc["x2_max_v"]
     info = {"rtrim_code": dc["rtrim_code"], "tia_gain_10": dc["tia_gain_10"],
             "tia_gain_20": dc["tia_gain_20"]}
     if full:
+        sw = swing()
+        p["x1_max_v"] = sw["x1_max_v"]
+        p["x2_max_v"] = sw["x2_max_v"]
         c = clocked_residual()
         if c["rtrim_code"] != dc["rtrim_code"]:
             raise BenchError("factory codes differ between decks")

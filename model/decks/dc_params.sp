@@ -1,4 +1,4 @@
-dc_params: DC figures of the TIA, OTA1 and OTA2 for the model (factory code, Rt, gains, offsets, clip)
+dc_params: DC figures of the TIA, OTA1 and OTA2 for the model (factory code, Rt, gains, offsets, TIA clip)
 * Part 1: tia with its bias cell and photodiode model, no trim DAC (the model adds each code's
 * measured current), VTIA loaded by the sampler's mean current as in tia_dc; IIN swept by alter.
 * Part 2: int1_sc + ota1 held in P2 with 1 Gohm across each Ci1, as in offset_blocks: the DC loop
@@ -6,9 +6,6 @@ dc_params: DC figures of the TIA, OTA1 and OTA2 for the model (factory code, Rt,
 * DC gain of each OTA: 100 pA into one summing node and out of the other moves the output by about
 * 0.2 V differential through 1 Gohm, and the summing nodes by 0.2 V / A (tens of microvolts, well
 * above ngspice's 1 uV vntol), with their common mode kept.
-* Swing: the current is raised in steps of 0.15 nA (0.3 V); the clip level is the largest |output|
-* reached by a step whose incremental gain is still 40 dB (beyond it the integrator loses more than
-* half a percent of its charge a clock; the model's hard clip stands for that loss of gain).
 .option gmin=1e-15
 VDD VDDA 0 {vdd}
 VCMS VCM0 0 0.8
@@ -137,53 +134,8 @@ let x = abs((v(o1p) - v(o1n) - $vo1) / (v(s1p) - v(s1n) - $vd0))
 set ga1 = $&x
 let x = abs((v(o2p) - v(o2n) - $vo2) / (v(s2p) - v(s2n) - $vs2))
 set ga2 = $&x
-let x = v(o1p) - v(o1n)
-set po1 = $&x
-let x = v(s1p) - v(s1n)
-set ps1 = $&x
-let x = v(o2p) - v(o2n)
-set po2 = $&x
-let x = v(s2p) - v(s2n)
-set ps2 = $&x
-set xm1 = 0
-set xm2 = 0
-set on1 = 1
-set on2 = 1
-foreach ia 0.25n 0.4n 0.55n 0.7n 0.85n 1.0n
-  alter ipt1 dc = $ia
-  alter ipt1n dc = $ia
-  alter ipt2 dc = $ia
-  alter ipt2n dc = $ia
-  op
-  let g = abs((v(o1p) - v(o1n) - $po1) / (v(s1p) - v(s1n) - $ps1))
-  if g < 100
-    set on1 = 0
-  end
-  if $on1 > 0
-    let x = abs(v(o1p) - v(o1n))
-    set xm1 = $&x
-  end
-  let g = abs((v(o2p) - v(o2n) - $po2) / (v(s2p) - v(s2n) - $ps2))
-  if g < 100
-    set on2 = 0
-  end
-  if $on2 > 0
-    let x = abs(v(o2p) - v(o2n))
-    set xm2 = $&x
-  end
-  let x = v(o1p) - v(o1n)
-  set po1 = $&x
-  let x = v(s1p) - v(s1n)
-  set ps1 = $&x
-  let x = v(o2p) - v(o2n)
-  set po2 = $&x
-  let x = v(s2p) - v(s2n)
-  set ps2 = $&x
-end
 let a1_vv = $ga1
 let a2_vv = $ga2
-let x1_max_v = $xm1
-let x2_max_v = $xm2
 let rtrim_code = $sc
 let rt_ohm = $sr
 let tia_vos_v = $vos
@@ -192,6 +144,6 @@ let tia_gain_20 = ($v00 - $v20) / (20e-6 * rt_ohm)
 let vtia_min_v = $vlo
 let vtia_max_v = $vhi
 let vos1_v = $vd0
-print rtrim_code rt_ohm tia_vos_v tia_gain_10 tia_gain_20 vtia_min_v vtia_max_v vos1_v a1_vv a2_vv x1_max_v x2_max_v
+print rtrim_code rt_ohm tia_vos_v tia_gain_10 tia_gain_20 vtia_min_v vtia_max_v vos1_v a1_vv a2_vv
 .endc
 .end

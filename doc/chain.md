@@ -229,7 +229,7 @@ integrators and gives B = 0, the first clock after the release gives B = 1.
 | white noise | a fresh Gaussian at the sampler each clock, variance 250 x (in-band folded figures) | `tia_noise` (tia_folded_uv), `ota1_noise` (thermal, folded), kT/C 2.7 uV at 300 K scaled by sqrt(T) (hand figure) |
 | flicker | 13 one-pole sequences, two a decade from 0.1 Hz, summing to K / f | `tia_noise` (TIA and trim DAC with bias), `ota1_noise`: K = (in-band rms)^2 / ln 2000 |
 | comparator offset | x2 + Vos > 0 | 0: behind both integrators, an offset at the comparator moves no DC code; not simulated |
-| integrator clip | +-x_max | `dc_params.sp`: the largest differential output reached with an incremental gain of at least 40 dB (0.3 V steps) |
+| integrator clip | +-x_max | `model/decks/ota_swing.sp`: the largest differential output reached with an incremental gain of at least 40 dB (0.3 V steps); `model_cal` keeps 1.2 V (at zero current x1 and x2 stay within +-0.6 and +-0.3 V) |
 
 Noise in the model is an estimate from `.noise` wherever it is printed. All sequences have fixed
 seeds (seed 1). The spectrum method (`model/spectrum.py`) counts 23 Hz to 2 kHz: flicker below
