@@ -1,6 +1,6 @@
 // rolux model bench: RST for clocks 0-15, trim held, one stimulus; writes one bit a line
 //   +params=FILE  +seed=N  +bits=FILE  +clocks=N  +trim=C
-//   +step: 0 uA, +i1 from clock +k      +sine: +dc + amplitude +amp at +cycles per +clocks
+//   +step: +i0 (default 0), +i1 from clock +k      +sine: +dc + amplitude +amp at +cycles per +clocks
 `timescale 1ns/1ps
 module rolux_model_tb;
   logic clk = 1'b0, rst = 1'b1;
@@ -12,7 +12,7 @@ module rolux_model_tb;
   localparam real PI = 3.141592653589793;
   string bits_file;
   integer fd, n, clocks, tcode, kstep, cycles;
-  real i1, idc, amp;
+  real i0, i1, idc, amp;
   bit is_step, is_sine;
 
   initial begin
@@ -22,6 +22,7 @@ module rolux_model_tb;
     is_step = $test$plusargs("step");
     is_sine = $test$plusargs("sine");
     if (is_step == is_sine) $fatal(1, "give one of +step and +sine");
+    if (!$value$plusargs("i0=%g", i0)) i0 = 0.0;
     if (is_step && (!$value$plusargs("i1=%g", i1) || !$value$plusargs("k=%d", kstep)))
       $fatal(1, "+step needs +i1 and +k");
     if (is_sine && (!$value$plusargs("dc=%g", idc) || !$value$plusargs("amp=%g", amp) ||
@@ -34,7 +35,7 @@ module rolux_model_tb;
     for (int c = 0; c < clocks; c++) begin
       // clock c: RST for clocks 0-15; the input as it stands through P1 of this clock
       rst = (c < 16);
-      if (is_step) iin = (c >= kstep) ? i1 : 0.0;
+      if (is_step) iin = (c >= kstep) ? i1 : i0;
       else iin = idc + amp * $sin(2.0 * PI * cycles * c / n);
       #1 clk = 1'b1;
       #2 $fwrite(fd, "%0d\n", bs);

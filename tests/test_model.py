@@ -170,3 +170,16 @@ def test_read_bits(tmp_path):
         m.read_bits(str(f), 3)
     with pytest.raises(m.MeasureError):
         m.read_bits(str(tmp_path / "none.txt"), 3)
+
+
+def test_recovery_from_25ua(vvp, tmp_path):
+    """Design review DR 1: 25 uA (beyond full scale) clips the loop; back at 10 uA it converts
+    again within 50 clocks (the architecture's swing budget), with no RST."""
+    bits = str(tmp_path / "bits.txt")
+    r = subprocess.run(["vvp", "-n", vvp, "+params=" + IDEAL, "+bits=" + bits, "+clocks=1200", "+step",
+                        "+i0=25e-6", "+i1=10e-6", "+k=600"], capture_output=True, text=True)
+    assert r.returncode == 0 and "FATAL" not in r.stdout, r.stdout
+    b = m.read_bits(bits, 1200)
+    assert sum(b[100:600]) == 500                  # overloaded: all ones
+    # from 50 clocks after the return, 10 uA reads 0.5 (sinc2 over 512 clocks)
+    assert m.sinc2_code(b, 650, 512) == pytest.approx(0.5, abs=2e-3)
