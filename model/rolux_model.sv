@@ -37,7 +37,7 @@ module rolux_model (
   real cs1_f, cr1_f, ci1_f, a1_vv, vos1_v, x1_max_v, kref_a_v;
   real cs2_f, cr2_f, ci2_f, a2_vv, x2_max_v, cmp_vos_v;
   real noise_white_v, flicker_v2hz;
-  real ios_a;               // own zero-current offset as an input current (trim 64)
+  real ios_a;               // own zero-current offset as an input current, trim DAC apart
 
   // ---- state ----
   real x1, x2, vtia_s;
@@ -206,10 +206,10 @@ module rolux_model (
     g1    = 1.0 - (1.0 + (cs1_f + cr1_f) / ci1_f) / a1_vv;
     leak2 = 1.0 - (cs2_f + cr2_f) / (ci2_f * a2_vv);
     g2    = 1.0 - (1.0 + (cs2_f + cr2_f) / ci2_f) / a2_vv;
-    // zero-current offset: the TIA's DC and clocked offset, OTA1's input offset referred to VTIA
-    // ((Cs + Cr) vos1 against 2 Cs), and the trim DAC at code 64, as an input current
+    // zero-current offset: the TIA's DC and clocked offset and OTA1's input offset referred to
+    // VTIA ((Cs + Cr) vos1 against 2 Cs), as an input current; code c adds trim_a[c]
     ios_a = -(tia_vos_v + tia_clk0_v + (cs1_f + cr1_f) * vos1_v / (2.0 * cs1_f))
-            / (tia_gain * rt_ohm) + trim_a[64];
+            / (tia_gain * rt_ohm);
     flicker_setup();
     x1 = 0.0; x2 = 0.0; bs = 1'b0; first = 1'b0;
   end
