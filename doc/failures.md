@@ -268,6 +268,29 @@ schematic simulations (`signoff sim signoff/rolux.toml BENCH --corner C --sample
    and for clkgen_tran (0.5 ns) was tried and left: dc_step took as long (its clock edges set the
    steps), and the clock gap moved by 0.25 ns. CI then took 25.8 minutes (run of bf83cfe).
 
+## Model and calibration logic
+
+1. The OTA swing read as 0.2 V. The first swing deck pushed a current into one summing node only;
+   through the 1 Gohm feedback both summing nodes followed the outputs up, their common mode rose to
+   1.05 V and the input pair left its range, so the incremental gain fell at the first step. Fix: the
+   current goes into one summing node and out of the other, which keeps their common mode at VCM;
+   the swing then read 0.90 V at tt (schematic, `model/decks/ota_swing.sp` run by hand).
+2. The model's own offset `ios_a` held the trim DAC's code-64 current, while the interface the
+   logic bench was written to says a code c leaves ios_a + iin + trim_a[c]: a bench planting a
+   code-64 current would have counted it twice. Fix: ios_a is the offset with the DAC apart, as the
+   interface says (found by the calibration bench's author reading the model).
+3. Finite OTA gain moves the zero-current reading: with both OTAs at 66 dB instead of ideal, an
+   offset of 160 nA read 165 nA on the model and the search chose the next code (model run by hand
+   with `model/rolux_cal_model_tb.sv`). Kept: `model_cal` takes both OTAs' gains from its DC deck at
+   every sample; the gains come from a 100 pA differential injection in that deck rather than the
+   AC benches, which saves 16 s of each of the 40 runs.
+4. The calibration bench's noise cases: with measurement noise of 1 LSB rms at the sampler (1.9 mV,
+   about 4 codes rms in a window), one of 200 random offsets ended 16.05 nA from the null, over the
+   15 nA row, from the single 256-clock window that each trial takes (explored on copies, not in CI;
+   the bench's four fixed noise cases pass). The channel's own noise is far below that: the model's
+   sampled white noise (64 uV rms a clock at tt) gives about 5 uV, 0.03 LSB, in a window. Left as the
+   plan has it; a longer last window or a k - 1 trial would widen the margin.
+
 ## Simulator tolerance (design review R9)
 
 `dc_step` at tt run twice outside CI on the same circuit (the first cut, commit 543414b), schematic,
