@@ -278,7 +278,7 @@ schematic simulations (`signoff sim signoff/rolux.toml BENCH --corner C --sample
 2. The model's own offset `ios_a` held the trim DAC's code-64 current, while the interface the
    logic bench was written to says a code c leaves ios_a + iin + trim_a[c]: a bench planting a
    code-64 current would have counted it twice. Fix: ios_a is the offset with the DAC apart, as the
-   interface says (found by the calibration bench's author reading the model).
+   interface says (found while the calibration bench was written against the interface).
 3. Finite OTA gain moves the zero-current reading: with both OTAs at 66 dB instead of ideal, an
    offset of 160 nA read 165 nA on the model and the search chose the next code (model run by hand
    with `model/rolux_cal_model_tb.sv`). Kept: `model_cal` takes both OTAs' gains from its DC deck at
