@@ -81,9 +81,13 @@ build/crossings/%.log: FORCE
 
 FORCE:
 
-# the datasheet's layout picture (KLayout through $$PYTHON_EXE), from the built GDS
+# the datasheet's pictures, after `make test` (or `signoff run signoff/rolux.toml`): the layout
+# (KLayout through $$PYTHON_EXE, from the built GDS) and the curves from the sign-off run's folders
+# (tools/curves.py; the TIA's curves from their own bench, which has no row)
 plots: gds
 	$(PYTHON_EXE) tools/plots.py layout doc/plots/layout.png
+	$(SIGNOFF) sim signoff/rolux.toml tia_curves --corner tt --samples 0
+	$(PYTHON) tools/curves.py --runs build/signoff/rolux --runs build/signoff/rolux.sim.tia_curves
 
 clean:
 	rm -rf build

@@ -7,8 +7,7 @@ module and draws both cells side by side with their main layers coloured, a lege
 the cell names and a caption naming this script, all drawn as shapes in the picture itself. The
 caption is also written into the PNG's tEXt chunk. A missing or empty GDS fails.
 
-The curves (spectrum, SNDR against amplitude, DC transfer) are functions still to be written; each
-fails when called, so that a datasheet build that needs one cannot pass without it.
+The datasheet's curves are drawn by tools/curves.py (matplotlib, in build/venv).
 """
 
 import os
@@ -115,23 +114,6 @@ def layout(gds_files=GDS, out=OUT, width_px=1400):
     png_text(out, "Comment", CAPTION)
     print(f"wrote {out} ({os.path.getsize(out)} bytes)")
     return out
-
-
-# ---- the datasheet's curves: to be written from measured data, never made up ----
-
-def spectrum(bits_file, out):
-    """Output spectrum of the model at -6 dBFS (model.spectrum's window and bins)."""
-    raise NotImplementedError("spectrum plot not written yet")
-
-
-def sndr_sweep(sweep_files, out):
-    """SNDR against input amplitude (dBFS) with the dynamic range's slope-1 line."""
-    raise NotImplementedError("SNDR sweep plot not written yet")
-
-
-def dc_transfer(values_csv, out):
-    """Ones density against input current, from the DC benches."""
-    raise NotImplementedError("DC transfer plot not written yet")
 
 
 def main(argv):
