@@ -51,3 +51,35 @@ def test_bench_without_runs_fails(tmp_path):
     (tmp_path / "spec" / "dc_step").mkdir(parents=True)
     with pytest.raises(bt.TimesError):
         bt.bench_times(str(tmp_path))
+
+
+def make_command_run(base, bench, run, start, end):
+    d = base / "spec" / bench / run
+    d.mkdir(parents=True)
+    for name, t in (("command.log.cmd", start), ("command.log", end)):
+        p = d / name
+        p.write_text("x\n")
+        os.utime(p, (t, t))
+    return d
+
+
+def test_command_bench_runs_are_timed(tmp_path):
+    make_command_run(tmp_path, "model_cal", "tt_sample_1", 100, 130)    # 30 s
+    make_command_run(tmp_path, "model_cal", "tt_sample_2", 100, 145)    # 45 s
+    r = bt.bench_times(str(tmp_path))
+    assert r["model_cal"] == {"tt_sample_1": 30, "tt_sample_2": 45}
+
+
+def test_command_run_without_log_fails(tmp_path):
+    d = tmp_path / "spec" / "model_dc" / "tt"
+    d.mkdir(parents=True)
+    (d / "command.log.cmd").write_text("x\n")
+    with pytest.raises(bt.TimesError):
+        bt.bench_times(str(tmp_path))
+
+
+def test_run_with_both_kinds_fails(tmp_path):
+    d = make_run(tmp_path, "dc_step", "tt", 1, 2)
+    (d / "command.log.cmd").write_text("x\n")
+    with pytest.raises(bt.TimesError):
+        bt.bench_times(str(tmp_path))

@@ -2,8 +2,9 @@
 
 signoff writes each run of a deck into its own folder under build/signoff/NAME/spec/BENCH/RUN/,
 starting with the command file run.log.cmd and ending with the deck's log run.log (and post.log for
-a post script). A run's time here is the last of those files' modification times less that of
-run.log.cmd: it is read off the files, not measured by a clock of this script.
+a post script); a command bench's run starts with command.log.cmd and ends with command.log. A run's
+time here is the last of those logs' modification times less that of its command file: it is read
+off the files, not measured by a clock of this script.
 
     python3 tools/bench_times.py build/signoff/rolux     (the folder that holds spec/)
 
@@ -19,13 +20,27 @@ class TimesError(Exception):
     pass
 
 
+KINDS = (("run.log.cmd", ("run.log", "post.log")), ("command.log.cmd", ("command.log",)))
+
+
+def run_kind(run_dir):
+    """The command file and logs of a run folder (a deck's or a command bench's), or None."""
+    found = [k for k in KINDS if os.path.isfile(os.path.join(run_dir, k[0]))]
+    if len(found) > 1:
+        raise TimesError(f"{run_dir}: both a deck's and a command's files")
+    return found[0] if found else None
+
+
 def run_seconds(run_dir):
-    cmd = os.path.join(run_dir, "run.log.cmd")
-    ends = [os.path.join(run_dir, n) for n in ("run.log", "post.log")]
+    kind = run_kind(run_dir)
+    if kind is None:
+        raise TimesError(f"{run_dir}: no run.log.cmd or command.log.cmd")
+    cmd, logs = kind
+    ends = [os.path.join(run_dir, n) for n in logs]
     ends = [p for p in ends if os.path.isfile(p)]
-    if not os.path.isfile(cmd) or not ends:
-        raise TimesError(f"{run_dir}: no run.log.cmd or no run.log")
-    return max(os.path.getmtime(p) for p in ends) - os.path.getmtime(cmd)
+    if not ends:
+        raise TimesError(f"{run_dir}: no {logs[0]}")
+    return max(os.path.getmtime(p) for p in ends) - os.path.getmtime(os.path.join(run_dir, cmd))
 
 
 def bench_times(out_dir):
@@ -40,7 +55,7 @@ def bench_times(out_dir):
         runs = {}
         for run in sorted(os.listdir(bdir)):
             rdir = os.path.join(bdir, run)
-            if os.path.isdir(rdir) and os.path.isfile(os.path.join(rdir, "run.log.cmd")):
+            if os.path.isdir(rdir) and run_kind(rdir) is not None:
                 runs[run] = run_seconds(rdir)
         if not runs:
             raise TimesError(f"{bdir}: no run folder")
