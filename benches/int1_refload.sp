@@ -1,6 +1,6 @@
 int1_refload: average current of VREFN, VREFP and VCM into int1_sc + ota1 per volt of VTIA, for the model
-* VTIA at 0.30, 0.55 and 0.80 V (u = +0.8, 0, -0.8), each with the bit pattern of its ideal ones density
-* (9 in 10, 1 in 2, 1 in 10), so x1 stays in range; currents averaged over the 10 whole clocks after reset.
+* VTIA at 0.30 and 0.80 V (u = +0.8 and -0.8, the ends of the range), each with the bit pattern of its
+* ideal ones density (9 in 10, 1 in 10), so x1 stays in range; currents averaged over the 10 whole clocks after reset.
 * int2_sc, ota2 and the comparator are attached, on references of their own (not counted).
 .param vt = 0.30
 .param bhi = 1 $ B outside the pulse, 0 or 1
@@ -69,24 +69,10 @@ set s_ip1 = "$&ip1"
 set s_ic1 = "$&ic1"
 set s_x1a = "$&x1max1"
 set s_x1b = "$&x1min1"
-* run 2: VTIA 0.55 V, ones density 0.5 (B alternates)
-alterparam vt = 0.55
+* run 2: VTIA 0.80 V, ones density 0.1 (B high in the first clock of each ten)
+alterparam vt = 0.80
 alterparam bhi = 0
 alterparam blo = 1
-alterparam bper = 2u
-reset
-tran 1n 12u
-meas tran qn2 integ i(VRNS) from=2u to=12u
-meas tran qp2 integ i(VRPS) from=2u to=12u
-meas tran qc2 integ i(VCMS) from=2u to=12u
-let in2 = -1e6*qn2/10u
-let ip2 = -1e6*qp2/10u
-let ic2 = -1e6*qc2/10u
-set s_in2 = "$&in2"
-set s_ip2 = "$&ip2"
-set s_ic2 = "$&ic2"
-* run 3: VTIA 0.80 V, ones density 0.1 (B high in the first clock of each ten)
-alterparam vt = 0.80
 alterparam bper = 10u
 reset
 tran 1n 12u
@@ -103,9 +89,6 @@ let ic3 = -1e6*qc3/10u
 let i_vrefn_030_ua = $s_in1
 let i_vrefp_030_ua = $s_ip1
 let i_vcm_030_ua = $s_ic1
-let i_vrefn_055_ua = $s_in2
-let i_vrefp_055_ua = $s_ip2
-let i_vcm_055_ua = $s_ic2
 let i_vrefn_080_ua = in3
 let i_vrefp_080_ua = ip3
 let i_vcm_080_ua = ic3
@@ -116,7 +99,7 @@ let x1_030_max_v = $s_x1a
 let x1_030_min_v = $s_x1b
 let x1_080_max_v = x1max3
 let x1_080_min_v = x1min3
-print i_vrefn_030_ua i_vrefn_055_ua i_vrefn_080_ua i_vrefp_030_ua i_vrefp_055_ua i_vrefp_080_ua i_vcm_030_ua i_vcm_055_ua i_vcm_080_ua
+print i_vrefn_030_ua i_vrefn_080_ua i_vrefp_030_ua i_vrefp_080_ua i_vcm_030_ua i_vcm_080_ua
 print k_vrefn_ua_per_v k_vrefp_ua_per_v k_vcm_ua_per_v x1_030_max_v x1_030_min_v x1_080_max_v x1_080_min_v
 .endc
 .end

@@ -21,11 +21,14 @@ Design review of the plan
      - tapped ``rfstring`` and ``tia`` (taps select the op-amp input); the factory-code search in
        ``dc_step``, ``full_scale``, ``tia_ac``, ``tia_noise``, ``offset_blocks``; rows
        ``full_scale_density`` and ``full_scale_error`` (every corner)
-     - covered; the model's recovery from 25 uA comes with the model (pending ``model``)
+     - covered; on the model, 25 uA clips the loop and it converts again within 50 clocks of the
+       return (test ``test_recovery_from_25ua`` in ``tests/test_model.py``)
    * - DR 2: start-up and overload leave the integrators clipped
      - RST on ``int1_sc``, ``int2_sc`` and ``comparator``; the comparator skips the first decision
        after release and gives B = 1 (R8); bench ``startup`` from both rails, row ``startup_clocks``
-     - covered; the logic's reset and overload handling come with the logic (pending)
+     - covered; ``rtl/rolux_cal.sv`` raises RST for 16 clocks after reset and for 2 after 64 equal
+       bits, TRIM is 64 after reset and the first window opens 64 clocks after RST; the model starts
+       as the circuit does; row ``logic_reset`` (Icarus) and the overload case of ``cal_bench``
    * - DR 3: SC CMFB refresh too weak for 10 mV in 5 us
      - refresh in both phases (ratio 1.5) in ``ota1`` and ``ota2``; ``ota1_cmfb``/``ota2_cmfb`` from
        either rail with the real clock generator; the four locked rows; the same in 10 mismatch
@@ -39,17 +42,22 @@ Design review of the plan
    * - DR 5: calibration residual can exceed 15 nA
      - ``trimdac`` sign and magnitude from repeated units; ``trimdac_dc`` with rows ``trimdac_lsb``,
        ``trimdac_compliance``, ``trimdac_dnl32`` and ``trimdac_dnl64`` (30 mismatch samples)
-     - covered for the DAC; the threshold, k/k+1 trial and 4096-clock residual come with the logic
-       and the model (pending)
+     - covered: the logic's threshold at 10 % plus half an LSB and its k/k+1 trial; ``cal_bench``
+       plants DNL of +1 and -1.5 LSB at the 32 and 64 carries and noise of 1 LSB rms; row
+       ``cal_offset_after_trim`` on the model over 4096 clocks at every corner and 10 samples
+       (``model_cal``, figures in the README); with 1 LSB rms of noise one of 200 random offsets
+       ended at 16 nA (design failures, model and calibration logic 4)
    * - DR 6: flicker noise left out
      - lvt input pairs sized for flicker; ``tia_noise`` and ``ota1_noise`` with flicker and thermal
        apart at every corner; rows at the budget's lines; the noise budget table in the
        signal-chain page
-     - covered; ``ota1_thermal_noise`` pending
+     - covered; ``ota1_thermal_noise`` pending; the model takes the flicker and white densities of
+       both benches at each corner (``model_spectrum``, ``model_dc``)
    * - DR 7: reference source impedance distorts the input
      - references through 10 ohm in every bench; ``int1_refload`` prints each reference's current per
        volt of VTIA at every corner
-     - covered as a bench figure; its use in the model is pending (``model``)
+     - covered: the model's VREFN moves by 10 ohm times the bench's current per volt
+       (``model_spectrum`` and ``model_dc`` run ``int1_refload`` at their corner)
    * - DR 8: CI time
      - lean whole-channel decks, ``minutes`` per bench; planted faults on short benches; the drawn
        core simulated with its parallel fingers merged (``tools/merge_parallel.py``) and KLU in the
@@ -65,7 +73,9 @@ select the op-amp's inverting input and the sampler sits on the op-amp's output 
 "Changes to the plan", 1). ``dc_step`` prints ``offset_low_na`` (row ``zero_offset``), which holds
 every systematic offset of the channel, clocked ones included; ``tia_settle`` measures what is left
 of the sampler's kick at each sampling instant (row ``tia_sample_settle``, pending). Feeding the
-residue to the model comes with the model.
+residue to the model: ``model/decks/tia_clocked.sp`` (the ``tia_settle`` circuit) reads the
+sampled VTIA's mean residual at 0 and 20 uA for ``model_dc`` and ``model_spectrum``; ``model_cal``
+leaves it out (signal-chain page, "The model").
 
 Case 2, the corner row's ideal came from VTIA itself. Now Rt comes from a copy of ``rfstring`` with
 10 uA forced, in each deck's control block; ``dc_step`` prints ``rt_from_vtia_ohm`` beside it, and

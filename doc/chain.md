@@ -131,8 +131,9 @@ shorts each Ci (output to summing node) and holds the comparator at B = 0.
   (2 Cs) = 0.75; the folded figure is the 1 Hz to 1 GHz top-plate white noise times sqrt(2 fB / fs).
 - `int1_settle`: VTIA 0.82 V and B = 1 give the largest step (-0.388 V); x1 where P2 falls against
   x1 at the end of the next P1, reltol 1e-4; also the overshoot and the phase margin it implies.
-- `int1_refload`: VTIA at 0.30, 0.55 and 0.80 V, each with its ideal density's bit pattern; each
-  reference's charge averaged over 10 whole clocks, per volt of VTIA.
+- `int1_refload`: VTIA at 0.30 and 0.80 V, each with its ideal density's bit pattern; each
+  reference's charge averaged over 10 whole clocks, per volt of VTIA. A third level at 0.55 V read
+  0.2 uA off the straight line at tt (2 uV through 10 ohm) and was dropped to shorten the run.
 
 ## Clock and timing
 
@@ -204,7 +205,8 @@ by the other lines being under theirs; the sndr row itself waits for the model.
 
 Average current drawn from each reference per volt of VTIA by the clocked first integrator
 (`int1_refload`, the drawn core extracted, `signoff sim ... int1_refload --corner C --samples 0` on
-the circuits of bf83cfe, 2026-12-24; the bench has no row, so CI does not run it): VREFN -8.86 (tt),
+the circuits of bf83cfe, 2026-12-24; the bench has no row of its own: `model_dc` and
+`model_spectrum` run it at their corner for the model): VREFN -8.86 (tt),
 -9.83 (ss_hot), -9.78 (ss_cold), -7.95 (ff_cold) uA/V; VREFP and VCM within +-0.015 uA/V. Through
 10 ohm that is about 100 uV/V on VREFN.
 

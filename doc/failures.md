@@ -290,6 +290,17 @@ schematic simulations (`signoff sim signoff/rolux.toml BENCH --corner C --sample
    the bench's four fixed noise cases pass). The channel's own noise is far below that: the model's
    sampled white noise (64 uV rms a clock at tt) gives about 5 uV, 0.03 LSB, in a window. Left as the
    plan has it; a longer last window or a k - 1 trial would widen the margin.
+5. CI time with the model, the logic and their faults: the clean-clone `.ci/run` of 135296c took
+   2453 s (40.9 minutes) on 8 cores, against the 30 it aims at; the rows' benches sum to 258
+   core-minutes, packed within 2 % of the ideal, and the fault stage took 423 s because the circuit
+   fault on the model reran the locked `cal_offset_after_trim` in all 40 corner-samples on the 2
+   workers it got. Attempts: (a) the fault is aimed at a nominal row of the same figure,
+   `cal_offset_after_trim_nominal` (one run); (b) `int1_refload` lost its middle level (0.55 V), a
+   third of its run, five times a CI run; (c) `comparator_offset` with a 0.25 ns step bound instead
+   of 0.1 ns took half the time but moved 28 of 30 samples' offsets by up to 4.2 mV (a regenerative
+   latch needs the fine step; `signoff sim` with a private copy, 30 samples at tt), so it was left
+   at 0.1 ns. The time left over is the whole-channel benches (dc_step 60, full_scale 30, startup
+   27 core-minutes) and the model's block benches; see the README for the run that measured it.
 
 ## Simulator tolerance (design review R9)
 
