@@ -62,8 +62,10 @@ Design review of the plan
      - lean whole-channel decks, ``minutes`` per bench; planted faults on short benches; the drawn
        core simulated with its parallel fingers merged (``tools/merge_parallel.py``) and KLU in the
        transient benches; ``.ci/run`` prints each bench's time and CI's time
-     - covered: 25.8 minutes on 8 cores (CI run of bf83cfe; 61 minutes before the merge and KLU,
-       design failures, benches 4)
+     - bench times printed (command benches too); CI took 40.9 minutes on 8 cores with the model,
+       the logic and their faults (CI run of 135296c): over the project's 30-minute aim and the
+       plan's 40-minute budget; the fault stage was then shortened (design failures, model and
+       calibration logic 5; the README names the later run); 25.8 minutes before them (bf83cfe)
 
 Second review of the plan
 -------------------------

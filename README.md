@@ -8,10 +8,12 @@ A 7-bit trim DAC at the TIA input, set by calibration logic, nulls the offset at
 references place 0 uA at 10 % and 20 uA at 90 % ones density.
 
 This tree holds the whole channel as transistors with its benches, closed on noise, start-up,
-mismatch and the crossings, and the first integrator's core (`ota1` and `int1_sc`) drawn in Magic
-from the kit's generators, extracted and simulated as drawn in every bench that uses it. The model,
-the calibration logic and the datasheet are not built yet; they stand in `signoff/pending` with the
-rows still unmet.
+mismatch and the crossings; the first integrator's core (`ota1` and `int1_sc`) drawn in Magic from
+the kit's generators, extracted and simulated as drawn in every bench that uses it; the channel's
+real-number model (`model/`) with its parameters from block benches at each corner and sample; the
+calibration logic (`rtl/rolux_cal.sv`) with its benches and its run through the kit's stock OpenROAD
+flow (`flow/`); and the datasheet (`doc/datasheet.md`). Two rows are unmet and stand in
+`signoff/pending` with their best figures and the attempts made.
 
 ## Block diagram
 
@@ -34,22 +36,22 @@ blocks share, the blocks' sizing summaries and how each bench works: `doc/chain.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit bf83cfe, with CI=true
-and an empty HOME, on 2026-12-24 (started 16:37 UTC, 1545 s on 8 cores). It ran `make test`: 84
-tests passed, the core was drawn and extracted, and `signoff run` gave **SIGNOFF PASS** for
-`int1_core` and **SIGNOFF OPEN** for `rolux` (46 of 59 rows met; every failing row stands in
-`signoff/pending`). Source of each figure: **extracted** is the drawn `ota1` and `int1_sc` from their
-layout (capacitance only; Magic's extraction with each device's parallel fingers merged into one
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 135296c, with CI=true
+and an empty HOME, on 2026-12-24 (started 20:29 UTC, 2453 s on 8 cores, exit 0). It ran `make
+test`: 254 tests passed, the core was drawn and extracted, and `signoff run` gave **SIGNOFF PASS**
+for `int1_core` and **SIGNOFF OPEN** for `rolux` (57 of 59 rows met; the two failing rows stand in
+`signoff/pending`; the three planted faults of `rolux` and the layout fault of `int1_core` were
+caught). Source of each figure: **extracted** is the drawn `ota1` and `int1_sc` from their layout
+(capacitance only; Magic's extraction with each device's parallel fingers merged into one
 multiplied instance for the `rolux` benches, Magic's own netlist for `int1_core`) with the rest of
 the circuit from its schematic; every bench that contains `ota1` or `int1_sc` (the rows marked *)
 simulates them extracted; **schematic** is hand-written SPICE with junction areas and estimated wire
-loads. Noise figures are estimates from `.noise` (ngspice has no periodic noise analysis). Mismatch
-rows: fixed seeds at tt. "Worst" is signoff's worst corner; the range spans the four corners (tt;
-ss_hot, ss_cold at 1.62 V; ff_cold at 1.98 V). Nothing is from the model yet. The commits after
-bf83cfe change documents, the pending list's words, a comment and the finger merger's input checks
-(it now refuses a transistor parameter it would drop; the drawn core's merged netlists are the same
-file for file). A last `.ci/run` on a clean clone of 66eaab7 (17:25 UTC, exit 0, 85 tests, 1718 s:
-the run-to-run spread of the same benches) printed every figure of this table unchanged.
+loads; **model** is `model/rolux_model.sv` with its parameters from block benches run in the same
+bench at that corner and sample (the drawn core extracted; signoff's table labels these command
+benches "schematic"). Noise figures are estimates from `.noise` (ngspice has no periodic noise
+analysis). Mismatch rows: fixed seeds at tt, or at every corner where named. "Worst" is signoff's
+worst corner; the range spans the four corners (tt; ss_hot, ss_cold at 1.62 V; ff_cold at 1.98 V).
+Every transistor figure equals that of the earlier runs of bf83cfe and 66eaab7. LATER_RUN
 
 | row | limit | worst (corner) | range over corners or samples | source | state |
 |---|---|---|---|---|---|
@@ -66,7 +68,16 @@ the run-to-run spread of the same benches) printed every figure of this table un
 | ota1_cmfb_from_vdd / _from_gnd * | <= 10 mV | 3.40 / 3.14 (ff_cold) | 0.24 .. 3.40 | extracted | met |
 | ota2_phase_margin * | >= 60 deg | 88.63 (ff_cold) | 88.63 .. 101.0 | schematic ota2, extracted int1 | met |
 | ota2_cmfb_from_vdd / _from_gnd * | <= 10 mV | 1.98 / 1.25 (ff_cold) | 0.27 .. 1.98 | schematic ota2, extracted int1 | met |
-| model, calibration, sndr, logic and flow rows | | not measured | | | not built (pending) |
+| model_agreement (model_dc) | +-0.2 %FS | 0.092 (tt) | model 0.3989, transistors 0.3982 | model and extracted | met |
+| cal_offset_after_trim, 10 samples a corner | <= 15 nA | 5.19 (ff_cold sample 5) | 0.10 .. 5.19 | model | met |
+| cal_offset_before_trim (stretch) | reported | 125.3 (ss_cold sample 9) | 2.5 .. 125.3 | model | reported |
+| sndr / sndr_stretch | >= 80 / 83 dB | 84.63 (ff_cold) | 84.63 .. 86.60 | model | met |
+| dynamic_range (stretch) | >= 88 dB | 90.65 (ff_cold) | 90.65 .. 92.63 | model | met |
+| cal_bench | 0 failures | 0 (22 cases) | | logic on the model (Icarus) | met |
+| logic_reset | 0 unknown | 0 | | logic (Icarus) | met |
+| flow_route_violations / flow_derate | 0 / >= 5 % | 0 / 5 | | OpenROAD flow, sky130hd | met |
+| flow setup / hold slack, slow corner | >= 0 ns | 0.768 / 0.719 | | OpenROAD flow | met |
+| flow setup / hold slack, fast corner | >= 0 ns | 1.950 / 0.234 | | OpenROAD flow | met |
 | full_scale_density * (DR 1) | <= 0.95 | 0.902 (ss_cold) | 0.781 .. 0.902 | schematic + extracted core | met |
 | full_scale_error * (DR 1) | +-1 %FS | 0.085 (ss_cold) | 0.040 .. 0.085 | schematic + extracted core | met |
 | startup_clocks * (DR 2, R8) | <= 8 clocks | 1 (every corner) | 1 .. 1 | schematic + extracted core | met |
@@ -95,16 +106,21 @@ the run-to-run spread of the same benches) printed every figure of this table un
 | ota1_cmfb_*_mismatch *, 10 samples | <= 10 mV | 4.30 / 4.61 (samples 8, 10) | 0.86 .. 4.61 | extracted | met |
 | ota2_cmfb_*_mismatch *, 10 samples | <= 10 mV | 4.17 / 4.23 (samples 9, 2) | 0.15 .. 4.23 | schematic ota2, extracted int1 | met |
 
-The planted TIA fault (Miller capacitor at a tenth) turned `tia_phase_margin` into a failing row,
-and the planted layout fault failed LVS, in the same run. Bench times (`.ci/run` prints them):
-dc_step 14.4 minutes at its slowest corner (49.9 core-minutes), full_scale 6.6, startup 6.9,
-clkgen_tran 2.6, comparator_tran 2.2, tia_ac 2.0; the sign-off's rows took 1342 s and CI 25.8
-minutes on 8 cores, within the 30 it aims at. The run of 268593f took 61 minutes: the merged fingers
-(444 transistors of the drawn OTA as 96 instances) and the KLU solver in the transient benches
-halved the whole-channel benches, with the same codes (design failures, benches). `int1_refload`
-(each reference's current per volt of VTIA, for the model) has no row, so signoff does not run it
-in CI; its figures are in the signal-chain page. The crossings (`make crossings`, outside CI) are in
-`doc/crossings.md`.
+Planted faults, each caught in the same run: the TIA's Miller capacitor at a tenth
+(`tia_phase_margin`, 4.4 deg at ff_cold), the TIA mirror's degeneration resistor at a tenth of its
+length (the model's offset beyond the trim range: `cal_offset_after_trim`, 2.5 to 2.9 uA in all 40
+corner-samples), the search's compare on the wrong side of the threshold (`cal_bench`, 69 failures)
+and the drawn core's skipped drain vias (LVS, `int1_core`). In later commits the circuit fault is
+aimed at `cal_offset_after_trim_nominal` (the same figure, one run at tt) to shorten CI.
+
+CI time: 2453 s (40.9 minutes) on 8 cores, over the 30 minutes it aims at. The rows' benches sum
+to 258 core-minutes (dc_step 60.2, model_spectrum 23.3, full_scale 29.9, startup 26.9,
+comparator_offset 19.2, model_dc 16.6, model_cal 13.7, offset_blocks 10.3, clkgen_tran 10.4; the
+longest run dc_step at ff_cold, 17.8 minutes), and the fault stage took 423 s. What was tried and
+what is left is in the design failures (model and calibration logic, 5). `int1_refload` and
+`tia_curves` have no row of their own: `model_dc` and `model_spectrum` run `int1_refload`'s deck
+for the model, and `make plots` runs `tia_curves`. The crossings (`make crossings`, outside CI) are
+in `doc/crossings.md`.
 
 ## Operating conditions (datasheet and bench conditions)
 
@@ -131,7 +147,8 @@ specification's locked rows (`signoff/rolux.limits.toml` and `signoff/int1_core.
 copies of the lock) and the project's own rows (`signoff/rolux.toml`, `signoff/int1_core.toml`), and
 plants the faults in `tests/faults/`. Its last line is the verdict: only **SIGNOFF PASS** is signed
 off. While rows or parts stand in `signoff/pending`, the verdict is SIGNOFF OPEN. It also needs
-ngspice, Magic (with the kit's `$PDK_ROOT`), Python 3 with pytest (`requirements.txt`, installed by
+ngspice, Magic (with the kit's `$PDK_ROOT`), Icarus Verilog, OpenROAD and Yosys with the stock flow in
+`$FLOW_HOME`, Python 3 with pytest, numpy, scipy and matplotlib (`requirements.txt`, installed by
 `.ci/run` into `build/venv`) and GNU make; `make plots` needs KLayout's Python module
 (`$PYTHON_EXE`).
 
@@ -142,12 +159,12 @@ ngspice, Magic (with the kit's `$PDK_ROOT`), Python 3 with pytest (`requirements
 | `make layout` | draws `ota1` and `int1_sc` (`layout/*.tcl`, Magic) into `build/layout/`, extracts them (`signoff extract`) and merges each device's parallel fingers into one instance (`tools/merge_parallel.py`) for the whole-channel benches |
 | `make bench BENCH=tia_ac CORNER=ss_cold` | one bench at one corner while designing |
 | `make crossings` | outside CI: each block's shortest bench at the six crossings (`doc/crossings.md`) |
-| `make plots` | the layout picture `doc/int1_core_layout.png` (generated; the PNG says so) |
+| `make plots` | after `make test`: the datasheet's pictures in `doc/plots/` (the layout by `tools/plots.py`, the curves by `tools/curves.py` from the sign-off run's folders; each PNG says so) |
 | `.ci/run` | CI: installs what the project uses, runs `make test`, prints `signoff/pending` and each bench's time |
 
 ## Layout of the first-integrator core
 
-![drawn core: ota1 (left), int1_sc (right)](doc/int1_core_layout.png)
+![drawn core: ota1 (left), int1_sc (right)](doc/plots/layout.png)
 
 `layout/lib.tcl` reads a cell's own SPICE (sizes and nets, so LVS compares like with like), draws
 each device with the kit's generator (each transistor in its own guard ring) and wires it by straight
@@ -164,10 +181,16 @@ drops drain contacts in the layout script and must fail LVS.
 
 ## Files
 
-`ip/` cells; `layout/` the Magic scripts of the drawn core; `benches/` decks, post scripts and the
-measurement code (`benches/measure.py`, `benches/noise_sum.py`); `signoff/` configurations, locked
-limits, the pending list and the crossings configuration; `tests/` pytest tests, own inputs in
-`tests/cases/` (generated by the scripts there), planted faults in `tests/faults/`; `tools/` the
-bench-time report, the finger merger of the extracted netlists and the layout picture; `doc/` signal-chain conventions and noise budget
+`ip/` cells; `layout/` the Magic scripts of the drawn core; `benches/` decks, post scripts, the
+measurement code (`benches/measure.py`, `benches/noise_sum.py`) and the command benches of the model
+and the logic; `model/` the real-number model (`rolux_model.sv`), its parameter files
+(`params.py`, `ideal.params`, generated), its benches' library (`bench.py`), block decks
+(`decks/`) and the spectrum measurement (`spectrum.py`); `rtl/` the calibration logic; `tb/` its
+reset test and calibration bench; `flow/` the OpenROAD configuration, SDC and report script;
+`signoff/` configurations, locked limits, the pending list and the crossings configuration; `tests/`
+pytest tests, own inputs in `tests/cases/` (generated by the scripts there, or hand-written where
+their README says), planted faults in `tests/faults/`; `tools/` the bench-time report, the finger
+merger of the extracted netlists, the layout picture and the datasheet's curves; `doc/` the
+datasheet (`datasheet.md`), signal-chain conventions, the model's parameters and the noise budget
 (`chain.md`), design failures (`failures.md`), the review table (`design_review.rst`), the
-crossings (`crossings.md`) and the layout picture.
+crossings (`crossings.md`) and the pictures (`plots/`).

@@ -70,7 +70,46 @@ ss_cold (ss, 1.62 V, 0 C, high), ff_cold (ff, 1.98 V, 0 C, low); mismatch with f
 
 ## Performance
 
-PERFORMANCE_TABLE
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 135296c (CI=true,
+empty HOME), 2026-12-24, 20:29 UTC, which ran `signoff run` on both configurations; a later
+`.ci/run`, named in the README, printed the same figures. Min and max span the four corners (or
+the mismatch samples, where named); "typ" is tt. Source: **model** is the real-number model with
+its parameters from block benches at that corner and sample (the drawn core extracted, the rest
+schematic); **extracted** is a bench that simulates the drawn `ota1` and `int1_sc` from their
+layout with the rest as schematic; **schematic** is hand-written SPICE with estimated wire loads.
+Noise figures are estimates from `.noise`.
+
+| parameter | conditions | min | typ | max | unit | source (bench) |
+|---|---|---|---|---|---|---|
+| input range | factory code set | 0 | | 20 | uA | specification |
+| ones density at 0 uA / 20 uA | ideal transfer | | 0.1 / 0.9 | | | signal-chain page |
+| SNDR in 2 kHz | 5 uA sine at 511 Hz about 10 uA (-6 dBFS) | 84.63 (ff_cold) | 85.85 | 86.60 (ss_cold) | dB | model (`model_spectrum`) |
+| dynamic range in 2 kHz | amplitude sweep -6 to -60 dBFS | 90.65 (ff_cold) | 91.99 | 92.63 (ss_cold) | dB | model (`model_spectrum`) |
+| in-band noise at VTIA | white (sampled) / flicker, 23 Hz to 2 kHz records | | 4.06 / 2.22 | 4.18 / 2.27 | uV rms | `.noise` estimates for the model |
+| DC step error, 0 to 10 uA | 128-clock sinc2 windows, trim 64 | -0.075 (ss_hot) | -0.073 | -0.009 (ss_cold) | %FS | extracted (`dc_step`) |
+| model against transistors | the same step, code difference | | 0.092 | | %FS | model and extracted (`model_dc`) |
+| 20 uA density / error | factory code, trim 64 | 0.781 / 0.040 | | 0.902 / 0.085 | / %FS | extracted (`full_scale`) |
+| zero-current offset | trim 64, systematic | 53.1 (ff_cold) | | 70.0 (ss_hot) | nA | extracted (`dc_step`) |
+| offset before trim | 10 mismatch samples a corner | 2.5 | | 125.3 (ss_cold) | nA | model (`model_cal`) |
+| offset after trim | 10 mismatch samples a corner | 0.10 | | 5.19 (ff_cold) | nA | model (`model_cal`) |
+| calibration time | from rst_n's release (2352 when the search ends at code 127) | | 2640 | | clocks | logic on the model (`model_cal`) |
+| start-up after RST | from either rail | | 1 | 1 | clocks | extracted (`startup`) |
+| analog supply current | VDDA + IBIAS, typical | | 320 | | uA | extracted (`dc_step`) |
+| transresistance Rt | factory code, string copy | 21.26 (ff_cold) | 24.99 | 25.04 (ss_cold) | kohm | schematic (`dc_step`) |
+| TIA DC gain error | against the string copy | -0.060 | | -0.053 | % | schematic (`tia_dc`) |
+| TIA phase margin / bandwidth | 5 pF, real first integrator | 57.8 / 267 | | 64.6 / 416 | deg / kHz | schematic TIA, extracted load (`tia_ac`) |
+| OTA1 DC gain / phase margin | integrating phase, real load | 65.8 / 82.1 | 70.3 / 84.7 | 70.9 / 91.0 | dB / deg | extracted (`ota1_ac`, drawn core's own configuration) |
+| trim DAC LSB | codes 0 to 127 | 5.98 | | 6.24 | nA | schematic (`trimdac_dc`) |
+| trim DAC DNL at the 32 / 64 carries | 30 mismatch samples | | | 0.198 / 0.021 | LSB | schematic (`trimdac_dc`) |
+| clock non-overlap gap | real switch loads | 5.82 | | 8.66 | ns | schematic (`clkgen_tran`) |
+| comparator decision time | | 1.69 | | 3.17 | ns | schematic (`comparator_tran`) |
+| logic timing, sky130_fd_sc_hd | worst slack over the slow and fast corners, 5 % derate: setup / hold | 0.77 / 0.23 | | | ns | OpenROAD flow (`logic_flow`), 0 route violations |
+| logic die | 620 cells, about 42 % filled | | 120 x 120 | | um | OpenROAD flow |
+
+Not met, and why (the project's pending list): OTA1's folded thermal noise is 2.13 uV rms at tt
+against its 1.0 uV line (the model's SNDR counts it); the TIA's output at the sampling instants
+settles to 539 to 1169 uV of its DC value against a 50 uV line, a systematic residual of -0.5 mV at
+0 uA that the model takes in (`model_dc`, "tia_clk0_uv") and the calibration trims.
 
 ## Curves
 
