@@ -10,7 +10,7 @@ boxcars) at code 64 and at the code the search left: I = (d - 0.1) 0.625 V / Rt.
 Left out here, and why: the model's noise (the calibration bench covers measurement noise), the
 clocked residual of the sampled VTIA and reference loading (systematic; each needs a clocked
 transient of a minute or more, 40 times a CI run; the clocked residual is a further offset of
--0.3 mV at VTIA at tt, model_dc prints it).
+-0.5 mV at VTIA at tt on the drawn core, model_dc prints it).
 """
 import os
 import subprocess

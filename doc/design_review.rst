@@ -65,7 +65,7 @@ Design review of the plan
      - bench times printed (command benches too); CI took 40.9 minutes on 8 cores with the model,
        the logic and their faults (CI run of 135296c): over the project's 30-minute aim and the
        plan's 40-minute budget; the fault stage was then shortened (design failures, model and
-       calibration logic 5; the README names the later run); 25.8 minutes before them (bf83cfe)
+       calibration logic 5): 36.1 minutes in the run of 39261b2; 25.8 minutes before them (bf83cfe)
 
 Second review of the plan
 -------------------------

@@ -71,8 +71,8 @@ ss_cold (ss, 1.62 V, 0 C, high), ff_cold (ff, 1.98 V, 0 C, low); mismatch with f
 ## Performance
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit 135296c (CI=true,
-empty HOME), 2026-12-24, 20:29 UTC, which ran `signoff run` on both configurations; a later
-`.ci/run`, named in the README, printed the same figures. Min and max span the four corners (or
+empty HOME), 2026-12-24, 20:29 UTC, which ran `signoff run` on both configurations; the last
+`.ci/run`, on a clean clone of 39261b2 (21:22 UTC), printed the same figures. Min and max span the four corners (or
 the mismatch samples, where named); "typ" is tt. Source: **model** is the real-number model with
 its parameters from block benches at that corner and sample (the drawn core extracted, the rest
 schematic); **extracted** is a bench that simulates the drawn `ota1` and `int1_sc` from their

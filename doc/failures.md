@@ -300,7 +300,9 @@ schematic simulations (`signoff sim signoff/rolux.toml BENCH --corner C --sample
    of 0.1 ns took half the time but moved 28 of 30 samples' offsets by up to 4.2 mV (a regenerative
    latch needs the fine step; `signoff sim` with a private copy, 30 samples at tt), so it was left
    at 0.1 ns. The time left over is the whole-channel benches (dc_step 60, full_scale 30, startup
-   27 core-minutes) and the model's block benches; see the README for the run that measured it.
+   27 core-minutes) and the model's block benches. The clean-clone `.ci/run` of 39261b2, with (a)
+   and (b), took 2168 s (36.1 minutes; fault stage 228 s): still over the 30-minute aim, and
+   listed as unmet in the README.
 
 ## Simulator tolerance (design review R9)
 
