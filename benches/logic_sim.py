@@ -54,6 +54,6 @@ def simulate(vvp, args, log, cwd):
     if c.returncode != 0:
         raise SimError("vvp exit %d (%s): %s" % (c.returncode, log, text[-1500:]))
     for line in text.splitlines():
-        if line.startswith(("FATAL", "ERROR", "Error")):
+        if line.startswith(("FATAL", "ERROR", "Error")) or "VVP ERROR" in line:
             raise SimError("simulation error (%s): %s" % (log, line))
     return text

@@ -23,11 +23,13 @@ class MeasureError(Exception):
     """An input that cannot give an honest figure."""
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     """Read an ngspice `wrdata` file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict: 'time' and each requested vector name -> list of floats. The header must hold
-    every requested name; every data line must have as many numbers as the header has names.
+    Returns a dict: the scale (first column: 'time' of a transient, 'frequency' of an AC run,
+    'v-sweep' of a DC sweep) and each requested vector name -> list of floats. The header must hold
+    every requested name; every data line must have as many numbers as the header has names; the
+    scale never falls.
     """
     if not os.path.isfile(path):
         raise MeasureError(f"missing wrdata file: {path}")
@@ -36,10 +38,10 @@ def read_wrdata(path, names):
     if not lines:
         raise MeasureError(f"empty wrdata file: {path}")
     header = lines[0].split()
-    if header[0] != "time":
-        raise MeasureError(f"{path}: first column is {header[0]!r}, not time (wr_singlescale unset?)")
+    if header[0] != scale:
+        raise MeasureError(f"{path}: first column is {header[0]!r}, not {scale} (wr_singlescale unset?)")
     cols = {}
-    for name in ["time"] + list(names):
+    for name in [scale] + list(names):
         if name not in header:
             raise MeasureError(f"{path}: no column {name!r} in header {header}")
         cols[name] = header.index(name)
@@ -56,11 +58,11 @@ def read_wrdata(path, names):
             raise MeasureError(f"{path}:{lineno}: nan or inf in {ln!r}")
         for name, idx in cols.items():
             data[name].append(values[idx])
-    t = data["time"]
+    t = data[scale]
     if len(t) < 2:
-        raise MeasureError(f"{path}: fewer than two time points")
+        raise MeasureError(f"{path}: fewer than two {scale} points")
     if any(b < a for a, b in zip(t, t[1:])):
-        raise MeasureError(f"{path}: time goes backwards")
+        raise MeasureError(f"{path}: {scale} goes backwards")
     return data
 
 

@@ -13,7 +13,6 @@ transient of a minute or more, 40 times a CI run; the clocked residual is a furt
 -0.5 mV at VTIA at tt on the drawn core, model_dc prints it).
 """
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
@@ -28,14 +27,7 @@ def body():
     d = B.run_dir()
     p, info = B.block_params(full=False)
     path = B.write_params(p, note="bench model_cal")
-    vvp = os.path.join(d, "cal.vvp")
-    c = subprocess.run(["iverilog", "-g2012", "-o", vvp,
-                        os.path.join(B.ROOT, "model", "rolux_model.sv"),
-                        os.path.join(B.ROOT, "rtl", "rolux_cal.sv"),
-                        os.path.join(B.ROOT, "model", "rolux_cal_model_tb.sv")],
-                       capture_output=True, text=True)
-    if c.returncode != 0:
-        raise B.BenchError("iverilog: %s" % (c.stdout + c.stderr)[-1000:])
+    vvp = B.compile_model(["rtl/rolux_cal.sv", "model/rolux_cal_model_tb.sv"], "cal.vvp")
     B.run_model(vvp, ["+params=" + path, "+seed=1", "+before=before.txt", "+after=after.txt",
                              "+limit=%d" % LIMIT], "cal_run.log")
     figs = B.read_log(os.path.join(d, "cal_run.log"), ["search_clocks", "trim_code", "code_pre", "code_post"])

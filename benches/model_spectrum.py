@@ -39,7 +39,7 @@ def record(vvp, path, dbfs, tag):
 def body():
     p, info = B.block_params(full=True)
     path = B.write_params(p, note="bench model_spectrum")
-    vvp = B.compile_model("model/rolux_model_tb.sv")
+    vvp = B.compile_model(["model/rolux_model_tb.sv"])
     main = record(vvp, path, MAIN_DBFS, "main")
     pts = [(MAIN_DBFS, main.sndr_db)]
     for a in SWEEP_DBFS:

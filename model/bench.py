@@ -18,6 +18,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import params as P  # noqa: E402
 import measure as m  # noqa: E402
+import logic_sim as ls  # noqa: E402
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
@@ -105,24 +106,6 @@ def read_log(log, figures):
     return vals
 
 
-def read_wr(path, ncols):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    rows = []
-    with open(path) as f:
-        head = f.readline().split()
-        if len(head) != ncols:
-            raise BenchError("%s: header %s, expected %d columns" % (path, head, ncols))
-        for no, line in enumerate(f, 2):
-            parts = line.split()
-            if len(parts) != ncols:
-                raise BenchError("%s line %d: %d columns" % (path, no, len(parts)))
-            try:
-                rows.append([float(x) for x in parts])
-            except ValueError:
-                raise BenchError("%s line %d: not a number" % (path, no))
-    return rows
-
-
 # ---- block benches ----
 
 def dc_figures():
@@ -137,10 +120,10 @@ def dac_currents():
     """Current into IIN at every trim code, A (model/decks/dac_codes.sp)."""
     d = run_dir()
     ngspice("dac_codes", "model/decks/dac_codes.sp", [])
-    rows = read_wr(os.path.join(d, "dac_codes.wr"), 2)
-    if len(rows) != 128 or any(abs(r[0] - k) > 1e-6 for k, r in enumerate(rows)):
+    w = m.read_wrdata(os.path.join(d, "dac_codes.wr"), ["ia"], scale="v-sweep")
+    if len(w["v-sweep"]) != 128 or any(abs(c - k) > 1e-6 for k, c in enumerate(w["v-sweep"])):
         raise BenchError("dac_codes.wr: not the 128 codes in order")
-    return [r[1] for r in rows]
+    return w["ia"]
 
 
 def swing():
@@ -267,31 +250,24 @@ def write_params(p, name="model.params", note=""):
 
 # ---- the model ----
 
-def compile_model(tb, out="model.vvp"):
-    d = run_dir()
-    vvp = os.path.join(d, out)
-    r = subprocess.run(["iverilog", "-g2012", "-o", vvp, os.path.join(ROOT, "model", "rolux_model.sv"),
-                        os.path.join(ROOT, tb)], capture_output=True, text=True)
-    if r.returncode != 0:
-        raise BenchError("iverilog: %s" % (r.stdout + r.stderr)[-1000:])
+def compile_model(sources, out="model.vvp", workdir=None):
+    """Icarus build of the model and its bench (project paths) in the run folder
+    (benches/logic_sim.py, the logic benches' runner)."""
+    vvp = os.path.join(workdir or run_dir(), out)
+    ls.compile_sv(["model/rolux_model.sv"] + list(sources), vvp)
     return vvp
 
 
-def run_model(vvp, args, log):
-    d = run_dir()
-    with open(os.path.join(d, log), "w") as f:
-        r = subprocess.run(["vvp", "-n", vvp] + args, cwd=d, stdout=f, stderr=subprocess.STDOUT)
-    text = open(os.path.join(d, log)).read()
-    if r.returncode != 0 or "FATAL" in text or "ERROR" in text:
-        raise BenchError("model run failed (%s): %s" % (log, text[-800:]))
-    return text
+def run_model(vvp, args, log, workdir=None):
+    d = workdir or run_dir()
+    return ls.simulate(vvp, args, os.path.join(d, log), d)
 
 
 def main(body):
     """Run a bench body; print its figures; exit 1 on any BenchError."""
     try:
         figs = body()
-    except (BenchError, m.MeasureError, OSError, ValueError) as e:
+    except (BenchError, m.MeasureError, ls.SimError, OSError, ValueError) as e:
         print("bench failed: %s" % e)
         return 1
     for k, v in figs.items():

@@ -33,10 +33,10 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 import textwrap
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -46,6 +46,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure as m  # noqa: E402
+import logic_sim as ls  # noqa: E402
 import model_cal as MC  # noqa: E402
 import model_spectrum as MS  # noqa: E402
 import params as P  # noqa: E402
@@ -160,30 +161,20 @@ def largest_error(rows):
 
 
 def read_columns(path, names):
-    """An ngspice wrdata file (wr_singlescale, wr_vecnames): frequency and the named columns."""
-    if not os.path.isfile(path):
-        raise CurveError("missing file %s" % rel(path))
+    """An ngspice wrdata file (wr_singlescale, wr_vecnames) of exactly frequency and the named
+    columns, read by benches/measure.py; the frequency strictly rising."""
+    try:
+        w = m.read_wrdata(path, names, scale="frequency")
+    except m.MeasureError as e:
+        raise CurveError("%s: %s" % (rel(path), e)) from None
     with open(path) as f:
-        lines = [ln for ln in f.read().splitlines() if ln.strip()]
-    if not lines:
-        raise CurveError("empty file %s" % rel(path))
-    head = lines[0].split()
+        head = f.readline().split()
     if head != ["frequency"] + list(names):
         raise CurveError("%s: columns %s, expected %s" % (rel(path), head, ["frequency"] + list(names)))
-    rows = []
-    for no, ln in enumerate(lines[1:], 2):
-        parts = ln.split()
-        try:
-            row = [float(x) for x in parts]
-        except ValueError:
-            raise CurveError("%s line %d: not a number" % (rel(path), no)) from None
-        if len(row) != len(head) or not all(math.isfinite(v) for v in row):
-            raise CurveError("%s line %d: %d values or one not finite" % (rel(path), no, len(row)))
-        rows.append(row)
-    a = np.array(rows)
-    if a.shape[0] < 2 or np.any(np.diff(a[:, 0]) <= 0):
-        raise CurveError("%s: fewer than two points or frequency not rising" % rel(path))
-    return {n: a[:, k] for k, n in enumerate(head)}
+    c = {n: np.array(v) for n, v in w.items()}
+    if np.any(np.diff(c["frequency"]) <= 0):
+        raise CurveError("%s: frequency not rising" % rel(path))
+    return c
 
 
 def falling_crossing(f, y, level):
@@ -254,20 +245,22 @@ def read_trace(path):
 # ---- the model ----
 
 def compile_model(tmp, sources, out):
+    """Icarus build of project sources in tmp (benches/logic_sim.py, the benches' runner)."""
     vvp = os.path.join(tmp, out)
-    r = subprocess.run(["iverilog", "-g2012", "-o", vvp] + [os.path.join(ROOT, s) for s in sources],
-                       capture_output=True, text=True)
-    if r.returncode != 0:
-        raise CurveError("iverilog: %s" % (r.stdout + r.stderr)[-1000:])
+    try:
+        ls.compile_sv(sources, vvp)
+    except ls.SimError as e:
+        raise CurveError(str(e)) from None
     return vvp
 
 
 def run_vvp(vvp, args, cwd):
-    r = subprocess.run(["vvp", "-n", vvp] + args, cwd=cwd, capture_output=True, text=True)
-    text = r.stdout + r.stderr
-    if r.returncode != 0 or "FATAL" in text or "ERROR" in text:
-        raise CurveError("model run failed: %s" % text[-800:])
-    return text
+    try:
+        # runs go two at a time: one log a thread
+        log = os.path.join(cwd, "%s.%d.log" % (os.path.basename(vvp), threading.get_ident()))
+        return ls.simulate(vvp, args, log, cwd)
+    except ls.SimError as e:
+        raise CurveError("model run failed: %s" % e) from None
 
 
 def parallel(fn, items):
