@@ -4,6 +4,8 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 SIGNOFF ?= signoff
 PYTHON ?= python3
+# the curves need matplotlib, which .ci/run installs into build/venv
+VENV_PYTHON ?= build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all dc_step test unit layout gds signoff bench crossings plots clean
@@ -87,7 +89,7 @@ FORCE:
 plots: gds
 	$(PYTHON_EXE) tools/plots.py layout doc/plots/layout.png
 	$(SIGNOFF) sim signoff/rolux.toml tia_curves --corner tt --samples 0
-	$(PYTHON) tools/curves.py --runs build/signoff/rolux --runs build/signoff/rolux.sim.tia_curves
+	$(VENV_PYTHON) tools/curves.py --runs build/signoff/rolux --runs build/signoff/rolux.sim.tia_curves
 
 clean:
 	rm -rf build
