@@ -55,7 +55,9 @@ Every transistor figure equals that of the earlier runs of bf83cfe and 66eaab7. 
 on a clean clone of 39261b2 (the circuit fault aimed at the nominal row, `int1_refload` without its
 middle level, these documents; started 21:22 UTC, exit 0, 254 tests, 2168 s) printed every figure
 of this table unchanged, plus the new row `cal_offset_after_trim_nominal` (3.04 nA at tt; `rolux`
-58 of 60 rows met), and caught all four faults (the model fault by that row, 2.50 uA).
+58 of 60 rows met), and caught all four faults (the model fault by that row, 2.50 uA). The final `.ci/run`, on a clean clone of 9ec71ef
+(the model benches and curves on one Icarus runner and one wrdata reader; started 22:06 UTC,
+exit 0, 254 tests, 2233 s), printed the same figures, row for row.
 
 | row | limit | worst (corner) | range over corners or samples | source | state |
 |---|---|---|---|---|---|
@@ -118,7 +120,8 @@ and the drawn core's skipped drain vias (LVS, `int1_core`). In later commits the
 aimed at `cal_offset_after_trim_nominal` (the same figure, one run at tt) to shorten CI.
 
 CI time: 2453 s (40.9 minutes) on 8 cores in the run of 135296c, and 2168 s (36.1 minutes; fault
-stage 228 s instead of 423) in the last run of 39261b2: over the 30 minutes the project aims at.
+stage 228 s instead of 423) in the run of 39261b2, and 2233 s in the final run of 9ec71ef: over
+the 30 minutes the project aims at.
 In the run of 135296c the rows' benches summed to 258 core-minutes (dc_step 60.2, model_spectrum 23.3, full_scale 29.9, startup 26.9,
 comparator_offset 19.2, model_dc 16.6, model_cal 13.7, offset_blocks 10.3, clkgen_tran 10.4; the
 longest run dc_step at ff_cold, 17.8 minutes), and the fault stage took 423 s. What was tried and
