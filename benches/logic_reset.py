@@ -1,11 +1,4 @@
-"""logic_reset: outputs of the calibration logic unknown after reset (Icarus).
-
-Compiles rtl/rolux_cal.sv with tb/rolux_cal_reset_tb.sv into the run folder ($SIGNOFF_DIR, else a
-temporary folder), runs it and reads its check lines: at every check each output is printed in
-binary, and an output counts once if any check shows an x or z bit in it. Prints
-`unknown_outputs = N`. Exits non-zero on a failed compile or run, a garbled or missing check line,
-a missing end line, or fewer checks than the test makes.
-"""
+"""logic_reset: outputs of the logic top unknown after reset (Icarus)."""
 import os
 import re
 import sys
@@ -13,9 +6,10 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import logic_sim as ls  # noqa: E402
 
-OUTPUTS = [("trim", 7), ("rst_int", 1), ("busy", 1), ("done", 1), ("code_pre", 15), ("code_post", 15)]
-MIN_CHECKS = 56          # the checks tb/rolux_cal_reset_tb.sv makes
-SOURCES = ["rtl/rolux_cal.sv", "tb/rolux_cal_reset_tb.sv"]
+OUTPUTS = [("trim", 7), ("rst_int", 1), ("busy", 1), ("done", 1), ("code_pre", 15), ("code_post", 15),
+           ("word", 24), ("valid", 1)]
+MIN_CHECKS = 63          # the checks tb/rolux_logic_reset_tb.sv makes
+SOURCES = ["rtl/rolux_cal.sv", "rtl/rolux_sinc3.sv", "rtl/rolux_logic.sv", "tb/rolux_logic_reset_tb.sv"]
 
 _VALUE = re.compile(r"^[01xzXZ]+$")
 
@@ -59,7 +53,7 @@ def parse(text, min_checks=MIN_CHECKS):
 def main():
     try:
         d = ls.run_dir("logic_reset_")
-        vvp = os.path.join(d, "rolux_cal_reset.vvp")
+        vvp = os.path.join(d, "rolux_logic_reset.vvp")
         ls.compile_sv(SOURCES, vvp)
         text = ls.simulate(vvp, [], os.path.join(d, "logic_reset.log"), d)
         unknown = parse(text)

@@ -18,16 +18,19 @@ import logic_sim as ls  # noqa: E402
 
 # ---- logic_reset ----
 
-def chk(trim="1000000", rst="1", busy="1", done="0", pre="0" * 15, post="0" * 15, clock=3):
-    return "chk run %d trim %s rst_int %s busy %s done %s code_pre %s code_post %s" % (
-        clock, trim, rst, busy, done, pre, post)
+def chk(trim="1000000", rst="1", busy="1", done="0", pre="0" * 15, post="0" * 15, clock=3,
+        word="0" * 24, valid="0"):
+    return "chk run %d trim %s rst_int %s busy %s done %s code_pre %s code_post %s word %s valid %s" % (
+        clock, trim, rst, busy, done, pre, post, word, valid)
 
 
 def test_reset_known_answer():
-    text = "\n".join([chk(), chk(post="0" * 14 + "x"), chk(trim="10z0000"), "end checks 3"])
-    u = lr.parse(text, min_checks=3)
+    text = "\n".join([chk(), chk(post="0" * 14 + "x"), chk(trim="10z0000"), chk(valid="x"), "end checks 4"])
+    u = lr.parse(text, min_checks=4)
     assert u == {"trim": True, "rst_int": False, "busy": False, "done": False,
-                 "code_pre": False, "code_post": True}
+                 "code_pre": False, "code_post": True, "word": False, "valid": True}
+    u = lr.parse("\n".join([chk(word="x" + "0" * 23), "end checks 1"]), min_checks=1)
+    assert [k for k, v in u.items() if v] == ["word"]
     assert sum(lr.parse("\n".join([chk(), "end checks 1"]), min_checks=1).values()) == 0
 
 
@@ -36,6 +39,7 @@ def test_reset_known_answer():
     chk() + "\nend checks 2\n",                                # count differs
     chk() + "\nend checks 1\nend checks 1\n",                  # two end lines
     chk(trim="100000") + "\nend checks 1\n",                   # 6 bits for 7
+    chk(word="0" * 23) + "\nend checks 1\n",                   # 23 bits for 24
     chk(rst="2") + "\nend checks 1\n",                         # not binary
     chk().replace("busy", "bsy") + "\nend checks 1\n",         # wrong name
     chk() + " extra\nend checks 1\n",                          # extra field

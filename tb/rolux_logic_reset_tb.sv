@@ -1,22 +1,20 @@
-// rolux_cal reset test: are any outputs unknown after reset?
-//
-// rst_n, start and bs start unknown (x); rst_n falls at 100 ns with start and bs still x and rises
-// in the middle of a clock, when start and bs become known. Every output is printed in binary at
-// each check, in the middle of a clock (x or z bits show as such); benches/logic_reset.py counts
-// the outputs that show one. bs comes from a first-order sigma-delta at 10 % ones density. Checks:
-// during reset, at listed clocks after rst_n rises through a whole calibration, after a start, and
-// after a second reset in the middle of a calibration with the inputs x again.
+// rolux logic reset test: any output unknown after reset?
+// rst_n, start and bs start x; every output printed in binary at each check (mid-clock), through a
+// calibration and the decimator's first valid words, a start, and a second reset with the inputs x.
 `timescale 1ns/1ps
 
-module rolux_cal_reset_tb;
+module rolux_logic_reset_tb;
   logic clk = 1'b0;
   logic rst_n, start, bs;
   logic [6:0] trim;
   logic rst_int, busy, done;
   logic [14:0] code_pre, code_post;
+  logic [23:0] word;
+  logic valid;
 
-  rolux_cal dut (.clk(clk), .rst_n(rst_n), .start(start), .bs(bs), .trim(trim), .rst_int(rst_int),
-                 .busy(busy), .done(done), .code_pre(code_pre), .code_post(code_post));
+  rolux_logic dut (.clk(clk), .rst_n(rst_n), .start(start), .bs(bs), .trim(trim), .rst_int(rst_int),
+                   .busy(busy), .done(done), .code_pre(code_pre), .code_post(code_post), .word(word),
+                   .valid(valid));
 
   always #500 clk = ~clk;              // 1 MHz
 
@@ -37,8 +35,8 @@ module rolux_cal_reset_tb;
 
   int checks = 0;
   task automatic chk(input string tag);
-    $display("chk %s %0d trim %b rst_int %b busy %b done %b code_pre %b code_post %b",
-             tag, n, trim, rst_int, busy, done, code_pre, code_post);
+    $display("chk %s %0d trim %b rst_int %b busy %b done %b code_pre %b code_post %b word %b valid %b",
+             tag, n, trim, rst_int, busy, done, code_pre, code_post, word, valid);
     checks++;
   endtask
 
@@ -50,11 +48,12 @@ module rolux_cal_reset_tb;
 
   task automatic release_reset();
     @(negedge clk);
-    rst_n = 1'b1; start = 1'b0; drive = 1'b1; n = 0;
+    rst_n = 1'b1; start = 1'b0; bs = 1'b0; drive = 1'b1; n = 0;   // the channel holds BS at 0 in RST
   endtask
 
-  int list [0:29] = '{1, 2, 3, 4, 8, 15, 16, 17, 18, 40, 79, 80, 81, 82, 100, 200, 336, 337, 338, 400,
-                  700, 1000, 1500, 2000, 2500, 2630, 2640, 2641, 2700, 3000};
+  // 250: the first word; 3500: the first whose kernel follows done
+  int list [0:34] = '{1, 2, 3, 4, 8, 15, 16, 17, 18, 40, 79, 80, 81, 82, 100, 200, 250, 251, 336, 337,
+                  338, 400, 700, 1000, 1500, 2000, 2500, 2630, 2640, 2641, 2700, 3000, 3500, 3501, 3751};
 
   initial begin
     rst_n = 1'bx; start = 1'bx; bs = 1'bx;
