@@ -1,12 +1,7 @@
 #!/usr/bin/env python3
-"""Logic flow bench: rolux_cal through the stock OpenROAD flow, then slack at each library corner.
+"""Logic flow bench: rolux_logic through the stock OpenROAD flow, then slack, area and cells.
 
-Runs the flow's own make target `finish` with flow/config.mk in $SIGNOFF_DIR/orfs (build/logic_flow
-when unset), then flow/report.tcl once for each corner on the final database, and prints
-route_violations, derate_pct and the worst setup and hold slack at the slow and fast corners as
-"name = number". Any failure (flow, report, parse) prints nothing under a name and exits 1.
-
-    python3 benches/logic_flow.py [--rtl FILE]      # from the project's root
+    python3 benches/logic_flow.py [--rtl FILE ...]      # from the project's root
 """
 import argparse
 import math
@@ -20,6 +15,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("slow", "fast")
+DESIGN = "rolux_logic"
+# read once from the one database: every corner's report must agree
+LAYOUT = ("cells", "area_um2", "die_um", "util_pct")
+# printed formats; counts as integers, the rest .4f
+FORMATS = {"derate_pct": "g", "die_w_um": ".2f", "die_h_um": ".2f", "area_um2": ".1f", "util_pct": ".1f"}
 
 
 class FlowError(Exception):
@@ -27,7 +27,8 @@ class FlowError(Exception):
 
 
 def parse_report(text, corner):
-    """One corner's report from flow/report.tcl: worst setup and hold slack (ns), derate factors, violations."""
+    """One corner's report from flow/report.tcl: worst setup and hold slack (ns), derate factors, violations,
+    and the cells with logic, their area, the die and the core's fill."""
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if not lines or lines[-1] != ["end"]:
         raise FlowError(f"{corner}: report is empty or cut short (no 'end' line)")
@@ -46,6 +47,18 @@ def parse_report(text, corner):
                 value = int(words[1])
                 if value < 0:
                     raise ValueError
+            elif key == "cells" and len(words) == 2:
+                value = int(words[1])
+                if value <= 0:
+                    raise ValueError
+            elif key in ("area_um2", "util_pct") and len(words) == 2:
+                value = float(words[1])
+                if not (0 < value < 1e9 and (key != "util_pct" or value <= 100)):
+                    raise ValueError
+            elif key == "die_um" and len(words) == 3:
+                value = (float(words[1]), float(words[2]))
+                if not all(0 < x < 1e5 for x in value):
+                    raise ValueError
             elif key in found and len(words) == 4:
                 slack = float(words[3])
                 if not math.isfinite(slack) or abs(slack) > 1e6:  # an unconstrained end reads as 1e30
@@ -59,7 +72,7 @@ def parse_report(text, corner):
         if key in seen:
             raise FlowError(f"{corner}: '{key}' appears twice")
         seen[key] = value
-    for key in ("corner", "derate", "route_violations"):
+    for key in ("corner", "derate", "route_violations") + LAYOUT:
         if key not in seen:
             raise FlowError(f"{corner}: no '{key}' line")
     if seen["corner"] != corner:
@@ -69,7 +82,7 @@ def parse_report(text, corner):
             raise FlowError(f"{corner}: no {side} path end")
     late, early = seen["derate"]
     return {"setup": min(found["max"]), "hold": min(found["min"]), "late": late, "early": early,
-            "violations": seen["route_violations"]}
+            "violations": seen["route_violations"]} | {key: seen[key] for key in LAYOUT}
 
 
 def figures(reports):
@@ -84,13 +97,20 @@ def figures(reports):
     result = [("route_violations", counts.pop()), ("derate_pct", round(derate, 3))]
     for c in CORNERS:
         result += [(f"setup_slack_{c}_ns", reports[c]["setup"]), (f"hold_slack_{c}_ns", reports[c]["hold"])]
-    return result
+    for key in LAYOUT:
+        values = {reports[c][key] for c in CORNERS}
+        if len(values) != 1:
+            raise FlowError(f"the corners read different {key} {sorted(values)} from one database")
+    layout = reports[CORNERS[0]]
+    width, height = layout["die_um"]
+    return result + [("die_w_um", width), ("die_h_um", height), ("area_um2", layout["area_um2"]),
+                     ("cells", layout["cells"]), ("util_pct", layout["util_pct"])]
 
 
 def lines(result):
     """The printed 'name = number' lines."""
-    return [f"{name} = {value:g}" if name == "derate_pct" else
-            f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}" for name, value in result]
+    return [f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:{FORMATS.get(name, '.4f')}}"
+            for name, value in result]
 
 
 def read_reports(paths):
@@ -124,15 +144,16 @@ def run(command, log, cwd, env):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--rtl", help="another source in place of rtl/rolux_cal.sv (flow/config.mk's)")
+    parser.add_argument("--rtl", nargs="+", help="other sources in place of flow/config.mk's")
     args = parser.parse_args(argv)
     try:
         flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
         if not (flow_home / "Makefile").is_file():
             raise FlowError(f"no ORFS Makefile in {flow_home}")
-        rtl = Path(args.rtl or ROOT / "rtl" / "rolux_cal.sv").resolve()
-        if not rtl.is_file():
-            raise FlowError(f"no source {rtl}")
+        rtl = [Path(f).resolve() for f in args.rtl or []]
+        for source in rtl:
+            if not source.is_file():
+                raise FlowError(f"no source {source}")
         folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_flow").resolve()
         work = folder / "orfs"
         shutil.rmtree(work, ignore_errors=True)
@@ -142,10 +163,10 @@ def main(argv=None):
 
         start = time.monotonic()
         run(["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
-             f"WORK_HOME={work}", "finish"] + [f"VERILOG_FILES={rtl}"] * bool(args.rtl),
+             f"WORK_HOME={work}", "finish"] + [f"VERILOG_FILES={' '.join(map(str, rtl))}"] * bool(rtl),
             folder / "flow.log", work, env)
         flow_s = time.monotonic() - start
-        odb = work / "results" / "sky130hd" / "rolux_cal" / "base" / "6_final.odb"
+        odb = work / "results" / "sky130hd" / DESIGN / "base" / "6_final.odb"
         if not odb.is_file():
             raise FlowError(f"the flow left no {odb}")
 

@@ -1,4 +1,4 @@
-# rolux_cal: slack at one library corner, derated, and the router's violations
+# rolux_logic: slack at one library corner, derated, the router's violations and the cells' area
 # openroad -no_init -exit flow/report.tcl, from the project's root, with ROLUX_CORNER (slow or fast),
 # ROLUX_ODB (the flow's 6_final.odb) and ROLUX_REPORT (the file written; read by benches/logic_flow.py).
 # One corner a session: its Liberty alone, parasitics extracted afresh with its RC rules.
@@ -23,6 +23,25 @@ set category [$block findMarkerCategory DRC]
 if {$category eq "NULL"} { error "the database holds no detailed-route markers" }
 set violations [$category getMarkerCount]
 
+# cells with logic (a signal output: fill, taps, decaps and diodes have none), their area against the core's
+set dbu [$block getDbUnitsPerMicron]
+set cells 0
+set area 0.0
+foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    foreach mterm [$master getMTerms] {
+        if {[$mterm getIoType] eq "OUTPUT" && [$mterm getSigType] in {SIGNAL CLOCK}} {
+            incr cells
+            set area [expr {$area + double([$master getWidth]) * [$master getHeight] / $dbu / $dbu}]
+            break
+        }
+    }
+}
+set die [$block getDieArea]
+set core [$block getCoreArea]
+if {$cells == 0 || [$core dx] <= 0 || [$core dy] <= 0} { error "the database holds no cells or no core" }
+set util [expr {100.0 * $area / ([$core dx] / double($dbu)) / ([$core dy] / double($dbu))}]
+
 # the kit's resistance per cut (the rules hold none, and the flow's set_layer_rc differs)
 set tech [ord::get_db_tech]
 dict for {layer ohms} {mcon 9.3 via 4.5 via2 3.41 via3 3.41 via4 0.38} { [$tech findLayer $layer] setResistance $ohms }
@@ -33,7 +52,7 @@ write_spef $spef
 read_spef $spef
 
 set ::clock_tree_built 1
-source flow/rolux_cal.sdc
+source flow/rolux_logic.sdc
 set_propagated_clock [all_clocks]
 set_operating_conditions -analysis_type on_chip_variation
 sta::set_recovery_removal_checks_enabled 1
@@ -79,5 +98,9 @@ foreach side {max min} {
     }
 }
 puts $out "route_violations $violations"
+puts $out "cells $cells"
+puts $out [format "area_um2 %.2f" $area]
+puts $out [format "die_um %.3f %.3f" [expr {[$die dx] / double($dbu)}] [expr {[$die dy] / double($dbu)}]]
+puts $out [format "util_pct %.2f" $util]
 puts $out "end"
 close $out

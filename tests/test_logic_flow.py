@@ -1,8 +1,6 @@
 """Tests of the logic flow bench's report reader (benches/logic_flow.py).
 
 Inputs are hand-written report excerpts in tests/cases/flow/, whose README gives the known answers.
-Each catches a worst taken the wrong way or by magnitude, a swapped corner or side, and a derate
-read from one side only; every missing, cut or garbled report must fail.
 """
 
 import os
@@ -30,7 +28,8 @@ def read(name, corner):
 def test_known_answer():
     result = lf.figures(lf.read_reports({"slow": case("known_slow.rpt"), "fast": case("known_fast.rpt")}))
     assert [name for name, _ in result] == ["route_violations", "derate_pct", "setup_slack_slow_ns",
-                                            "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns"]
+                                            "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns",
+                                            "die_w_um", "die_h_um", "area_um2", "cells", "util_pct"]
     values = dict(result)
     assert values["route_violations"] == 0
     assert values["derate_pct"] == pytest.approx(5.0, abs=1e-9)
@@ -38,9 +37,15 @@ def test_known_answer():
     assert values["hold_slack_slow_ns"] == pytest.approx(0.6513, abs=1e-9)
     assert values["setup_slack_fast_ns"] == pytest.approx(798.2029, abs=1e-9)
     assert values["hold_slack_fast_ns"] == pytest.approx(0.2307, abs=1e-9)
+    assert values["die_w_um"] == pytest.approx(212.52, abs=1e-9)
+    assert values["die_h_um"] == pytest.approx(209.44, abs=1e-9)
+    assert values["area_um2"] == pytest.approx(18342.59, abs=1e-9)
+    assert values["cells"] == 2817
+    assert values["util_pct"] == pytest.approx(42.82, abs=1e-9)
     assert lf.lines(result) == ["route_violations = 0", "derate_pct = 5", "setup_slack_slow_ns = 795.6086",
                                 "hold_slack_slow_ns = 0.6513", "setup_slack_fast_ns = 798.2029",
-                                "hold_slack_fast_ns = 0.2307"]
+                                "hold_slack_fast_ns = 0.2307", "die_w_um = 212.52", "die_h_um = 209.44",
+                                "area_um2 = 18342.6", "cells = 2817", "util_pct = 42.8"]
 
 
 @pytest.mark.parametrize("name", ["worse_first_slow.rpt", "worse_last_slow.rpt"])
@@ -56,15 +61,17 @@ def test_derate_is_the_smaller_side():
     assert dict(lf.figures(reports))["derate_pct"] == pytest.approx(3.0, abs=1e-9)
 
 
-def test_unequal_violation_counts_fail():
-    reports = lf.read_reports({"slow": case("known_slow.rpt"), "fast": case("violations_fast.rpt")})
+@pytest.mark.parametrize("name", ["violations_fast.rpt", "cells_fast.rpt", "area_fast.rpt"])
+def test_corners_that_disagree_fail(name):
+    reports = lf.read_reports({"slow": case("known_slow.rpt"), "fast": case(name)})
     with pytest.raises(lf.FlowError):
         lf.figures(reports)
 
 
 @pytest.mark.parametrize("name", ["garbled_slow.rpt", "unknown_line_slow.rpt", "cut_slow.rpt",
                                   "no_derate_slow.rpt", "no_hold_slow.rpt", "unconstrained_slow.rpt",
-                                  "empty_slow.rpt", "known_fast.rpt"])
+                                  "empty_slow.rpt", "known_fast.rpt", "no_area_slow.rpt", "no_cells_slow.rpt",
+                                  "garbled_area_slow.rpt", "garbled_die_slow.rpt", "twice_cells_slow.rpt"])
 def test_bad_report_fails(name):
     with pytest.raises(lf.FlowError):
         read(name, "slow")

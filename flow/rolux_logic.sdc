@@ -1,4 +1,4 @@
-# rolux_cal: clock, ports and derates
+# rolux_logic: clock, ports and derates
 # Times in ns, loads in pF. Port delays count from the registers' mean clock arrival once the
 # tree is built (at_mean_arrival, from the sign-off command's sdc.tcl); before it, from the ideal clock.
 source /opt/signoff/sdc.tcl
@@ -13,7 +13,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk rst_n start bs}]
-# trim DAC switch gates, RST and the codes' reader, with their wires
+# trim DAC switch gates, RST, and the reader of the codes and words, with their wires
 set_load 0.02 [all_outputs]
 
 set outside [at_mean_arrival clk]
@@ -25,7 +25,8 @@ set_input_delay {*}$outside -min 2.0 [get_ports bs]
 # within a fifth of the period
 set_input_delay {*}$outside -max 200.0 [get_ports {rst_n start}]
 set_input_delay {*}$outside -min 0.0 [get_ports {rst_n start}]
-# outputs: read by the analog blocks and the chip's logic within a fifth of the period
+# outputs: read by the analog blocks and the chip's logic (word and valid by the logic alone) within a
+# fifth of the period
 set_output_delay {*}$outside -max 200.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 # rst_int: the channel's RST is released at a clock's start and must have fallen before CLKC rises
