@@ -30,7 +30,7 @@ def body():
     if info["rtrim_code"] != m.read_figures(os.path.join(d, "factory.txt"), ["rtrim_code"])["rtrim_code"]:
         raise B.BenchError("the block benches chose another factory code than dc_step")
     path = B.write_params(p, note="bench model_dc")
-    vvp = B.compile_model(["model/rolux_model_tb.sv"])
+    vvp = B.compile_model(["rtl/rolux_sinc3.sv", "model/rolux_model_tb.sv"])
     B.run_model(vvp, ["+params=" + path, "+seed=1", "+bits=model_bits.txt", "+clocks=%d" % dc_step_post.N_CLOCKS,
                       "+step", "+i1=%g" % STEP_A, "+k=%d" % STEP_CLOCK], "model_run.log")
     bits_m = m.read_bits(os.path.join(d, "model_bits.txt"), dc_step_post.N_CLOCKS)

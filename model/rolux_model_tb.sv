@@ -1,5 +1,5 @@
 // rolux model bench: RST for clocks 0-15, trim held, one stimulus; writes one bit a line
-//   +params=FILE  +seed=N  +bits=FILE  +clocks=N  +trim=C
+//   +params=FILE  +seed=N  +bits=FILE  +clocks=N  +trim=C  [+words=FILE: the sinc3 decimator's words]
 //   +step: +i0 (default 0), +i1 from clock +k      +sine: +dc + amplitude +amp at +cycles per +clocks
 `timescale 1ns/1ps
 module rolux_model_tb;
@@ -9,9 +9,16 @@ module rolux_model_tb;
   logic bs;
   rolux_model dut(.clk(clk), .rst(rst), .trim(trim), .iin(iin), .bs(bs));
 
+  // the decimator as the logic top connects it, the calibration idle: reset in clock 0
+  logic rst_n = 1'b0;
+  logic [23:0] word;
+  logic valid;
+  rolux_sinc3 dec(.clk(clk), .rst_n(rst_n), .bs(bs), .trim(trim), .rst_int(rst), .busy(1'b0),
+                  .word(word), .valid(valid));
+
   localparam real PI = 3.141592653589793;
-  string bits_file;
-  integer fd, n, clocks, tcode, kstep, cycles;
+  string bits_file, words_file;
+  integer fd, fw, n, clocks, tcode, kstep, cycles;
   real i0, i1, idc, amp;
   bit is_step, is_sine;
 
@@ -31,6 +38,11 @@ module rolux_model_tb;
     trim = tcode[6:0];
     fd = $fopen(bits_file, "w");
     if (fd == 0) $fatal(1, "cannot write %s", bits_file);
+    fw = 0;
+    if ($value$plusargs("words=%s", words_file)) begin
+      fw = $fopen(words_file, "w");
+      if (fw == 0) $fatal(1, "cannot write %s", words_file);
+    end
     iin = 0.0;
     for (int c = 0; c < clocks; c++) begin
       // clock c: RST for clocks 0-15; the input as it stands through P1 of this clock
@@ -39,10 +51,14 @@ module rolux_model_tb;
       else iin = idc + amp * $sin(2.0 * PI * cycles * c / n);
       #1 clk = 1'b1;
       #2 $fwrite(fd, "%0d\n", bs);
+      rst_n = 1'b1;
+      // a word is written at every 250th edge after clock 0's: clock, valid, word
+      if (fw != 0 && c > 0 && c % 250 == 0) $fwrite(fw, "%0d %b %0d\n", c, valid, word);
       #497 clk = 1'b0;
       #500;
     end
     $fclose(fd);
+    if (fw != 0) $fclose(fw);
     $finish;
   end
 endmodule

@@ -28,7 +28,7 @@ def vvp(tmp_path_factory):
         pytest.fail("iverilog is not on PATH")
     out = str(tmp_path_factory.mktemp("model") / "tb.vvp")
     subprocess.run(["iverilog", "-g2012", "-o", out, os.path.join(ROOT, "model", "rolux_model.sv"),
-                    os.path.join(ROOT, "model", "rolux_model_tb.sv")], check=True)
+                    os.path.join(ROOT, "rtl", "rolux_sinc3.sv"), os.path.join(ROOT, "model", "rolux_model_tb.sv")], check=True)
     return out
 
 

@@ -22,6 +22,8 @@ build/signoff/CONFIG-NAME.sim.BENCH). Names (--only):
                       must equal the run's trim_code
   tia                 tia_curves/tt (tools/tia_curves.sp): the TIA's transresistance and loop gain,
                       the loop's crossover and phase margin
+  sinc3               model_spectrum/tt/words_sinc3.txt: the decimator's words at -6 dBFS, and the
+                      kernel's droop
 
 A missing run folder or file, a failed simulation or an unparsable line fails that curve; the
 script goes on with the others and exits 1 if any failed. The model runs in a temporary folder under
@@ -51,6 +53,7 @@ import model_cal as MC  # noqa: E402
 import model_spectrum as MS  # noqa: E402
 import params as P  # noqa: E402
 import spectrum as S  # noqa: E402
+import words as W  # noqa: E402
 
 DEFAULT_RUNS = os.path.join(ROOT, "build", "signoff", "rolux")
 DEFAULT_OUT = os.path.join(ROOT, "doc", "plots")
@@ -128,7 +131,7 @@ def run_figures(folder, names, log="command.log"):
 
 # ---- measurements (tests/test_curves.py) ----
 
-def spectrum_dbfs(bits):
+def spectrum_dbfs(bits, fs=S.FS_HZ):
     """Frequency (Hz) and level (dBFS) of each bin 0 .. N/2 of a record, periodic Hann window as
     model/spectrum.py. A coherent sine of amplitude FULL_SCALE_V reads 0 dBFS in its bin."""
     x = S.levels(bits)
@@ -138,7 +141,7 @@ def spectrum_dbfs(bits):
     ref = S.FULL_SCALE_V * w.sum() / 2
     with np.errstate(divide="ignore"):
         db = 20 * np.log10(mag / ref)
-    return np.arange(mag.size) * S.FS_HZ / n, db
+    return np.arange(mag.size) * fs / n, db
 
 
 def ideal_density(current_a, rt_ohm):
@@ -352,7 +355,7 @@ def sndr_vs_amplitude(roots, out_dir):
     P.read(params)
     main_bits = S.record(need(d, "bits_main.txt"), MS.SKIP, MS.N)
     with Scratch() as tmp:
-        vvp = compile_model(tmp, ["model/rolux_model.sv", "model/rolux_model_tb.sv"], "model.vvp")
+        vvp = compile_model(tmp, ["model/rolux_model.sv", "rtl/rolux_sinc3.sv", "model/rolux_model_tb.sv"], "model.vvp")
 
         def one(k_dbfs):
             k, dbfs = k_dbfs
@@ -420,7 +423,7 @@ def dc_transfer(roots, out_dir):
     clocks = DC_SKIP + DC_WINDOW
     rows, curves = [], []
     with Scratch() as tmp:
-        vvp = compile_model(tmp, ["model/rolux_model.sv", "model/rolux_model_tb.sv"], "model.vvp")
+        vvp = compile_model(tmp, ["model/rolux_model.sv", "rtl/rolux_sinc3.sv", "model/rolux_model_tb.sv"], "model.vvp")
         for corner, d in corners:
             params = need(d, "model.params")
             rt = P.read(params)["rt_ohm"]
@@ -560,8 +563,42 @@ def tia(roots, out_dir):
                      % (ph.upper(), fc / 1e6, pm, bw / 1e3) for ph, (fc, pm, bw) in res.items())
 
 
+def sinc3(roots, out_dir):
+    """The decimator's words at -6 dBFS from model_spectrum/tt/words_sinc3.txt, and its kernel's droop."""
+    d = run_folder(roots, "model_spectrum", "tt")
+    v = W.levels(W.pick(W.read_words(need(d, "words_sinc3.txt")), MS.FIRST_WORD, MS.WORDS))
+    r = S.sndr(v, fs=MS.WORD_FS, band_hz=S.BAND_HZ, signal_bin=MS.CYCLES)
+    f, db = spectrum_dbfs(v, fs=MS.WORD_FS)
+    fig, (a0, a1) = figure(rows=2, height=6.4)
+    a0.plot(f[1:], db[1:], lw=0.6, color="C0", label="SNDR %.1f dB in 0 to 2 kHz (model/spectrum.py)\n"
+            "signal %.2f dBFS at %.1f Hz" % (r.sndr_db, r.signal_dbfs, MS.CYCLES * MS.WORD_FS / MS.WORDS))
+    a0.set_xlim(0, MS.WORD_FS / 2)
+    a0.set_ylim(-170, 5)
+    a0.set_ylabel("dBFS (a full-scale sine in its bin = 0)")
+    a0.legend(loc="upper right", fontsize=8)
+    fd = np.linspace(1.0, 6000.0, 1200)
+    a1.plot(fd, [W.droop_db(x) for x in fd], color="C1", lw=1, label="third-order box kernel, 748 taps")
+    marks = {fq: W.droop_db(fq) for fq in (500.0, 1000.0, 2000.0)}
+    for fq, g in marks.items():
+        a1.plot([fq], [g], "o", color="C3", ms=4)
+        a1.annotate("%.2f dB at %g Hz" % (g, fq), (fq, g), xytext=(6, 4), textcoords="offset points", fontsize=8)
+    a1.set_xlim(0, 6000)
+    a1.set_ylim(-80, 3)
+    a1.set_ylabel("gain against DC (dB)")
+    a1.set_xlabel("frequency (Hz)")
+    a1.legend(loc="upper right", fontsize=8)
+    for a in (a0, a1):
+        a.grid(True, lw=0.3, color="0.85")
+    cap = made_by([d], model_data(d) + "; words of rtl/rolux_sinc3.sv behind the model, record words_sinc3.txt, "
+                  "%d words from clock %d, periodic Hann window, bin %.3f Hz; droop from the kernel's taps (model/words.py)"
+                  % (MS.WORDS, MS.FIRST_WORD, MS.WORD_FS / MS.WORDS))
+    finish(fig, os.path.join(out_dir, "sinc3.png"), "rolux sinc3 words at 4 kS/s, 5 uA sine about 10 uA, tt", cap)
+    return "SNDR %.2f dB, signal %.2f dBFS; droop %s" % (
+        r.sndr_db, r.signal_dbfs, ", ".join("%.3f dB at %g Hz" % (g, fq) for fq, g in marks.items()))
+
+
 CURVES = {"spectrum": spectrum, "sndr_vs_amplitude": sndr_vs_amplitude, "dc_transfer": dc_transfer,
-          "calibration": calibration, "tia": tia}
+          "calibration": calibration, "tia": tia, "sinc3": sinc3}
 
 
 def main(argv=None):
@@ -578,7 +615,7 @@ def main(argv=None):
         t0 = time.time()
         try:
             what = CURVES[name](roots, args.out)
-        except (CurveError, S.SpectrumError, m.MeasureError, ValueError, OSError) as e:
+        except (CurveError, S.SpectrumError, W.WordsError, m.MeasureError, ValueError, OSError) as e:
             print("%s: FAILED: %s" % (name, e))
             failed.append(name)
             continue

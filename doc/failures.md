@@ -304,6 +304,34 @@ schematic simulations (`signoff sim signoff/rolux.toml BENCH --corner C --sample
    and (b), took 2168 s (36.1 minutes; fault stage 228 s): still over the 30-minute aim, and
    listed as unmet in the README.
 
+## sinc3 decimator and the logic top (rolux_sinc3, rolux_logic)
+
+1. logic_reset read the decimator's word as unknown at every check after the release. Cause: the
+   reset test's bs stayed x until 1 ns after the first edge after rst_n rose (its bit source starts
+   then), so the first integrator took an x and kept it for ever; the calibration logic had hidden
+   this because its window clears every 256 clocks. In silicon BS is 0 or 1 from power-up (the
+   comparator holds it at 0 in RST) and a wrong first bit leaves the words after three of them, as
+   the differentiators cancel any constant, ramp or parabola in the integrators. Fix: the test
+   drives bs known at the release, as its own premise says (unknown_outputs 0; run of
+   benches/logic_reset.py on the working tree of 2026-12-25).
+2. sinc3_dc is missed: 196.5 ppm at tt against 10 ppm (`signoff sim signoff/rolux.toml
+   model_spectrum --corner tt`, 2026-12-25, the model with tt's block figures and the RTL
+   decimator). Analysis: the row compares the mean of 16 words with the plain ones count of the
+   4000 clocks under them (the flat span of the 16 summed kernels, which ramp over 249 clocks at
+   each end). A plain count of N bits of a second-order loop differs from the loop's input by the
+   change of its stored charge across the span, up to about 2 bits: 500 ppm at N = 4000. The
+   words' kernels shape that error away, so the reference, not the decimator, sets the figure.
+   Attempts, each with the model of that run's model.params, 140 000 clocks at each of 0, 10 and
+   20 uA, read with `model/words.py`:
+   (a) as the row asks, 16 words from clock 2000: -93.8, -196.5 and -77.3 ppm; over every
+       16-word group of the records, 106 to 119 ppm rms and 198 ppm at worst;
+   (b) 64 and 256 words against the count of their span: 56 and 7.6 ppm at worst, falling as 1/N,
+       which is the count's resolution and not a gain error of the words;
+   (c) the same 16 words against the bits' density over the whole record after start-up (139 000
+       clocks): 3.5, -4.4 and 2.7 ppm, within the row's 10 ppm. This is printed as
+       `sinc3_dc_long_err_ppm` beside the row; the row keeps its reference and stays in
+       `signoff/pending` with its figure.
+
 ## Simulator tolerance (design review R9)
 
 `dc_step` at tt run twice outside CI on the same circuit (the first cut, commit 543414b), schematic,
