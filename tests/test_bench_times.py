@@ -83,3 +83,23 @@ def test_run_with_both_kinds_fails(tmp_path):
     (d / "command.log.cmd").write_text("x\n")
     with pytest.raises(bt.TimesError):
         bt.bench_times(str(tmp_path))
+
+
+def test_core_minutes_and_sum(tmp_path, capsys):
+    a, b = tmp_path / "a", tmp_path / "b"
+    make_run(a, "dc_step", "tt", 0, 600)                        # 10 min
+    make_command_run(a, "logic_flow", "tt", 0, 300)             # 5 min on 2 cores
+    make_run(b, "ota1_ac", "tt", 0, 120)                        # 2 min
+    assert bt.main(["bench_times.py", "--cores", "logic_flow=2", str(a), str(b)]) == 0
+    out = capsys.readouterr().out
+    assert "10.0 core-min" in out and "10.0 core-min (2 cores a run)" in out and "2.0 core-min" in out
+    assert out.splitlines()[-1] == "sum 22.0 core-minutes, budget 240: within it"
+    make_run(b, "startup", "tt", 0, 240 * 60)
+    assert bt.main(["bench_times.py", str(a), str(b)]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "sum 257.0 core-minutes, budget 240: OVER IT"
+
+
+@pytest.mark.parametrize("item", ["logic_flow", "logic_flow=0", "=2", "logic_flow=two"])
+def test_bad_cores_fail(tmp_path, item):
+    make_run(tmp_path, "dc_step", "tt", 0, 600)
+    assert bt.main(["bench_times.py", "--cores", item, str(tmp_path)]) == 1

@@ -1,15 +1,6 @@
-"""Prints how long each bench's runs took in a sign-off run, from its run folders.
+"""Bench run times and core-minutes of a sign-off run, read off its run folders' file times.
 
-signoff writes each run of a deck into its own folder under build/signoff/NAME/spec/BENCH/RUN/,
-starting with the command file run.log.cmd and ending with the deck's log run.log (and post.log for
-a post script); a command bench's run starts with command.log.cmd and ends with command.log. A run's
-time here is the last of those logs' modification times less that of its command file: it is read
-off the files, not measured by a clock of this script.
-
-    python3 tools/bench_times.py build/signoff/rolux     (the folder that holds spec/)
-
-Prints one line a bench: its runs, the longest run and the sum; fails when the folder, a bench or
-a run's files are missing.
+    python3 tools/bench_times.py [--cores logic_flow=2] build/signoff/rolux build/signoff/int1_core
 """
 
 import os
@@ -71,18 +62,50 @@ def longest(runs):
     return name, runs[name]
 
 
+BUDGET_CORE_MIN = 240         # the benches' sum, on 8 cores
+
+
+def core_minutes(result, cores):
+    """{bench: core-minutes}: each run's time times the cores it used (1 unless named in cores)."""
+    return {b: sum(runs.values()) * cores.get(b, 1) / 60 for b, runs in result.items()}
+
+
+def parse_cores(items):
+    cores = {}
+    for item in items:
+        name, sep, n = item.partition("=")
+        if not sep or not name or not n.isdigit() or int(n) < 1:
+            raise TimesError(f"--cores {item!r}: not BENCH=N")
+        cores[name] = int(n)
+    return cores
+
+
 def main(argv):
-    if len(argv) != 2:
-        print("usage: bench_times.py OUT_DIR", file=sys.stderr)
+    args = argv[1:]
+    items = []
+    while len(args) >= 2 and args[0] == "--cores":
+        items.append(args[1])
+        args = args[2:]
+    if not args or any(a.startswith("-") for a in args):
+        print("usage: bench_times.py [--cores BENCH=N ...] OUT_DIR [OUT_DIR ...]", file=sys.stderr)
         return 2
+    total = 0.0
     try:
-        result = bench_times(argv[1])
+        cores = parse_cores(items)
+        for out_dir in args:
+            result = bench_times(out_dir)
+            cm = core_minutes(result, cores)
+            print(f"-- {os.path.basename(os.path.normpath(out_dir))}")
+            for bench, runs in result.items():
+                name, sec = longest(runs)
+                print(f"{bench:18s} {len(runs):3d} runs, longest {sec / 60:6.1f} min ({name}), "
+                      f"{cm[bench]:6.1f} core-min" + (f" ({cores[bench]} cores a run)" if bench in cores else ""))
+            total += sum(cm.values())
     except TimesError as e:
         print(f"bench_times: {e}", file=sys.stderr)
         return 1
-    for bench, runs in result.items():
-        name, sec = longest(runs)
-        print(f"{bench:18s} {len(runs):3d} runs, longest {sec / 60:6.1f} min ({name}), sum {sum(runs.values()) / 60:6.1f} min")
+    print(f"sum {total:.1f} core-minutes, budget {BUDGET_CORE_MIN}: "
+          + ("within it" if total <= BUDGET_CORE_MIN else "OVER IT"))
     return 0
 
 
