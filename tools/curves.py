@@ -569,24 +569,25 @@ def sinc3(roots, out_dir):
     v = W.levels(W.pick(W.read_words(need(d, "words_sinc3.txt")), MS.FIRST_WORD, MS.WORDS))
     r = S.sndr(v, fs=MS.WORD_FS, band_hz=S.BAND_HZ, signal_bin=MS.CYCLES)
     f, db = spectrum_dbfs(v, fs=MS.WORD_FS)
-    fig, (a0, a1) = figure(rows=2, height=6.4)
+    fig, (a0, a1) = figure(rows=2, height=6.6, sharex=False)
+    fig.subplots_adjust(hspace=0.3)
     a0.plot(f[1:], db[1:], lw=0.6, color="C0", label="SNDR %.1f dB in 0 to 2 kHz (model/spectrum.py)\n"
             "signal %.2f dBFS at %.1f Hz" % (r.sndr_db, r.signal_dbfs, MS.CYCLES * MS.WORD_FS / MS.WORDS))
     a0.set_xlim(0, MS.WORD_FS / 2)
     a0.set_ylim(-170, 5)
-    a0.set_ylabel("dBFS (a full-scale sine in its bin = 0)")
+    a0.set_ylabel("dBFS (full-scale sine = 0)")
+    a0.set_xlabel("frequency (Hz)")
     a0.legend(loc="upper right", fontsize=8)
     fd = np.linspace(1.0, 6000.0, 1200)
     a1.plot(fd, [W.droop_db(x) for x in fd], color="C1", lw=1, label="third-order box kernel, 748 taps")
     marks = {fq: W.droop_db(fq) for fq in (500.0, 1000.0, 2000.0)}
-    for fq, g in marks.items():
-        a1.plot([fq], [g], "o", color="C3", ms=4)
-        a1.annotate("%.2f dB at %g Hz" % (g, fq), (fq, g), xytext=(6, 4), textcoords="offset points", fontsize=8)
+    a1.plot(list(marks), list(marks.values()), "o", color="C3", ms=4,
+            label="; ".join("%.2f dB at %g Hz" % (g, fq) for fq, g in marks.items()))
     a1.set_xlim(0, 6000)
     a1.set_ylim(-80, 3)
     a1.set_ylabel("gain against DC (dB)")
     a1.set_xlabel("frequency (Hz)")
-    a1.legend(loc="upper right", fontsize=8)
+    a1.legend(loc="lower left", fontsize=8)
     for a in (a0, a1):
         a.grid(True, lw=0.3, color="0.85")
     cap = made_by([d], model_data(d) + "; words of rtl/rolux_sinc3.sv behind the model, record words_sinc3.txt, "
