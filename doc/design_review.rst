@@ -2,7 +2,8 @@ rolux review table
 ==================
 
 The project's one table of review findings: the design review of the plan (DR 1-8), its second
-review (cases 1 and 2) and the review of the first circuit (R1-R12). For each finding, what in this
+review (cases 1 and 2), the review of the first circuit (R1-R12) and, of the review of the
+plan's fourth step, C2 and C4 (the decimator). For each finding, what in this
 tree covers it: a bench, a row (judged by ``signoff run`` in CI), a test, or a recorded run outside
 CI. "Pending" means the row or part stands in ``signoff/pending`` with its figure. Figures name their
 source: schematic, extracted (the drawn first-integrator core), or a hand calculation.
@@ -144,3 +145,29 @@ Review of the first circuit
      - the 1.4 dB at the res-low corner counted in the noise budget (signal-chain page, "Factory
        code range at the resistor extremes")
      - counted; the string is unchanged
+
+Review of the plan's fourth step
+--------------------------------
+
+The findings on the decimator; C1, C3 and C5 (the chopped first integrator) are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 55 23
+
+   * - finding
+     - what covers it
+     - state
+   * - C2: the logic top overflows the flow's fixed die
+     - ``flow/config.mk`` sizes a square core from the synthesized area for 42 % fill
+       (``CORE_UTILIZATION``); ``logic_flow`` runs ``rolux_logic`` and prints its cells, area, die
+       and utilization; the locked flow rows judge the logic top
+     - covered: routed with 0 violations, slack positive at both corners (figures in the README)
+   * - C4: valid marks calibration words as data
+     - ``rtl/rolux_sinc3.sv`` counts clean bits (rst_int low, busy low, TRIM unchanged) and raises
+       valid only when a word's whole 748-clock kernel is clean; ``sinc3_bench`` checks valid at
+       every edge against that rule, with a trim change, an RST pulse and a busy stretch placed
+       one bit inside and one bit outside each end of a kernel, a calibration on the model, an
+       overload and a mid-run reset; row ``sinc3_bench``
+     - covered: 0 failures; the first valid word after reset is that of clock 3500, after the
+       calibration's done at clock 2640

@@ -11,13 +11,15 @@ transresistance amplifier (25 kohm, tapped res_high_po string) drives a second-o
 switched-capacitor modulator (Boser-Wooley, 4 pF sampling capacitors) clocked at 1 MHz; the
 oversampling ratio in a 2 kHz band is 250. A 7-bit trim DAC at the amplifier's input, set by the
 calibration logic `rolux_cal` from a 256-clock sinc2 of the stream, nulls the offset at zero
-current. The user filters the stream (a sinc2 or sinc3 decimator of 250 or 256) to get the code.
+current. The on-chip sinc3 decimator `rolux_sinc3` turns the stream into 24-bit words at 4 kS/s;
+`rolux_logic` holds both. The user may also filter the stream itself.
 
 ```
  photodiode -> IIN -- TIA (Rt = 25 kohm) -- VTIA -- int1 -- int2 -- comparator --> BS
                 ^                                                        |
             trim DAC <-- TRIM[6:0] <-- rolux_cal (sinc2 + search) <------+
                                         RST (after reset, on overload) --> integrators
+                                       rolux_sinc3 (R = 250) <-----------+--> word[23:0], valid
 ```
 
 Transfer: d = 0.1 + 0.8 (I_IIN + I_trim) Rt / (20 uA x 25 kohm), with Rt the resistance of the
@@ -40,18 +42,21 @@ sum normalised to 1, so code = density; full scale (FS) is the 0-to-20 uA span, 
 | RTRIM[3:0] | input | logic | factory code: the string tap nearest 25.0 kohm |
 | BS | output | logic | bit n is BS during clock n |
 
-Calibration logic `rolux_cal` (sky130_fd_sc_hd, `rtl/rolux_cal.sv`):
+Logic top `rolux_logic` (sky130_fd_sc_hd, `rtl/rolux_logic.sv`: the calibration logic
+`rtl/rolux_cal.sv` and the decimator `rtl/rolux_sinc3.sv`):
 
 | port | direction | function |
 |---|---|---|
 | clk | input | CLK |
-| rst_n | input | asynchronous reset, low active; a calibration starts when it rises (photodiode dark for it) |
+| rst_n | input | asynchronous reset, low active; a calibration starts when it rises (photodiode dark for it); the only time the channel's mode may change |
 | start | input | read while done is high: starts a new calibration from TRIM 64 |
 | bs | input | the channel's BS |
 | trim[6:0] | output | TRIM; 64 after reset |
 | rst_int | output | the channel's RST: 16 clocks after reset, 2 clocks after 64 equal bits |
 | busy, done | output | a calibration runs / has ended (opposites) |
 | code_pre[14:0], code_post[14:0] | output | sinc2 codes (density x 16384) before and after the search |
+| word[23:0] | output | sinc3 word: ones density x 250^3, a new one every 250 clocks, held until the next |
+| valid | output | high for the one clock after each new word whose whole kernel is clean (see the decimator) |
 
 ## Operating conditions
 
@@ -111,6 +116,29 @@ against its 1.0 uV line (the model's SNDR counts it); the TIA's output at the sa
 settles to 539 to 1169 uV of its DC value against a 50 uV line, a systematic residual of -0.5 mV at
 0 uA that the model takes in (`model_dc`, "tia_clk0_uv") and the calibration trims.
 
+## sinc3 decimator
+
+`rtl/rolux_sinc3.sv`, inside `rolux_logic`: three 25-bit integrators at the clock and three 25-bit
+differentiators at the word rate (Hogenauer), every register wrapping in two's complement.
+
+| item | value | source |
+|---|---|---|
+| decimation, rate | R = 250: a word every 250 clocks, 4 kS/s at 1 MHz | RTL |
+| word format | unsigned 24 bits: the bits of 748 clocks weighted by the third-order box kernel (three 250-clock boxcars), 0 to 250^3 = 15 625 000 | RTL, `sinc3_bench` |
+| scaling | word / 250^3 = ones density: 0 uA reads 1 562 500 (10 %), 20 uA 14 062 500 (90 %) on the ideal transfer | signal-chain page |
+| timing | a word is written at the 250th, 500th, ... rising edge after rst_n rises; the word of edge n holds the bits read at edges n - 751 to n - 4 (B of clocks n - 752 to n - 5) | `sinc3_bench` (bit for bit) |
+| latency | 378.5 clocks from a bit to the kernel's centre; a step is whole in every word written 752 clocks or more after it | kernel and timing above |
+| droop | -0.673 dB at 500 Hz, -2.736 dB at 1 kHz, -11.77 dB at 2 kHz; nulls at multiples of 4 kHz | computed from the 748 taps (`model/words.py`; `tests/test_words.py` holds them to the plan's hand figures) |
+| valid | high for the one clock after a word is written when every bit of its kernel was read with rst_int low, busy low and TRIM unchanged since the edge before | `sinc3_bench`, `logic_reset` |
+
+valid's rule keeps a word that spans the reset, a calibration (its dark input and its trim steps) or
+an RST after an overload out of the data (design review C4). After rst_n the calibration ends at
+clock 2640 and the first valid word is that of clock 3500; after an overload the words are valid
+again about 1000 clocks after its last RST (`sinc3_bench`, overload case). BS must be 0 or 1 from
+rst_n's release, as the channel gives it (the comparator holds it at 0 in RST): an unknown first bit
+would stay in the integrators of a simulation, though in silicon the differentiators flush it in
+three words.
+
 ## Curves
 
 Made by `make plots` (`tools/plots.py` for the layout, `tools/curves.py` for the curves) from the
@@ -124,6 +152,7 @@ folders of the sign-off run named in each picture; the pictures say so.
 | ![DC transfer error](plots/dc_transfer.png) | DC transfer error of the model at trim 64 (before calibration), at three corners |
 | ![calibration](plots/calibration.png) | a calibration: the trim code and window codes as the logic searches, model at tt, mismatch sample 1 |
 | ![layout](plots/layout.png) | the drawn first-integrator core (`ota1` and `int1_sc`) |
+| ![sinc3 words](plots/sinc3.png) | the decimator's words at -6 dBFS (512 words at 4 kS/s, model at tt with `rtl/rolux_sinc3.sv` behind it) and the kernel's droop; from the `model_spectrum` run at tt of commit 375e92d (`signoff sim`) |
 
 ## Using it
 
