@@ -561,20 +561,10 @@ def case_line(name, checks, figs):
 
 
 def main():
-    try:
-        d = ls.run_dir("cal_bench_")
-        vvp = os.path.join(d, "cal_bench.vvp")
-        ls.compile_sv(SOURCES, vvp)
-        failures = 0
-        for c in CASES:
-            checks, figs = run_case(c, d, vvp)
-            failures += sum(1 for _, ok, _ in checks if not ok)
-            print(case_line(c["name"], checks, figs), flush=True)
-    except (ls.SimError, BenchError, OSError, ValueError) as e:
-        print("cal_bench: %s" % e, file=sys.stderr)
-        return 1
-    print("failures = %d" % failures)
-    return 0
+    def run(c, d, vvp):
+        checks, figs = run_case(c, d, vvp)
+        return checks, case_line(c["name"], checks, figs)
+    return ls.self_checking_main("cal_bench", SOURCES, CASES, run, (BenchError, ValueError))
 
 
 if __name__ == "__main__":

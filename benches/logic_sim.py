@@ -7,6 +7,7 @@ or prints $fatal or $error raises SimError.
 import os
 import shutil
 import subprocess
+import sys
 import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -57,3 +58,23 @@ def simulate(vvp, args, log, cwd):
         if line.startswith(("FATAL", "ERROR", "Error")) or "VVP ERROR" in line:
             raise SimError("simulation error (%s): %s" % (log, line))
     return text
+
+
+def self_checking_main(tag, sources, cases, run_case, errors=()):
+    """A self-checking bench: compile into the run folder, run each case, print its line and
+    `failures = N` (checks missed); 1 when a compile, run or trace fails. run_case(case, folder, vvp)
+    gives ([(name, ok, text)], line)."""
+    try:
+        d = run_dir(tag + "_")
+        vvp = os.path.join(d, tag + ".vvp")
+        compile_sv(sources, vvp)
+        failures = 0
+        for c in cases:
+            checks, line = run_case(c, d, vvp)
+            failures += sum(1 for _, ok, _ in checks if not ok)
+            print(line, flush=True)
+    except (SimError, OSError) + tuple(errors) as e:
+        print("%s: %s" % (tag, e), file=sys.stderr)
+        return 1
+    print("failures = %d" % failures)
+    return 0

@@ -218,24 +218,12 @@ def run_case(c, d, vvp):
 
 
 def main():
-    try:
-        d = ls.run_dir("sinc3_bench_")
-        vvp = os.path.join(d, "sinc3_bench.vvp")
-        ls.compile_sv(SOURCES, vvp)
-        failures = 0
-        for c in CASES:
-            checks, n_words, n_valid = run_case(c, d, vvp)
-            missed = [(k, t) for k, ok, t in checks if not ok]
-            failures += len(missed)
-            print("%-18s %s  words %2d  valid %2d  checks %d" % (
-                c["name"], "miss" if missed else "pass", n_words, n_valid, len(checks)), flush=True)
-            for k, t in missed:
-                print("    missed %s: %s" % (k, t))
-    except (ls.SimError, BenchError, OSError) as e:
-        print("sinc3_bench: %s" % e, file=sys.stderr)
-        return 1
-    print("failures = %d" % failures)
-    return 0
+    def run(c, d, vvp):
+        checks, n_words, n_valid = run_case(c, d, vvp)
+        missed = ["\n    missed %s: %s" % (k, t) for k, ok, t in checks if not ok]
+        return checks, "%-18s %s  words %2d  valid %2d  checks %d%s" % (
+            c["name"], "miss" if missed else "pass", n_words, n_valid, len(checks), "".join(missed))
+    return ls.self_checking_main("sinc3_bench", SOURCES, CASES, run, (BenchError,))
 
 
 if __name__ == "__main__":
