@@ -242,7 +242,10 @@ capacitance (int1_step, -0.5 to -0.6 % of the step; it moves the loop's gain, no
 
 Benches: `model_dc` (tt) runs `dc_step` on the transistors and the same step on the model in one run
 and prints their code differences; `model_spectrum` (every corner) the -6 dBFS sine and the
-amplitude sweep; `model_cal` (every corner, 10 mismatch samples) the calibration logic on the
+amplitude sweep, then the decimator `rtl/rolux_sinc3.sv` behind the model (`model/rolux_model_tb.sv`
+with +words): 512 words of the same sine, now on 67 cycles of their 128 000 clocks so that words
+and bits are both coherent (523.4 Hz), and 16 words at 0, 10 and 20 uA against the bits' density
+(`model/words.py`); `model_cal` (every corner, 10 mismatch samples) the calibration logic on the
 model, with the DC benches only (the clocked residual, reference loading and noise are left at zero
 there: each needs a clocked transient of one to two minutes, 40 times a run; the calibration bench
 covers measurement noise).
