@@ -11,9 +11,11 @@ This tree holds the whole channel as transistors with its benches, closed on noi
 mismatch and the crossings; the first integrator's core (`ota1` and `int1_sc`) drawn in Magic from
 the kit's generators, extracted and simulated as drawn in every bench that uses it; the channel's
 real-number model (`model/`) with its parameters from block benches at each corner and sample; the
-calibration logic (`rtl/rolux_cal.sv`) with its benches and its run through the kit's stock OpenROAD
-flow (`flow/`); and the datasheet (`doc/datasheet.md`). Two rows are unmet and stand in
-`signoff/pending` with their best figures and the attempts made.
+logic top (`rtl/rolux_logic.sv`: the calibration logic `rtl/rolux_cal.sv` and the on-chip sinc3
+decimator `rtl/rolux_sinc3.sv`, 24-bit words at 4 kS/s) with its benches and its run through the
+kit's stock OpenROAD flow (`flow/`); and the datasheet (`doc/datasheet.md`). Three rows are unmet
+and stand in `signoff/pending` with their best figures and the attempts made, and so does CI's
+core-minute budget.
 
 ## Block diagram
 
@@ -36,28 +38,21 @@ blocks share, the blocks' sizing summaries and how each bench works: `doc/chain.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit 135296c, with CI=true
-and an empty HOME, on 2026-12-24 (started 20:29 UTC, 2453 s on 8 cores, exit 0). It ran `make
-test`: 254 tests passed, the core was drawn and extracted, and `signoff run` gave **SIGNOFF PASS**
-for `int1_core` and **SIGNOFF OPEN** for `rolux` (57 of 59 rows met; the two failing rows stand in
-`signoff/pending`; the three planted faults of `rolux` and the layout fault of `int1_core` were
-caught). Source of each figure: **extracted** is the drawn `ota1` and `int1_sc` from their layout
-(capacitance only; Magic's extraction with each device's parallel fingers merged into one
-multiplied instance for the `rolux` benches, Magic's own netlist for `int1_core`) with the rest of
-the circuit from its schematic; every bench that contains `ota1` or `int1_sc` (the rows marked *)
-simulates them extracted; **schematic** is hand-written SPICE with junction areas and estimated wire
-loads; **model** is `model/rolux_model.sv` with its parameters from block benches run in the same
-bench at that corner and sample (the drawn core extracted; signoff's table labels these command
-benches "schematic"). Noise figures are estimates from `.noise` (ngspice has no periodic noise
-analysis). Mismatch rows: fixed seeds at tt, or at every corner where named. "Worst" is signoff's
-worst corner; the range spans the four corners (tt; ss_hot, ss_cold at 1.62 V; ff_cold at 1.98 V).
-Every transistor figure equals that of the earlier runs of bf83cfe and 66eaab7. A last `.ci/run`
-on a clean clone of 39261b2 (the circuit fault aimed at the nominal row, `int1_refload` without its
-middle level, these documents; started 21:22 UTC, exit 0, 254 tests, 2168 s) printed every figure
-of this table unchanged, plus the new row `cal_offset_after_trim_nominal` (3.04 nA at tt; `rolux`
-58 of 60 rows met), and caught all four faults (the model fault by that row, 2.50 uA). The final `.ci/run`, on a clean clone of 9ec71ef
-(the model benches and curves on one Icarus runner and one wrdata reader; started 22:06 UTC,
-exit 0, 254 tests, 2233 s), printed the same figures, row for row.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit b8ded2b (CI=true, empty
+HOME, ../shared beside it; 2026-12-25, started 02:03 UTC, 2057 s on 8 cores, exit 0, 325 tests):
+`int1_core` **SIGNOFF PASS**, `rolux` **SIGNOFF OPEN** (60 of 63 rows met; the three misses stand
+in `signoff/pending`; all five planted faults caught). Every transistor figure equals that of the
+earlier runs, which are in `doc/runs.md`. Source of each figure: **extracted** is the drawn `ota1`
+and `int1_sc` from their layout (capacitance only; Magic's extraction with each device's parallel
+fingers merged into one multiplied instance for the `rolux` benches, Magic's own netlist for
+`int1_core`) with the rest of the circuit from its schematic; every bench that contains `ota1` or
+`int1_sc` (the rows marked *) simulates them extracted; **schematic** is hand-written SPICE with
+junction areas and estimated wire loads; **model** is `model/rolux_model.sv` with its parameters
+from block benches run in the same bench at that corner and sample (the drawn core extracted;
+signoff's table labels these command benches "schematic"). Noise figures are estimates from `.noise`
+(ngspice has no periodic noise analysis). Mismatch rows: fixed seeds at tt, or at every corner where
+named. "Worst" is signoff's worst corner; the range spans the four corners (tt; ss_hot, ss_cold at
+1.62 V; ff_cold at 1.98 V).
 
 | row | limit | worst (corner) | range over corners or samples | source | state |
 |---|---|---|---|---|---|
@@ -80,10 +75,14 @@ exit 0, 254 tests, 2233 s), printed the same figures, row for row.
 | sndr / sndr_stretch | >= 80 / 83 dB | 84.63 (ff_cold) | 84.63 .. 86.60 | model | met |
 | dynamic_range (stretch) | >= 88 dB | 90.65 (ff_cold) | 90.65 .. 92.63 | model | met |
 | cal_bench | 0 failures | 0 (22 cases) | | logic on the model (Icarus) | met |
-| logic_reset | 0 unknown | 0 | | logic (Icarus) | met |
-| flow_route_violations / flow_derate | 0 / >= 5 % | 0 / 5 | | OpenROAD flow, sky130hd | met |
-| flow setup / hold slack, slow corner | >= 0 ns | 0.768 / 0.719 | | OpenROAD flow | met |
-| flow setup / hold slack, fast corner | >= 0 ns | 1.950 / 0.234 | | OpenROAD flow | met |
+| logic_reset | 0 unknown | 0 (63 checks, word and valid included) | | logic top (Icarus) | met |
+| sinc3_bench (C4) | 0 failures | 0 (8 cases) | | decimator and logic top on the model (Icarus) | met |
+| sinc3_sndr | >= 80 dB | 86.23 (ff_cold) | 86.23 .. 88.46 | model with the RTL decimator | met |
+| sinc3_dc | <= 10 ppm | 232.8 (ss_hot) | 157.8 .. 232.8 | model with the RTL decimator | **missed** (pending) |
+| flow_route_violations / flow_derate | 0 / >= 5 % | 0 / 5 | | OpenROAD flow, sky130hd, `rolux_logic` | met |
+| flow setup / hold slack, slow corner | >= 0 ns | 0.688 / 0.598 | | OpenROAD flow | met |
+| flow setup / hold slack, fast corner | >= 0 ns | 1.922 / 0.145 | | OpenROAD flow | met |
+| logic top area (C2), printed | | 1711 cells, 18 947 um2, 47.4 % of a 205.95 um square die | | OpenROAD flow | |
 | full_scale_density * (DR 1) | <= 0.95 | 0.902 (ss_cold) | 0.781 .. 0.902 | schematic + extracted core | met |
 | full_scale_error * (DR 1) | +-1 %FS | 0.085 (ss_cold) | 0.040 .. 0.085 | schematic + extracted core | met |
 | startup_clocks * (DR 2, R8) | <= 8 clocks | 1 (every corner) | 1 .. 1 | schematic + extracted core | met |
@@ -113,22 +112,19 @@ exit 0, 254 tests, 2233 s), printed the same figures, row for row.
 | ota2_cmfb_*_mismatch *, 10 samples | <= 10 mV | 4.17 / 4.23 (samples 9, 2) | 0.15 .. 4.23 | schematic ota2, extracted int1 | met |
 
 Planted faults, each caught in the same run: the TIA's Miller capacitor at a tenth
-(`tia_phase_margin`, 4.4 deg at ff_cold), the TIA mirror's degeneration resistor at a tenth of its
-length (the model's offset beyond the trim range: `cal_offset_after_trim`, 2.5 to 2.9 uA in all 40
-corner-samples), the search's compare on the wrong side of the threshold (`cal_bench`, 69 failures)
-and the drawn core's skipped drain vias (LVS, `int1_core`). In later commits the circuit fault is
-aimed at `cal_offset_after_trim_nominal` (the same figure, one run at tt) to shorten CI.
+(`tia_phase_margin`, 4.4 deg at worst), the TIA mirror's degeneration resistor at a tenth of its
+length (the model's offset beyond the trim range: `cal_offset_after_trim_nominal`, 2.50 uA), the
+search's compare on the wrong side of the threshold (`cal_bench`, 69 failures), the decimator's
+first differentiator delay updated every clock (`sinc3_bench`, 20 failures) and the drawn core's
+skipped drain vias (LVS, `int1_core`); the fault stage took 175 s.
 
-CI time: 2453 s (40.9 minutes) on 8 cores in the run of 135296c, and 2168 s (36.1 minutes; fault
-stage 228 s instead of 423) in the run of 39261b2, and 2233 s in the final run of 9ec71ef: over
-the 30 minutes the project aims at.
-In the run of 135296c the rows' benches summed to 258 core-minutes (dc_step 60.2, model_spectrum 23.3, full_scale 29.9, startup 26.9,
-comparator_offset 19.2, model_dc 16.6, model_cal 13.7, offset_blocks 10.3, clkgen_tran 10.4; the
-longest run dc_step at ff_cold, 17.8 minutes), and the fault stage took 423 s. What was tried and
-what is left is in the design failures (model and calibration logic, 5). `int1_refload` and
-`tia_curves` have no row of their own: `model_dc` and `model_spectrum` run `int1_refload`'s deck
-for the model, and `make plots` runs `tia_curves`. The crossings (`make crossings`, outside CI) are
-in `doc/crossings.md`.
+CI time: 2057 s (34.3 minutes) on 8 cores, over the 30 minutes aimed at. The benches summed to
+246.8 core-minutes, over the 240 aimed at (`ci_core_minutes` in `signoff/pending`): dc_step 58.5,
+full_scale 31.1, startup 30.1, model_spectrum 21.1, model_dc 14.5, comparator_offset 14.3,
+model_cal 10.9, offset_blocks 9.5, clkgen_tran 9.3; the longest run dc_step at ff_cold, 16.6
+minutes (design failures, sinc3 decimator 3). `int1_refload` and `tia_curves` have no row of their
+own: `model_dc` and `model_spectrum` run `int1_refload`'s deck for the model, and `make plots` runs
+`tia_curves`. The crossings (`make crossings`, outside CI) are in `doc/crossings.md`.
 
 ## Operating conditions (datasheet and bench conditions)
 

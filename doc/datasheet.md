@@ -75,9 +75,8 @@ ss_cold (ss, 1.62 V, 0 C, high), ff_cold (ff, 1.98 V, 0 C, low); mismatch with f
 
 ## Performance
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit 135296c (CI=true,
-empty HOME), 2026-12-24, 20:29 UTC, which ran `signoff run` on both configurations; the last
-`.ci/run`, on a clean clone of 39261b2 (21:22 UTC), printed the same figures. Min and max span the four corners (or
+Every figure below comes from one run: `.ci/run` on a clean clone of commit b8ded2b (CI=true,
+empty HOME), 2026-12-25, 02:03 UTC, which ran `signoff run` on both configurations. Min and max span the four corners (or
 the mismatch samples, where named); "typ" is tt. Source: **model** is the real-number model with
 its parameters from block benches at that corner and sample (the drawn core extracted, the rest
 schematic); **extracted** is a bench that simulates the drawn `ota1` and `int1_sc` from their
@@ -97,6 +96,8 @@ Noise figures are estimates from `.noise`.
 | zero-current offset | trim 64, systematic | 53.1 (ff_cold) | | 70.0 (ss_hot) | nA | extracted (`dc_step`) |
 | offset before trim | 10 mismatch samples a corner | 2.5 | | 125.3 (ss_cold) | nA | model (`model_cal`) |
 | offset after trim | 10 mismatch samples a corner | 0.10 | | 5.19 (ff_cold) | nA | model (`model_cal`) |
+| sinc3 words: SNDR in 0 to 2 kHz | 512 words at 4 kS/s, 5 uA sine at 523 Hz about 10 uA | 86.23 (ff_cold) | 87.68 | 88.46 (ss_cold) | dB | model with `rtl/rolux_sinc3.sv` (`model_spectrum`) |
+| sinc3 words: mean of 16 against the bits' count under them | 0, 10 and 20 uA, the worst | 157.8 (ff_cold) | 196.5 | 232.8 (ss_hot) | ppm of density | model with the decimator (`model_spectrum`); the count's own resolution, see below |
 | calibration time | from rst_n's release (2352 when the search ends at code 127) | | 2640 | | clocks | logic on the model (`model_cal`) |
 | start-up after RST | from either rail | | 1 | 1 | clocks | extracted (`startup`) |
 | analog supply current | VDDA + IBIAS, typical | | 320 | | uA | extracted (`dc_step`) |
@@ -108,10 +109,14 @@ Noise figures are estimates from `.noise`.
 | trim DAC DNL at the 32 / 64 carries | 30 mismatch samples | | | 0.198 / 0.021 | LSB | schematic (`trimdac_dc`) |
 | clock non-overlap gap | real switch loads | 5.82 | | 8.66 | ns | schematic (`clkgen_tran`) |
 | comparator decision time | | 1.69 | | 3.17 | ns | schematic (`comparator_tran`) |
-| logic timing, sky130_fd_sc_hd | worst slack over the slow and fast corners, 5 % derate: setup / hold | 0.77 / 0.23 | | | ns | OpenROAD flow (`logic_flow`), 0 route violations |
-| logic die | 620 cells, about 42 % filled | | 120 x 120 | | um | OpenROAD flow |
+| logic timing, sky130_fd_sc_hd | `rolux_logic`, worst slack over the slow and fast corners, 5 % derate: setup / hold | 0.69 / 0.14 | | | ns | OpenROAD flow (`logic_flow`), 0 route violations |
+| logic die | `rolux_logic`: 1711 cells, 18 947 um2, 47.4 % of the core (sized for 42 % by the synthesized cells) | | 205.95 x 205.95 | | um | OpenROAD flow (`logic_flow`) |
 
-Not met, and why (the project's pending list): OTA1's folded thermal noise is 2.13 uV rms at tt
+Not met, and why (the project's pending list): the mean of 16 sinc3 words differs from the plain
+ones count of the 4000 clocks under them by 158 to 233 ppm against a 10 ppm line, which is the
+count's resolution (a second-order loop's count of N bits carries its stored charge at both ends,
+about 2 bits); against the count of a 139 000-clock record the same words read 4.4 ppm at tt
+(`sinc3_dc_long_err_ppm`); OTA1's folded thermal noise is 2.13 uV rms at tt
 against its 1.0 uV line (the model's SNDR counts it); the TIA's output at the sampling instants
 settles to 539 to 1169 uV of its DC value against a 50 uV line, a systematic residual of -0.5 mV at
 0 uA that the model takes in (`model_dc`, "tia_clk0_uv") and the calibration trims.
@@ -156,12 +161,16 @@ folders of the sign-off run named in each picture; the pictures say so.
 
 ## Using it
 
-- Power up with RST high (or rst_n low on `rolux_cal`): the integrators start from zero and the
+- Power up with RST high (or rst_n low on `rolux_logic`): the integrators start from zero and the
   loop is steady within 8 clocks of the release (`startup_clocks`: 1 clock at every corner).
 - Set RTRIM once per part (factory code). Calibrate with the photodiode dark: `rolux_cal` takes
   2640 clocks (2.64 ms) and leaves TRIM at the code nearest the null; read code_pre and code_post.
+- Read the sinc3 words when valid is high: word / 15 625 000 is the density, 0.1 at 0 uA and 0.9 at
+  20 uA on the ideal transfer, so I = (d - 0.1) x 25 uA at Rt = 25 kohm; the first valid word
+  after rst_n comes at clock 3500.
 - An input beyond 20 uA (up to 25 uA was simulated on the model) clips the loop; it converts again
-  within 50 clocks of the return, and `rolux_cal` raises RST for 2 clocks after 64 equal bits.
+  within 50 clocks of the return, and `rolux_cal` raises RST for 2 clocks after 64 equal bits
+  (valid stays low until the words' kernels have left that RST behind).
 - Drive VREFN, VREFP and VCM from at most 10 ohm: each 4 pF sampling capacitor draws about 9 uA/V of
   VTIA from VREFN (design review DR 7).
 
@@ -169,5 +178,7 @@ folders of the sign-off run named in each picture; the pictures say so.
 
 Only the first integrator's core is drawn; the other blocks are simulated as schematics with
 estimated wire loads. Noise figures are estimates from `.noise` (no periodic noise analysis). The
-model's SNDR counts 23 Hz to 2 kHz. Two rows are missed and stand in the project's pending list with
-their best figures: OTA1's folded thermal noise and the TIA's settling at the sampling instant.
+model's SNDR counts 23 Hz to 2 kHz. Three rows are missed and stand in the project's pending list
+with their best figures: OTA1's folded thermal noise, the TIA's settling at the sampling instant and
+the sinc3 words' DC check against a 4000-clock count. The decimator is judged in Icarus and on the
+model; its gates are not simulated with the analog blocks.

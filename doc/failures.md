@@ -328,9 +328,21 @@ schematic simulations (`signoff sim signoff/rolux.toml BENCH --corner C --sample
    (b) 64 and 256 words against the count of their span: 56 and 7.6 ppm at worst, falling as 1/N,
        which is the count's resolution and not a gain error of the words;
    (c) the same 16 words against the bits' density over the whole record after start-up (139 000
-       clocks): 3.5, -4.4 and 2.7 ppm, within the row's 10 ppm. This is printed as
-       `sinc3_dc_long_err_ppm` beside the row; the row keeps its reference and stays in
-       `signoff/pending` with its figure.
+       clocks): 3.5, -4.4 and 2.7 ppm at tt, within the row's 10 ppm; but 91.5 ppm at ss_hot at
+       0 uA, where the loop sits near 10 % and a slow idle pattern makes 4 ms of words differ from
+       the long count. This is printed as `sinc3_dc_long_err_ppm` beside the row; the row keeps its
+       reference and stays in `signoff/pending` with its figure. The CI run of b8ded2b read the row
+       at 157.8 to 232.8 ppm over the corners.
+3. CI's benches summed to 246.8 core-minutes in the clean-clone run of b8ded2b (2057 s, exit 0)
+   against the 240 aimed at. The landed tree before the decimator read 233.2 in a run on the same
+   machine the same day, so the decimator's share is about 5 (its words on the model 2, the flow
+   of the larger logic top 3), and the two runs moved by up to 9 core-minutes a bench
+   (`full_scale` 22.2 and 31.1, `startup` 22.0 and 30.1) with the same decks. A 20-clock
+   `dc_step` at tt, run alone with `rusage`, spent 23 of its 30 s of transient in loading the
+   transistors' models (3499 time points, 740 rejected) and took 1.3 times as long with eight
+   copies running at once. Neither `itl4` nor `itl3` changed its time points. What is left is the
+   whole-channel benches' circuit and time steps; it stands in `signoff/pending` as
+   `ci_core_minutes`.
 
 ## Simulator tolerance (design review R9)
 

@@ -1,0 +1,47 @@
+# rolux CI run history
+
+The clean-clone `.ci/run` runs behind the README's results before the current one, as the README
+recorded them at the time. The current run and its figures are in the README.
+
+## Runs of 135296c, 39261b2 and 9ec71ef (2026-12-24)
+
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 135296c, with CI=true
+and an empty HOME, on 2026-12-24 (started 20:29 UTC, 2453 s on 8 cores, exit 0). It ran `make
+test`: 254 tests passed, the core was drawn and extracted, and `signoff run` gave **SIGNOFF PASS**
+for `int1_core` and **SIGNOFF OPEN** for `rolux` (57 of 59 rows met; the two failing rows stand in
+`signoff/pending`; the three planted faults of `rolux` and the layout fault of `int1_core` were
+caught). Source of each figure: **extracted** is the drawn `ota1` and `int1_sc` from their layout
+(capacitance only; Magic's extraction with each device's parallel fingers merged into one
+multiplied instance for the `rolux` benches, Magic's own netlist for `int1_core`) with the rest of
+the circuit from its schematic; every bench that contains `ota1` or `int1_sc` (the rows marked *)
+simulates them extracted; **schematic** is hand-written SPICE with junction areas and estimated wire
+loads; **model** is `model/rolux_model.sv` with its parameters from block benches run in the same
+bench at that corner and sample (the drawn core extracted; signoff's table labels these command
+benches "schematic"). Noise figures are estimates from `.noise` (ngspice has no periodic noise
+analysis). Mismatch rows: fixed seeds at tt, or at every corner where named. "Worst" is signoff's
+worst corner; the range spans the four corners (tt; ss_hot, ss_cold at 1.62 V; ff_cold at 1.98 V).
+Every transistor figure equals that of the earlier runs of bf83cfe and 66eaab7. A last `.ci/run`
+on a clean clone of 39261b2 (the circuit fault aimed at the nominal row, `int1_refload` without its
+middle level, these documents; started 21:22 UTC, exit 0, 254 tests, 2168 s) printed every figure
+of this table unchanged, plus the new row `cal_offset_after_trim_nominal` (3.04 nA at tt; `rolux`
+58 of 60 rows met), and caught all four faults (the model fault by that row, 2.50 uA). The final `.ci/run`, on a clean clone of 9ec71ef
+(the model benches and curves on one Icarus runner and one wrdata reader; started 22:06 UTC,
+exit 0, 254 tests, 2233 s), printed the same figures, row for row.
+
+Planted faults, each caught in the same run: the TIA's Miller capacitor at a tenth
+(`tia_phase_margin`, 4.4 deg at ff_cold), the TIA mirror's degeneration resistor at a tenth of its
+length (the model's offset beyond the trim range: `cal_offset_after_trim`, 2.5 to 2.9 uA in all 40
+corner-samples), the search's compare on the wrong side of the threshold (`cal_bench`, 69 failures)
+and the drawn core's skipped drain vias (LVS, `int1_core`). In later commits the circuit fault is
+aimed at `cal_offset_after_trim_nominal` (the same figure, one run at tt) to shorten CI.
+
+CI time: 2453 s (40.9 minutes) on 8 cores in the run of 135296c, and 2168 s (36.1 minutes; fault
+stage 228 s instead of 423) in the run of 39261b2, and 2233 s in the final run of 9ec71ef: over
+the 30 minutes the project aims at.
+In the run of 135296c the rows' benches summed to 258 core-minutes (dc_step 60.2, model_spectrum 23.3, full_scale 29.9, startup 26.9,
+comparator_offset 19.2, model_dc 16.6, model_cal 13.7, offset_blocks 10.3, clkgen_tran 10.4; the
+longest run dc_step at ff_cold, 17.8 minutes), and the fault stage took 423 s. What was tried and
+what is left is in the design failures (model and calibration logic, 5). `int1_refload` and
+`tia_curves` have no row of their own: `model_dc` and `model_spectrum` run `int1_refload`'s deck
+for the model, and `make plots` runs `tia_curves`. The crossings (`make crossings`, outside CI) are
+in `doc/crossings.md`.
