@@ -3,25 +3,31 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 SIGNOFF ?= signoff
-PYTHON ?= python3
-# the curves need matplotlib, which .ci/run installs into build/venv
-VENV_PYTHON ?= build/venv/bin/python
+# the project's Python: a virtual environment under build/ with requirements.txt (a Debian system
+# Python refuses pip installs); the command benches of signoff/rolux.toml run it too
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all dc_step test unit layout gds signoff bench crossings plots clean
 
 # main job: the whole channel's DC step at the typical corner, printing its codes and errors
 all: dc_step
-dc_step:
+dc_step: layout
 	$(SIGNOFF) sim signoff/rolux.toml dc_step --corner tt --samples 0
 
 # the project's own tests, the drawn core, then `signoff run` whole on every configuration in signoff/
 test: unit layout signoff
 
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV) || { echo "make: python3 -m venv failed (Debian: apt-get install python3-venv)"; exit 1; }
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # the drawn first-integrator core: one Magic script a cell (layout/), GDS into build/layout/
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := ota1 int1_sc
-layout: gds $(LAYOUT_CELLS:%=build/extracted/%.merged.spice)
+layout: $(PYTHON) gds $(LAYOUT_CELLS:%=build/extracted/%.merged.spice)
 gds: $(LAYOUT_CELLS:%=build/layout/%.gds)
 .SECONDARY: $(LAYOUT_CELLS:%=build/extracted/%.spice)
 
@@ -41,12 +47,12 @@ build/extracted/%.spice: build/layout/%.gds
 build/extracted/%.merged.spice: build/extracted/%.spice tools/merge_parallel.py
 	$(PYTHON) tools/merge_parallel.py $< $@
 
-unit:
+unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 # the configurations run side by side (the drawn core's own run is short and mostly one thread);
 # each log is printed whole when both have ended, and any failing run fails the target
-signoff:
+signoff: $(PYTHON)
 	@mkdir -p build
 	@pids=""; for c in $(CONFIGS); do \
 	  n=$$(basename $$c .toml); \
@@ -62,7 +68,7 @@ signoff:
 # one bench at one corner while designing: make bench BENCH=tia_ac CORNER=ss_cold
 BENCH ?= dc_step
 CORNER ?= tt
-bench:
+bench: layout
 	$(SIGNOFF) sim signoff/rolux.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # outside CI: each block's shortest bench once at the crossings that the specification's ranges
@@ -70,7 +76,7 @@ bench:
 CROSS_CONFIG := signoff/crossings/rolux_crossings.toml
 CROSS_CORNERS := x_ss_hv_cold x_ff_lv_hot x_tt_rhigh_clow x_tt_rlow_chigh x_ss_rclow x_ff_rchigh
 CROSS_BENCHES := tia_ac trimdac_dc bias_dc ota1_ac ota2_ac int_sign clkgen_tran comparator_tran
-crossings: $(CROSS_BENCHES:%=build/crossings/%.log)
+crossings: layout $(CROSS_BENCHES:%=build/crossings/%.log)
 
 build/crossings/%.log: FORCE
 	@mkdir -p build/crossings
@@ -86,10 +92,10 @@ FORCE:
 # the datasheet's pictures, after `make test` (or `signoff run signoff/rolux.toml`): the layout
 # (KLayout through $$PYTHON_EXE, from the built GDS) and the curves from the sign-off run's folders
 # (tools/curves.py; the TIA's curves from their own bench, which has no row)
-plots: gds
+plots: $(PYTHON) gds
 	$(PYTHON_EXE) tools/plots.py layout doc/plots/layout.png
 	$(SIGNOFF) sim signoff/rolux.toml tia_curves --corner tt --samples 0
-	$(VENV_PYTHON) tools/curves.py --runs build/signoff/rolux --runs build/signoff/rolux.sim.tia_curves
+	$(PYTHON) tools/curves.py --runs build/signoff/rolux --runs build/signoff/rolux.sim.tia_curves
 
 clean:
 	rm -rf build

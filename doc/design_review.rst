@@ -3,7 +3,7 @@ rolux review table
 
 The project's one table of review findings: the design review of the plan (DR 1-8), its second
 review (cases 1 and 2), the review of the first circuit (R1-R12) and, of the review of the
-plan's fourth step, C2 and C4 (the decimator). For each finding, what in this
+plan's fourth step, C2 and C4 (the decimator); of the review of the landed channel, R18. For each finding, what in this
 tree covers it: a bench, a row (judged by ``signoff run`` in CI), a test, or a recorded run outside
 CI. "Pending" means the row or part stands in ``signoff/pending`` with its figure. Figures name their
 source: schematic, extracted (the drawn first-integrator core), or a hand calculation.
@@ -171,3 +171,23 @@ The findings on the decimator; C1, C3 and C5 (the chopped first integrator) are 
        overload and a mid-run reset; row ``sinc3_bench``
      - covered: 0 failures; the first valid word after reset is that of clock 3500, after the
        calibration's done at clock 2640
+
+Review of the landed channel
+----------------------------
+
+The other findings of this review (R13-R17, R19) are not taken up yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 55 23
+
+   * - finding
+     - what covers it
+     - state
+   * - R18: the README's two commands do not set the project up
+     - the Makefile makes ``build/venv`` from ``requirements.txt`` before any target that runs the
+       project's Python, and ``make`` (``dc_step``), ``make bench`` and ``make crossings`` build the
+       drawn core first; ``.ci/run`` installs only the machine's packages and runs ``make test``
+     - done: on a fresh clone with an empty HOME, ``make unit layout`` made the environment, passed
+       325 tests and drew the core; ``make -n`` then names only the ``dc_step`` run; the final CI run
+       (README) runs ``make test`` alone

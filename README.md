@@ -153,18 +153,18 @@ plants the faults in `tests/faults/`. Its last line is the verdict: only **SIGNO
 off. While rows or parts stand in `signoff/pending`, the verdict is SIGNOFF OPEN. It also needs
 ngspice, Magic (with the kit's `$PDK_ROOT`), Icarus Verilog, OpenROAD and Yosys with the stock flow in
 `$FLOW_HOME`, Python 3 with pytest, numpy, scipy and matplotlib (`requirements.txt`, installed by
-`.ci/run` into `build/venv`) and GNU make; `make plots` needs KLayout's Python module
+`make` into the virtual environment `build/venv`, for which Debian needs `python3-venv`) and GNU make; `make plots` needs KLayout's Python module
 (`$PYTHON_EXE`).
 
 | command | what it does |
 |---|---|
-| `make` | the main job: the `dc_step` bench at tt through `signoff sim`, printing its codes and errors |
-| `make test` | the project's own tests (pytest), the drawn core (`make layout`), then `signoff run` on every configuration in `signoff/` |
+| `make` | the main job: the `dc_step` bench at tt through `signoff sim`, printing its codes and errors; it first makes `build/venv` and the drawn core if they are not there |
+| `make test` | the project's own tests (pytest), the drawn core (`make layout`), then `signoff run` on every configuration in `signoff/`; it makes `build/venv` first |
 | `make layout` | draws `ota1` and `int1_sc` (`layout/*.tcl`, Magic) into `build/layout/`, extracts them (`signoff extract`) and merges each device's parallel fingers into one instance (`tools/merge_parallel.py`) for the whole-channel benches |
 | `make bench BENCH=tia_ac CORNER=ss_cold` | one bench at one corner while designing |
 | `make crossings` | outside CI: each block's shortest bench at the six crossings (`doc/crossings.md`) |
 | `make plots` | after `make test`: the datasheet's pictures in `doc/plots/` (the layout by `tools/plots.py`, the curves by `tools/curves.py` from the sign-off run's folders; each PNG says so) |
-| `.ci/run` | CI: installs what the project uses, runs `make test`, prints `signoff/pending` and each bench's time and core-minutes, with their sum against the 240 core-minute budget |
+| `.ci/run` | CI: installs the machine's packages that the project uses (make, git, python3-venv), runs `make test`, prints `signoff/pending` and each bench's time and core-minutes, with their sum against the 240 core-minute budget |
 
 ## Layout of the first-integrator core
 
