@@ -14,8 +14,7 @@ real-number model (`model/`) with its parameters from block benches at each corn
 logic top (`rtl/rolux_logic.sv`: the calibration logic `rtl/rolux_cal.sv` and the on-chip sinc3
 decimator `rtl/rolux_sinc3.sv`, 24-bit words at 4 kS/s) with its benches and its run through the
 kit's stock OpenROAD flow (`flow/`); and the datasheet (`doc/datasheet.md`). Three rows are unmet
-and stand in `signoff/pending` with their best figures and the attempts made, and so does CI's
-core-minute budget.
+and stand in `signoff/pending` with their best figures and the attempts made.
 
 ## Block diagram
 
@@ -38,8 +37,8 @@ blocks share, the blocks' sizing summaries and how each bench works: `doc/chain.
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit b8ded2b (CI=true, empty
-HOME, ../shared beside it; 2026-12-25, started 02:03 UTC, 2057 s on 8 cores, exit 0, 325 tests):
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 3161322 (CI=true, empty
+HOME, ../shared beside it; 2026-12-25, started 02:47 UTC, 1938 s on 8 cores, exit 0, 325 tests):
 `int1_core` **SIGNOFF PASS**, `rolux` **SIGNOFF OPEN** (60 of 63 rows met; the three misses stand
 in `signoff/pending`; all five planted faults caught). Every transistor figure equals that of the
 earlier runs, which are in `doc/runs.md`. Source of each figure: **extracted** is the drawn `ota1`
@@ -116,13 +115,14 @@ Planted faults, each caught in the same run: the TIA's Miller capacitor at a ten
 length (the model's offset beyond the trim range: `cal_offset_after_trim_nominal`, 2.50 uA), the
 search's compare on the wrong side of the threshold (`cal_bench`, 69 failures), the decimator's
 first differentiator delay updated every clock (`sinc3_bench`, 20 failures) and the drawn core's
-skipped drain vias (LVS, `int1_core`); the fault stage took 175 s.
+skipped drain vias (LVS, `int1_core`).
 
-CI time: 2057 s (34.3 minutes) on 8 cores, over the 30 minutes aimed at. The benches summed to
-246.8 core-minutes, over the 240 aimed at (`ci_core_minutes` in `signoff/pending`): dc_step 58.5,
-full_scale 31.1, startup 30.1, model_spectrum 21.1, model_dc 14.5, comparator_offset 14.3,
-model_cal 10.9, offset_blocks 9.5, clkgen_tran 9.3; the longest run dc_step at ff_cold, 16.6
-minutes (design failures, sinc3 decimator 3). `int1_refload` and `tia_curves` have no row of their
+CI time: 1938 s (32.3 minutes) on 8 cores, over the 30 minutes aimed at. The benches summed to
+228.3 core-minutes, within the 240 aimed at, with little margin: the run of b8ded2b before it, the
+same benches, summed to 246.8 (design failures, sinc3 decimator 3). In the run of 3161322: dc_step
+55.5, full_scale 27.7, startup 24.9, model_spectrum 20.8, model_dc 14.1, comparator_offset 12.9,
+model_cal 10.6, offset_blocks 10.3, clkgen_tran 7.4, logic_flow 6.4 (3.2 minutes on 2 cores); the
+longest run dc_step at ff_cold, 16.4 minutes; the fault stage took 192 s. `int1_refload` and `tia_curves` have no row of their
 own: `model_dc` and `model_spectrum` run `int1_refload`'s deck for the model, and `make plots` runs
 `tia_curves`. The crossings (`make crossings`, outside CI) are in `doc/crossings.md`.
 

@@ -75,8 +75,8 @@ ss_cold (ss, 1.62 V, 0 C, high), ff_cold (ff, 1.98 V, 0 C, low); mismatch with f
 
 ## Performance
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit b8ded2b (CI=true,
-empty HOME), 2026-12-25, 02:03 UTC, which ran `signoff run` on both configurations. Min and max span the four corners (or
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 3161322 (CI=true,
+empty HOME), 2026-12-25, 02:47 UTC, which ran `signoff run` on both configurations. Min and max span the four corners (or
 the mismatch samples, where named); "typ" is tt. Source: **model** is the real-number model with
 its parameters from block benches at that corner and sample (the drawn core extracted, the rest
 schematic); **extracted** is a bench that simulates the drawn `ota1` and `int1_sc` from their

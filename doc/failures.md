@@ -331,18 +331,18 @@ schematic simulations (`signoff sim signoff/rolux.toml BENCH --corner C --sample
        clocks): 3.5, -4.4 and 2.7 ppm at tt, within the row's 10 ppm; but 91.5 ppm at ss_hot at
        0 uA, where the loop sits near 10 % and a slow idle pattern makes 4 ms of words differ from
        the long count. This is printed as `sinc3_dc_long_err_ppm` beside the row; the row keeps its
-       reference and stays in `signoff/pending` with its figure. The CI run of b8ded2b read the row
-       at 157.8 to 232.8 ppm over the corners.
+       reference and stays in `signoff/pending` with its figure. The CI runs of b8ded2b and 3161322
+       read the row at 157.8 to 232.8 ppm over the corners.
 3. CI's benches summed to 246.8 core-minutes in the clean-clone run of b8ded2b (2057 s, exit 0)
-   against the 240 aimed at. The landed tree before the decimator read 233.2 in a run on the same
-   machine the same day, so the decimator's share is about 5 (its words on the model 2, the flow
-   of the larger logic top 3), and the two runs moved by up to 9 core-minutes a bench
-   (`full_scale` 22.2 and 31.1, `startup` 22.0 and 30.1) with the same decks. A 20-clock
-   `dc_step` at tt, run alone with `rusage`, spent 23 of its 30 s of transient in loading the
-   transistors' models (3499 time points, 740 rejected) and took 1.3 times as long with eight
-   copies running at once. Neither `itl4` nor `itl3` changed its time points. What is left is the
-   whole-channel benches' circuit and time steps; it stands in `signoff/pending` as
-   `ci_core_minutes`.
+   against the 240 aimed at, and to 228.3 in the run of 3161322 (1938 s), which changed only how
+   make sets up the virtual environment: the same decks moved by up to 3.4 core-minutes each
+   (`full_scale` 31.1 and 27.7, `startup` 30.1 and 24.9). The landed tree before the decimator read
+   233.2 in a run on the same machine the same day, so the decimator's share is about 5 (its words
+   on the model 2, the flow of the larger logic top 3). A 20-clock `dc_step` at tt, run alone with
+   `rusage`, spent 23 of its 30 s of transient in loading the transistors' models (3499 time
+   points, 740 rejected) and took 1.3 times as long with eight copies running at once; neither
+   `itl4` nor `itl3` changed its time points. The budget is met in the last run with about 5 %
+   to spare; what would widen it is the whole-channel benches' circuit and time steps.
 
 ## Simulator tolerance (design review R9)
 

@@ -3,6 +3,14 @@
 The clean-clone `.ci/run` runs behind the README's results before the current one, as the README
 recorded them at the time. The current run and its figures are in the README.
 
+## Run of b8ded2b (2026-12-25)
+
+`.ci/run` on a clean clone of b8ded2b (the decimator, its benches and the logic top's flow),
+started 02:03 UTC: exit 0, 325 tests, 2057 s; `int1_core` SIGNOFF PASS, `rolux` SIGNOFF OPEN with
+the same 60 of 63 rows and the same figures, row for row, as the README's run of 3161322; all five
+faults caught; the benches summed to 246.8 core-minutes (dc_step 58.5, full_scale 31.1, startup
+30.1), over the 240 aimed at.
+
 ## Runs of 135296c, 39261b2 and 9ec71ef (2026-12-24)
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit 135296c, with CI=true
