@@ -21,7 +21,9 @@ VIBM ibs ibias 0
 CPD iin 0 5p
 RPD iin 0 1G
 
-* clock and reset
+* clock and reset; CHOP: 0 the plain integrator, 1 the chop mode (rows with at = {chop = 1})
+.param chop = 0
+VCHOP chop 0 {chop*vddd}
 VCLK clk_s 0 PULSE(0 {vddd} 0 1n 1n 499n 1u)
 RCLK clk_s clk 50
 VRST rst_s 0 PWL(0 {vddd} 16u {vddd} 16.001u 0)
@@ -42,7 +44,7 @@ VR2 rtrim2 0 0
 VR3 rtrim3 0 0
 
 XDUT vdda 0 vddd 0 iin ibias vcm vrefp vrefn clk rst trim0 trim1 trim2 trim3 trim4 trim5 trim6
-+ rtrim0 rtrim1 rtrim2 rtrim3 bs rolux
++ rtrim0 rtrim1 rtrim2 rtrim3 bs chop rolux
 
 * copy of the feedback string for the factory code and Rt: 10 uA from A, B held at VCM
 IRS 0 rsa 10u

@@ -9,7 +9,8 @@ VH vh 0 {vddd/2}
 RH vh 0 1Meg
 VCK ck_s 0 PULSE({vddd} 0 50n 1n 1n 499n 1u)
 RCK ck_s clk 50
-XCG clk p1 p1b p1d p1db p2 p2b p2d p2db clkc vddd 0 clkgen
+XCG clk p1 p1b p1d p1db p2 p2b p2d p2db clkc chop cha chab chx chxb vddd 0 clkgen
+VCHOP chop 0 0 $ CHOP low: the plain integrator (the chop mode has its own rows)
 VIP ip_s 0 {0.8 + vd/2}
 VIN in_s 0 {0.8 - vd/2}
 RIP ip_s inp 2k

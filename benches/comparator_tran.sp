@@ -7,7 +7,8 @@ VH vh 0 {vddd/2}
 RH vh 0 1Meg
 VCK ck_s 0 PULSE(0 {vddd} 0 1n 1n 499n 1u)
 RCK ck_s clk 50
-XCG clk p1 p1b p1d p1db p2 p2b p2d p2db clkc vddd 0 clkgen
+XCG clk p1 p1b p1d p1db p2 p2b p2d p2db clkc chop cha chab chx chxb vddd 0 clkgen
+VCHOP chop 0 0 $ CHOP low: the plain integrator (the chop mode has its own rows)
 * inputs: 0.8 V common mode, differential steps changed in P2 (10 ns ramps), each through 2 kohm with
 * 0.5 pF (an int2 output node), so the kickback lands on a real source impedance:
 * +1 mV in clock 0 (RST high), -1 mV for clocks 1 and 2, +1 mV for clock 3
@@ -32,8 +33,8 @@ IBS 0 ibias 10u
 RBS ibias 0 10Meg
 XBIAS ibias vdda ib1 ib2 vdda vdda 0 bias
 VTIA vtia 0 0.8
-XI1 vtia vrefn vrefp vcm b bb rst p1 p1b p1d p1db p2 p2b p2d p2db s1p s1n o1p o1n vdda 0 int1_sc
-XA1 s1p s1n o1p o1n vcm p1 p1b p2 p2b ib1 vdda 0 ota1
+XI1 vtia vrefn vrefp vcm b bb rst p1 p1b p1d p1db p2 p2b p2d p2db cha chab chx chxb s1p s1n a1p a1n o1p o1n vdda 0 int1_sc
+XA1 s1p s1n a1p a1n vcm p1 p1b p2 p2b ib1 vdda 0 ota1
 XI2 o1p o1n vrefn vrefp vcm b bb rst p1 p1b p1d p1db p2 p2b p2d p2db s2p s2n o2p o2n vdda 0 int2_sc
 XA2 s2p s2n o2p o2n vcm p1 p1b p2 p2b ib2 vdda 0 ota2
 CW2 o1p 0 20f
@@ -42,7 +43,7 @@ CW4 o2p 0 20f
 CW5 o2n 0 20f
 CW6 b 0 30f
 CW7 bb 0 30f
-.ic v(o1p)=0.8 v(o1n)=0.8 v(s1p)=0.8 v(s1n)=0.8 v(o2p)=0.8 v(o2n)=0.8 v(s2p)=0.8 v(s2n)=0.8
+.ic v(o1p)=0.8 v(o1n)=0.8 v(s1p)=0.8 v(s1n)=0.8 v(a1p)=0.8 v(a1n)=0.8 v(o2p)=0.8 v(o2n)=0.8 v(s2p)=0.8 v(s2n)=0.8
 .save v(clkc) v(b) v(bb) v(vh) v(inp) v(inn) v(xcmp.sn) v(xcmp.rn)
 .tran 0.1n 3.5u
 * KLU solver: the same bits as the default one in three quarters of the time (dc_step, first 60 clocks, tt)

@@ -31,7 +31,8 @@ VIBT vdda ibt 0
 VIBD vdda ibd 0
 VCLK clks 0 pulse(0 {vddd} 0 1n 1n 499n 1u)
 RCLK clks clk 50
-XCLK clk p1 p1b p1d p1db p2 p2b p2d p2db clkc vddd 0 clkgen
+XCLK clk p1 p1b p1d p1db p2 p2b p2d p2db clkc chop cha chab chx chxb vddd 0 clkgen
+VCHOP chop 0 0 $ CHOP low: the plain integrator (the chop mode has its own rows)
 * RST high for clocks 0-1; the pattern's clocks start at 2 us, bits change 2 ns after a clock's start
 VRST rsts 0 pwl(0 {vddd} 2u {vddd} 2.001u 0)
 RRST rsts rst 1k
@@ -39,8 +40,8 @@ VB bs 0 pulse({vddd*bhi} {vddd*blo} 2.002u 1n 1n {bw} {bper})
 RB bs b 1k
 VBB bbs 0 pulse({vddd*(1 - bhi)} {vddd*(1 - blo)} 2.002u 1n 1n {bw} {bper})
 RBB bbs bb 1k
-XI1 vtia vrefn vrefp vcm b bb rst p1 p1b p1d p1db p2 p2b p2d p2db s1p s1n o1p o1n vdda 0 int1_sc
-XA1 s1p s1n o1p o1n vcm p1 p1b p2 p2b ib1 vdda 0 ota1
+XI1 vtia vrefn vrefp vcm b bb rst p1 p1b p1d p1db p2 p2b p2d p2db cha chab chx chxb s1p s1n a1p a1n o1p o1n vdda 0 int1_sc
+XA1 s1p s1n a1p a1n vcm p1 p1b p2 p2b ib1 vdda 0 ota1
 XI2 o1p o1n vrefn2 vrefp2 vcm2 b bb rst p1 p1b p1d p1db p2 p2b p2d p2db s2p s2n o2p o2n vdda 0 int2_sc
 XA2 s2p s2n o2p o2n vcm2 p1 p1b p2 p2b ib2 vdda 0 ota2
 XCMP o2p o2n clkc rst bq bqb vddd 0 comparator

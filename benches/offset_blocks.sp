@@ -37,8 +37,8 @@ RPD IIN 0 1G
 XDAC TLO TLO TLO TLO TLO TLO THI IIN IBD VDDA 0 trimdac
 XTIA IIN VTIA VCM RT0 RT1 RT2 RT3 IBT VDDA 0 tia
 * its load: the first integrator held in P1
-XI1A VTIA VREFN VREFP VCM LO HI LO HI LO HI LO LO HI LO HI S1PA S1NA O1PA O1NA VDDA 0 int1_sc
-XA1A S1PA S1NA O1PA O1NA VCM HI LO LO HI IB1A VDDA 0 ota1
+XI1A VTIA VREFN VREFP VCM LO HI LO HI LO HI LO LO HI LO HI HI LO LO HI S1PA S1NA A1PA A1NA O1PA O1NA VDDA 0 int1_sc
+XA1A S1PA S1NA A1PA A1NA VCM HI LO LO HI IB1A VDDA 0 ota1
 
 * ---- part 2: OTA1 in its integrator, held in P2; VTIA at its zero-current level ----
 IB2 0 IBIAS2 10u
@@ -46,8 +46,8 @@ RB2 IBIAS2 0 10Meg
 XBIAS2 IBIAS2 IBTB IB1B IB2B IBDB VDDA 0 bias
 VTS VT0 0 0.55
 RTS VT0 VTB 10
-XI1B VTB VREFN VREFP VCM HI LO LO LO HI LO HI HI LO HI LO S1P S1N O1P O1N VDDA 0 int1_sc
-XA1B S1P S1N O1P O1N VCM LO HI HI LO IB1B VDDA 0 ota1
+XI1B VTB VREFN VREFP VCM HI LO LO LO HI LO HI HI LO HI LO HI LO LO HI S1P S1N A1P A1N O1P O1N VDDA 0 int1_sc
+XA1B S1P S1N A1P A1N VCM LO HI HI LO IB1B VDDA 0 ota1
 RDP O1P S1N 1e9
 RDN O1N S1P 1e9
 * output common mode held at VCM on the common mode alone (the SC CMFB is idle with the clocks held)

@@ -24,19 +24,24 @@ RP2 p2 vddd 1k
 RP2D p2d vddd 1k
 RP2B p2b 0 1k
 RP2DB p2db 0 1k
+* choppers held straight (CHOP low)
+RCHA cha vddd 1k
+RCHAB chab 0 1k
+RCHX chx 0 1k
+RCHXB chxb vddd 1k
 * bit held at B = 1, RST low
 RB b vddd 1k
 RBB bb 0 1k
 RRST rst 0 1k
 
-XI1 vtia vrefn vrefp vcm b bb rst p1 p1b p1d p1db p2 p2b p2d p2db s1p s1n o1p o1n vdda 0 int1_sc
+XI1 vtia vrefn vrefp vcm b bb rst p1 p1b p1d p1db p2 p2b p2d p2db cha chab chx chxb s1p s1n a1p a1n o1p o1n vdda 0 int1_sc
 XA1 s1p s1n oap oan vcm p1 p1b p2 p2b ib1 vdda1 0 ota1
 VAM1 vdda vdda1 0
-* Tian probe, both halves in antiphase
-VIP o1p oap dc 0 ac 1
-VIN o1n oan dc 0 ac 1 180
-IIP 0 o1p dc 0 ac 0
-IIN 0 o1n dc 0 ac 0 180
+* Tian probe between ota1's outputs and int1_sc's output choppers, both halves in antiphase
+VIP a1p oap dc 0 ac 1
+VIN a1n oan dc 0 ac 1 180
+IIP 0 a1p dc 0 ac 0
+IIN 0 a1n dc 0 ac 0 180
 * DC paths for the summing nodes (1 Gohm across each Ci1)
 RDP o1p s1n 1e9
 RDN o1n s1p 1e9
@@ -54,7 +59,7 @@ let idd_ota1_ua = 1e6*i(VAM1)
 print vocm_v icm_na dcmc_mv vsum_v idd_ota1_ua
 * run 1: voltage injection
 ac dec 20 1 1g
-let tv = -(v(oap)-v(oan))/(v(o1p)-v(o1n))
+let tv = -(v(oap)-v(oan))/(v(a1p)-v(a1n))
 let again = (v(oap)-v(oan))/(v(s1p)-v(s1n))
 * run 2: current injection
 alter @VIP[acmag] = 0

@@ -26,16 +26,17 @@ VIBD vdda ibd 0
 * clock: 1 MHz, high in the first half of each period, 1 ns edges, 50 ohm
 VCLK clks 0 pulse(0 {vddd} 0 1n 1n 499n 1u)
 RCLK clks clk 50
-XCLK clk p1 p1b p1d p1db p2 p2b p2d p2db clkc vddd 0 clkgen
+XCLK clk p1 p1b p1d p1db p2 p2b p2d p2db clkc chop cha chab chx chxb vddd 0 clkgen
+VCHOP chop 0 0 $ CHOP low: the plain integrator (the chop mode has its own rows)
 
-XI1 vtia vrefn vrefp vcm b bb rst p1 p1b p1d p1db p2 p2b p2d p2db s1p s1n o1p o1n vdda 0 int1_sc
-XA1 s1p s1n o1p o1n vcm p1 p1b p2 p2b ib1 vdda 0 ota1
+XI1 vtia vrefn vrefp vcm b bb rst p1 p1b p1d p1db p2 p2b p2d p2db cha chab chx chxb s1p s1n a1p a1n o1p o1n vdda 0 int1_sc
+XA1 s1p s1n a1p a1n vcm p1 p1b p2 p2b ib1 vdda 0 ota1
 XI2 o1p o1n vrefn vrefp vcm b bb rst p1 p1b p1d p1db p2 p2b p2d p2db s2p s2n o2p o2n vdda 0 int2_sc
 XA2 s2p s2n o2p o2n vcm p1 p1b p2 p2b ib2 vdda 0 ota2
 XCMP o2p o2n clkc rst b bb vddd 0 comparator
 
 * start (.ic, no uic): bias and clock solved with these nodes held, released at t = 0
-.ic v(o1p)={vst} v(o1n)={vst} v(s1p)={vst} v(s1n)={vst}
+.ic v(o1p)={vst} v(o1n)={vst} v(s1p)={vst} v(s1n)={vst} v(a1p)={vst} v(a1n)={vst}
 .ic v(xa1.apo)={vst} v(xa1.ano)={vst} v(xa1.bpo)={vst} v(xa1.bno)={vst}
 .ic v(xa1.cmc)={vbi} v(xa1.apc)={vbi} v(xa1.anc)={vbi} v(xa1.bpc)={vbi} v(xa1.bnc)={vbi}
 

@@ -30,13 +30,18 @@ RP2 p2 vddd 1k
 RP2D p2d vddd 1k
 RP2B p2b 0 1k
 RP2DB p2db 0 1k
+* choppers held straight (CHOP low)
+RCHA cha vddd 1k
+RCHAB chab 0 1k
+RCHX chx 0 1k
+RCHXB chxb vddd 1k
 * bit held at B = 1, RST low
 RB b vddd 1k
 RBB bb 0 1k
 RRST rst 0 1k
 
-XI1 vtia vrefn vrefp vcm b bb rst p1 p1b p1d p1db p2 p2b p2d p2db s1p s1n o1p o1n vdda 0 int1_sc
-XA1 s1p s1n o1p o1n vcm p1 p1b p2 p2b ib1 vdda 0 ota1
+XI1 vtia vrefn vrefp vcm b bb rst p1 p1b p1d p1db p2 p2b p2d p2db cha chab chx chxb s1p s1n a1p a1n o1p o1n vdda 0 int1_sc
+XA1 s1p s1n a1p a1n vcm p1 p1b p2 p2b ib1 vdda 0 ota1
 RD1P o1p s1n 1e9
 RD1N o1n s1p 1e9
 BCM1P 0 o1p I = 1m*(v(vcm) - 0.5*(v(o1p)+v(o1n)))

@@ -10,7 +10,7 @@ rolux startup: whole channel from either supply rail, RST for clocks 0-15, clock
 .include $ROOT/benches/channel_bench.inc
 
 * integrators' outputs and summing nodes (RST shorts each to its output) at the rail vst
-.ic v(xdut.o1p)={vst} v(xdut.o1n)={vst} v(xdut.s1p)={vst} v(xdut.s1n)={vst}
+.ic v(xdut.o1p)={vst} v(xdut.o1n)={vst} v(xdut.s1p)={vst} v(xdut.s1n)={vst} v(xdut.a1p)={vst} v(xdut.a1n)={vst}
 .ic v(xdut.o2p)={vst} v(xdut.o2n)={vst} v(xdut.s2p)={vst} v(xdut.s2n)={vst}
 * ota1's CMFB charge: output-side plates of Cc and Cs_cm at the rail, control side and CMC at VBN
 .ic v(xdut.xa1.apo)={vst} v(xdut.xa1.ano)={vst} v(xdut.xa1.bpo)={vst} v(xdut.xa1.bno)={vst}

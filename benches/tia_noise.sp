@@ -43,8 +43,8 @@ XTIA IIN VTIA VCM RT0 RT1 RT2 RT3 IBT VDDA 0 tia
 CW1 VTIA 0 30f
 CW2 IIN 0 20f
 * load: first integrator held in P1 (Cs bottom plate on VTIA, top plate on VCM)
-XI1 VTIA VREFN VREFP VCM LO HI LO HI LO HI LO LO HI LO HI S1P S1N O1P O1N VDDA 0 int1_sc
-XA1 S1P S1N O1P O1N VCM HI LO LO HI IB1 VDDA 0 ota1
+XI1 VTIA VREFN VREFP VCM LO HI LO HI LO HI LO LO HI LO HI HI LO LO HI S1P S1N A1P A1N O1P O1N VDDA 0 int1_sc
+XA1 S1P S1N A1P A1N VCM HI LO LO HI IB1 VDDA 0 ota1
 
 * factory copy of the string: 10 uA forced, B held at VCM
 IFC 0 FA 10u

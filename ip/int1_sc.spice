@@ -1,5 +1,7 @@
-* int1_sc: first integrator's switched-capacitor network around ota1 (hand-written)
-.subckt int1_sc VTIA VREFN VREFP VCM B BB RST P1 P1B P1D P1DB P2 P2B P2D P2DB INP INN OUTP OUTN VDDA VSSA
+* int1_sc: first integrator's switched-capacitor network and choppers around ota1 (hand-written)
+* INP/INN go to ota1's inputs and AOP/AON come from its outputs; SP/SN are the summing nodes and
+* OUTP/OUTN the integrator's outputs. CHA high joins them straight, CHX high crossed (chop mode).
+.subckt int1_sc VTIA VREFN VREFP VCM B BB RST P1 P1B P1D P1DB P2 P2B P2D P2DB CHA CHAB CHX CHXB INP INN AOP AON OUTP OUTN VDDA VSSA
 
 * ---- capacitors ----
 XCSP1 TP SPB sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ +Cs unit 1 of 4 (4 pF: kT/C and the K1 = 0.417 V scaling)
@@ -14,40 +16,40 @@ XCRP1 TP RPB sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ +Cr unit 1 of 2 (
 XCRP2 TP RPB sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ +Cr unit 2 of 2 (Cr = Cs/2: VREFP - VREFN = 0.625 V)
 XCRN1 TN RNB sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ -Cr unit 1 of 2
 XCRN2 TN RNB sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ -Cr unit 2 of 2
-XCIP1 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 1 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
-XCIP2 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 2 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
-XCIP3 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 3 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
-XCIP4 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 4 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
-XCIP5 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 5 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
-XCIP6 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 6 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
-XCIP7 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 7 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
-XCIP8 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 8 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
-XCIP9 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 9 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
-XCIP10 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 10 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
-XCIP11 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 11 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
-XCIP12 INP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 12 of 12, OUTN to INP (12 pF: K1 = 1.25 Cs / Ci1)
-XCIN1 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 1 of 12, OUTP to INN
-XCIN2 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 2 of 12, OUTP to INN
-XCIN3 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 3 of 12, OUTP to INN
-XCIN4 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 4 of 12, OUTP to INN
-XCIN5 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 5 of 12, OUTP to INN
-XCIN6 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 6 of 12, OUTP to INN
-XCIN7 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 7 of 12, OUTP to INN
-XCIN8 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 8 of 12, OUTP to INN
-XCIN9 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 9 of 12, OUTP to INN
-XCIN10 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 10 of 12, OUTP to INN
-XCIN11 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 11 of 12, OUTP to INN
-XCIN12 INN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 12 of 12, OUTP to INN
+XCIP1 SP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 1 of 12, OUTN to SP (12 pF: K1 = 1.25 Cs / Ci1)
+XCIP2 SP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 2 of 12, OUTN to SP (12 pF: K1 = 1.25 Cs / Ci1)
+XCIP3 SP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 3 of 12, OUTN to SP (12 pF: K1 = 1.25 Cs / Ci1)
+XCIP4 SP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 4 of 12, OUTN to SP (12 pF: K1 = 1.25 Cs / Ci1)
+XCIP5 SP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 5 of 12, OUTN to SP (12 pF: K1 = 1.25 Cs / Ci1)
+XCIP6 SP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 6 of 12, OUTN to SP (12 pF: K1 = 1.25 Cs / Ci1)
+XCIP7 SP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 7 of 12, OUTN to SP (12 pF: K1 = 1.25 Cs / Ci1)
+XCIP8 SP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 8 of 12, OUTN to SP (12 pF: K1 = 1.25 Cs / Ci1)
+XCIP9 SP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 9 of 12, OUTN to SP (12 pF: K1 = 1.25 Cs / Ci1)
+XCIP10 SP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 10 of 12, OUTN to SP (12 pF: K1 = 1.25 Cs / Ci1)
+XCIP11 SP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 11 of 12, OUTN to SP (12 pF: K1 = 1.25 Cs / Ci1)
+XCIP12 SP OUTN sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 12 of 12, OUTN to SP (12 pF: K1 = 1.25 Cs / Ci1)
+XCIN1 SN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 1 of 12, OUTP to SN
+XCIN2 SN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 2 of 12, OUTP to SN
+XCIN3 SN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 3 of 12, OUTP to SN
+XCIN4 SN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 4 of 12, OUTP to SN
+XCIN5 SN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 5 of 12, OUTP to SN
+XCIN6 SN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 6 of 12, OUTP to SN
+XCIN7 SN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 7 of 12, OUTP to SN
+XCIN8 SN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 8 of 12, OUTP to SN
+XCIN9 SN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 9 of 12, OUTP to SN
+XCIN10 SN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 10 of 12, OUTP to SN
+XCIN11 SN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 11 of 12, OUTP to SN
+XCIN12 SN OUTP sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 MF=1 $ Ci1 unit 12 of 12, OUTP to SN
 
-* ---- top-plate switches: VCM in P1, summing node in P2 (6 pF each; in P2 inside the OTA loop) ----
+* ---- top-plate switches: VCM in P1, summing node in P2 (6 pF each; in P2 inside the OTA loop); SP/SN are the summing nodes ----
 XT1N TP P1 VCM VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ TP to VCM in P1, nfet half
 XT1P TP P1B VCM VDDA sky130_fd_pr__pfet_01v8_lvt W=48 L=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ lvt half: about 0.8 kohm at 0.8 V, ss_cold; 6 pF settles in 5 ns
 XT2N TN P1 VCM VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ TN to VCM in P1
 XT2P TN P1B VCM VDDA sky130_fd_pr__pfet_01v8_lvt W=48 L=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ lvt half
-XT3N TP P2 INP VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ TP to the summing node INP in P2
-XT3P TP P2B INP VDDA sky130_fd_pr__pfet_01v8_lvt W=48 L=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ lvt half: R x 6 pF puts a zero near 40 MHz, well above the loop's unity gain
-XT4N TN P2 INN VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ TN to INN in P2
-XT4P TN P2B INN VDDA sky130_fd_pr__pfet_01v8_lvt W=48 L=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ lvt half
+XT3N TP P2 SP VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ TP to the summing node SP in P2
+XT3P TP P2B SP VDDA sky130_fd_pr__pfet_01v8_lvt W=48 L=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ lvt half: R x 6 pF puts a zero near 40 MHz, well above the loop's unity gain
+XT4N TN P2 SN VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ TN to SN in P2
+XT4P TN P2B SN VDDA sky130_fd_pr__pfet_01v8_lvt W=48 L=0.35 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ lvt half
 
 * ---- Cs bottom-plate switches (P1D/P2D) ----
 XB1N SPB P1D VTIA VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ +Cs on VTIA in P1D (VTIA 0.29 to 0.82 V)
@@ -80,10 +82,33 @@ XR8B R8M BB VREFN VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 p
 * ---- reset: RST high shorts each Ci1; RSTB from a local inverter on VDDA ----
 XIRN RSTB RST VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ RST inverter: drives two gates only
 XIRP RSTB RST VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x pfet
-XS1N OUTN RST INP VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reset TG across Ci1 (OUTN-INP): low R keeps the unity-gain reset loop stable
-XS1P OUTN RSTB INP VDDA sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ lvt half (0.8 V level)
-XS2N OUTP RST INN VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reset TG across Ci1 (OUTP-INN)
-XS2P OUTP RSTB INN VDDA sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ lvt half
+XS1N OUTN RST SP VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reset TG across Ci1 (OUTN-SP): low R keeps the unity-gain reset loop stable
+XS1P OUTN RSTB SP VDDA sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ lvt half (0.8 V level)
+XS2N OUTP RST SN VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reset TG across Ci1 (OUTP-SN)
+XS2P OUTP RSTB SN VDDA sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ lvt half
+
+* ---- choppers (chop mode): summing nodes to ota1's inputs, ota1's outputs to the integrator outputs ----
+* Every switch is a transmission gate: the outputs reach 1.14 V. Each pfet half is gated by the inverse
+* of its own nfet's gate (CHAB with CHA, CHXB with CHX), so the break leaves all four off (design
+* review C1). The input pairs carry only the pair's gate charge; their 0.5 kohm (ss_cold) and the pair's
+* gate capacitance put a pole near 100 MHz, ten times the loop's unity gain. The output pairs carry the
+* integrator's charge: about 0.4 kohm at 0.8 V, ss_cold, in series with Ci1 (a zero far above it).
+XCI1N SP CHA INP VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ straight: SP to INP, nfet half
+XCI1P SP CHAB INP VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt half (0.8 V level)
+XCI2N SN CHA INN VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ straight: SN to INN
+XCI2P SN CHAB INN VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt half
+XCI3N SP CHX INN VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ crossed: SP to INN, the same size as the straight ones (equal charge at each swap)
+XCI3P SP CHXB INN VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt half
+XCI4N SN CHX INP VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ crossed: SN to INP
+XCI4P SN CHXB INP VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt half
+XCO1N AOP CHA OUTP VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ straight: AOP to OUTP, nfet half for the low part of the swing
+XCO1P AOP CHAB OUTP VDDA sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ lvt half for the top of the swing (1.14 V), as the reset gates
+XCO2N AON CHA OUTN VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ straight: AON to OUTN
+XCO2P AON CHAB OUTN VDDA sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ lvt half
+XCO3N AOP CHX OUTN VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ crossed: AOP to OUTN
+XCO3P AOP CHXB OUTN VDDA sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ lvt half
+XCO4N AON CHX OUTP VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ crossed: AON to OUTP
+XCO4P AON CHXB OUTP VDDA sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ lvt half
 
 * wire and plate loads: from the extracted layout (layout/, signoff extracts it)
 .ends int1_sc

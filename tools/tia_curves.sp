@@ -59,8 +59,8 @@ CWA5 VTIAA 0 0.17p
 CWA3 VTIAA 0 30f
 CWA4 IINA 0 20f
 * load: first integrator in P1 (P1, P1D high; P2, P2D low; B = 0; RST = 0)
-XI1A VTIAA VREFN VREFP VCM LOA HIA LOA HIA LOA HIA LOA LOA HIA LOA HIA S1PA S1NA O1PA O1NA VDDA 0 int1_sc
-XA1A S1PA S1NA O1PA O1NA VCM HIA LOA LOA HIA IB1A VDDA 0 ota1
+XI1A VTIAA VREFN VREFP VCM LOA HIA LOA HIA LOA HIA LOA LOA HIA LOA HIA HIA LOA LOA HIA S1PA S1NA A1PA A1NA O1PA O1NA VDDA 0 int1_sc
+XA1A S1PA S1NA A1PA A1NA VCM HIA LOA LOA HIA IB1A VDDA 0 ota1
 
 * ---------------- copy B: held in P2 ----------------
 IBB 0 IBIASB 10u
@@ -84,8 +84,8 @@ CWB5 VTIAB 0 0.17p
 CWB3 VTIAB 0 30f
 CWB4 IINB 0 20f
 * load: first integrator in P2 (P2, P2D high; P1, P1D low; B = 0; RST = 0)
-XI1B VTIAB VREFN VREFP VCM LOB HIB LOB LOB HIB LOB HIB HIB LOB HIB LOB S1PB S1NB O1PB O1NB VDDA 0 int1_sc
-XA1B S1PB S1NB O1PB O1NB VCM LOB HIB HIB LOB IB1B VDDA 0 ota1
+XI1B VTIAB VREFN VREFP VCM LOB HIB LOB LOB HIB LOB HIB HIB LOB HIB LOB HIB LOB LOB HIB S1PB S1NB A1PB A1NB O1PB O1NB VDDA 0 int1_sc
+XA1B S1PB S1NB A1PB A1NB VCM LOB HIB HIB LOB IB1B VDDA 0 ota1
 
 * ---------------- copies C and D: the `tia` cell itself, for the closed-loop bandwidth ----------------
 IBC 0 IBIASC 10u
@@ -98,8 +98,8 @@ XDACC TLO TLO TLO TLO TLO TLO THI IINC IBDC VDDA 0 trimdac
 XTIAC IINC VTIAC VCM RT0 RT1 RT2 RT3 IBTC VDDA 0 tia
 CWC3 VTIAC 0 30f
 CWC4 IINC 0 20f
-XI1C VTIAC VREFN VREFP VCM LOA HIA LOA HIA LOA HIA LOA LOA HIA LOA HIA S1PC S1NC O1PC O1NC VDDA 0 int1_sc
-XA1C S1PC S1NC O1PC O1NC VCM HIA LOA LOA HIA IB1C VDDA 0 ota1
+XI1C VTIAC VREFN VREFP VCM LOA HIA LOA HIA LOA HIA LOA LOA HIA LOA HIA HIA LOA LOA HIA S1PC S1NC A1PC A1NC O1PC O1NC VDDA 0 int1_sc
+XA1C S1PC S1NC A1PC A1NC VCM HIA LOA LOA HIA IB1C VDDA 0 ota1
 IBD 0 IBIASD 10u
 RBD IBIASD 0 10Meg
 XBIASD IBIASD IBTD IB1D IB2D IBDD VDDA 0 bias
@@ -110,8 +110,8 @@ XDACD TLO TLO TLO TLO TLO TLO THI IIND IBDD VDDA 0 trimdac
 XTIAD IIND VTIAD VCM RT0 RT1 RT2 RT3 IBTD VDDA 0 tia
 CWD3 VTIAD 0 30f
 CWD4 IIND 0 20f
-XI1D VTIAD VREFN VREFP VCM LOB HIB LOB LOB HIB LOB HIB HIB LOB HIB LOB S1PD S1ND O1PD O1ND VDDA 0 int1_sc
-XA1D S1PD S1ND O1PD O1ND VCM LOB HIB HIB LOB IB1D VDDA 0 ota1
+XI1D VTIAD VREFN VREFP VCM LOB HIB LOB LOB HIB LOB HIB HIB LOB HIB LOB HIB LOB LOB HIB S1PD S1ND A1PD A1ND O1PD O1ND VDDA 0 int1_sc
+XA1D S1PD S1ND A1PD A1ND VCM LOB HIB HIB LOB IB1D VDDA 0 ota1
 
 * ---------------- factory copy of the string: 10 uA forced, B held at VCM ----------------
 IFC 0 FA 10u

@@ -23,8 +23,8 @@ VTS VT0 0 0.55
 RTS VT0 VTB 10
 
 * OTA1 in int1_sc, P2
-XI1B VTB VREFN VREFP VCM HI LO LO LO HI LO HI HI LO HI LO S1P S1N O1P O1N VDDA 0 int1_sc
-XA1B S1P S1N O1P O1N VCM LO HI HI LO IB1B VDDA 0 ota1
+XI1B VTB VREFN VREFP VCM HI LO LO LO HI LO HI HI LO HI LO HI LO LO HI S1P S1N A1P A1N O1P O1N VDDA 0 int1_sc
+XA1B S1P S1N A1P A1N VCM LO HI HI LO IB1B VDDA 0 ota1
 RDP O1P S1N 1e9
 RDN O1N S1P 1e9
 BCMP 0 O1P I = 1m*(v(vcm) - 0.5*(v(o1p)+v(o1n)))

@@ -42,7 +42,8 @@ CWV VTIA 0 30f
 .param clkon = 1
 VCLK CLK0 0 PULSE({vddd*(1-clkon)} {vddd} 0 1n 1n 499n 1u)
 RCLK CLK0 CLK 50
-XCLK CLK P1 P1B P1D P1DB P2 P2B P2D P2DB CLKC VDDD 0 clkgen
+XCLK CLK P1 P1B P1D P1DB P2 P2B P2D P2DB CLKC CHOP CHA CHAB CHX CHXB VDDD 0 clkgen
+VCHOP CHOP 0 0 $ CHOP low: the plain integrator (the chop mode has its own rows)
 * the bit as the comparator would give it at 0 uA (one 1 in ten clocks) or 20 uA (one 0 in ten),
 * changing 10 ns into the clock; RST low
 VB B0 0 PULSE({vddd*bhi} {vddd*(1-bhi)} 5.01u 1n 1n 999n 10u)
@@ -51,8 +52,8 @@ VBB BB0 0 PULSE({vddd*(1-bhi)} {vddd*bhi} 5.01u 1n 1n 999n 10u)
 RBB BB0 BB 50
 VRST RST 0 0
 * first integrator: swap-sampled Cs on VTIA, OTA1 with its CMFB
-XI1 VTIA VREFN VREFP VCM B BB RST P1 P1B P1D P1DB P2 P2B P2D P2DB S1P S1N O1P O1N VDDA 0 int1_sc
-XA1 S1P S1N O1P O1N VCM P1 P1B P2 P2B IB1 VDDA 0 ota1
+XI1 VTIA VREFN VREFP VCM B BB RST P1 P1B P1D P1DB P2 P2B P2D P2DB CHA CHAB CHX CHXB S1P S1N A1P A1N O1P O1N VDDA 0 int1_sc
+XA1 S1P S1N A1P A1N VCM P1 P1B P2 P2B IB1 VDDA 0 ota1
 * factory copy of the string: 10 uA forced, B held at VCM
 IFC 0 FA 10u
 XRFC FA FT0 FT1 FT2 FT3 FT4 FT5 FT6 FT7 FT8 FT9 FT10 FT11 FT12 FT13 FT14 FT15 FB rfstring
