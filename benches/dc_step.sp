@@ -50,6 +50,8 @@ echo "vddd_v $vhv" >> factory.txt
 tran 50n 320.5u
 let x1 = v(xdut.o1p) - v(xdut.o1n)
 let x2 = v(xdut.o2p) - v(xdut.o2n)
+let cm1 = 0.5*(v(xdut.o1p) + v(xdut.o1n))
+let cm2 = 0.5*(v(xdut.o2p) + v(xdut.o2n))
 let idda = -i(vdda)
 let iddd = -i(vddd)
 let iibias = i(vibm)
@@ -57,6 +59,6 @@ let bs = v(bs)
 let vtia = v(xdut.vtia)
 set wr_singlescale
 set wr_vecnames
-wrdata dc_step.wr bs x1 x2 vtia idda iddd iibias
+wrdata dc_step.wr bs x1 x2 cm1 cm2 vtia idda iddd iibias
 .endc
 .end

@@ -22,13 +22,18 @@ STEP_A = 10e-6
 WINDOWS = ((32, 128), (192, 128))
 SUPPLY_WINDOW_S = (32e-6, 320e-6)
 STATE_CLOCK = 32
+# start-up read from the same record (0 uA until the step): startup_post's criterion on x1, x2 and
+# both output common modes (the record holds no summing nodes), band over the 32 clocks before the step
+RELEASE_CLOCK = 16
+STEADY_LAST_CLOCK = 159
+STARTUP_MARGINS_V = {"x1": 0.100, "x2": 0.100, "cm1": 0.010, "cm2": 0.010}
 WINDOWS_S = tuple((a * m.CLOCK_S, (a + n - 1) * m.CLOCK_S) for a, n in WINDOWS)
 
 
 def figures(run_dir):
     fac = m.read_figures(os.path.join(run_dir, "factory.txt"), ["rt_ohm", "rtrim_code", "vddd_v"])
     wr = m.read_wrdata(os.path.join(run_dir, "dc_step.wr"),
-                       ["bs", "x1", "x2", "vtia", "idda", "iddd", "iibias"])
+                       ["bs", "x1", "x2", "cm1", "cm2", "vtia", "idda", "iddd", "iibias"])
     t = wr["time"]
     bits = m.sample_bits(t, wr["bs"], N_CLOCKS, fac["vddd_v"] / 2)
     (a0, n), (b0, _) = WINDOWS
@@ -50,6 +55,9 @@ def figures(run_dir):
         "x2_c32_v": m.value_at(t, wr["x2"], STATE_CLOCK * m.CLOCK_S),
         "x1_peak_v": m.peak_abs(t, wr["x1"], 16e-6),
         "x2_peak_v": m.peak_abs(t, wr["x2"], 16e-6),
+        "startup_clocks": m.clocks_to_steady(
+            t, {k: wr[k] for k in STARTUP_MARGINS_V}, STARTUP_MARGINS_V, RELEASE_CLOCK,
+            STEADY_LAST_CLOCK, 32)[0],
     }
     return out, bits
 

@@ -28,13 +28,18 @@ RP2 p2 vddd 1k
 RP2D p2d vddd 1k
 RP2B p2b 0 1k
 RP2DB p2db 0 1k
+* choppers held straight (CHOP low)
+RCHA cha vddd 1k
+RCHAB chab 0 1k
+RCHX chx 0 1k
+RCHXB chxb vddd 1k
 * bit held at B = 1, RST low
 RB b vddd 1k
 RBB bb 0 1k
 RRST rst 0 1k
 
-XI1 vtia vrefn vrefp vcm b bb rst p1 p1b p1d p1db p2 p2b p2d p2db s1p s1n o1p o1n vdda 0 int1_sc
-XA1 g1p s1n o1p o1n vcm p1 p1b p2 p2b ib1 vdda 0 ota1
+XI1 vtia vrefn vrefp vcm b bb rst p1 p1b p1d p1db p2 p2b p2d p2db cha chab chx chxb s1p s1n a1p a1n o1p o1n vdda 0 int1_sc
+XA1 g1p s1n a1p a1n vcm p1 p1b p2 p2b ib1 vdda 0 ota1
 * noise input: in series with OTA1's non-inverting input
 VE g1p s1p DC 0 AC 1
 * DC paths for the summing nodes (1 Gohm across each Ci1)
@@ -67,5 +72,8 @@ write ota1_band.raw all
 * run 2: thermal noise at the top plates, 1 Hz to 1 GHz, for the folding estimate
 noise v(xi1.tp,xi1.tn) VE dec 10 1 1g 1
 write ota1_wide.raw all
+* run 3: around fs/2 = 500 kHz (+-2 kHz), where the chop mode moves OTA1's flicker from the band
+noise v(o1p,o1n) VE lin 9 498k 502k 1
+write ota1_chop.raw all
 .endc
 .end

@@ -13,6 +13,10 @@ Folding: the white noise at the top plates is sampled once a clock; 2 fB / fs = 
 variance lands in the 2 kHz band. Prints, in uV rms at VTIA unless named `_in_` (at OTA1's input):
 ota1_flicker_uv, ota1_thermal_uv, ota1_total_uv, ota1_thermal_folded_uv, ota1_total_folded_uv,
 ota1_in_flicker_uv, ota1_in_thermal_uv, ota1_top_thermal_uv and ota1_devices.
+Chop mode (ota1_chop.raw, 498 to 502 kHz, input-referred): the choppers multiply OTA1's noise by
+(-1)^n, which moves what lay within 2 kHz of fs/2 into the band; ota1_flicker_chopped_uv is OTA1's
+flicker over those 4 kHz referred to VTIA. White noise is flat across the sampled spectrum, so
+chopping leaves its folded share where it was: ota1_thermal_folded_chopped_uv is that same figure.
 """
 
 import math
@@ -28,13 +32,18 @@ FS = 1e6        # clock
 FB = 2e3        # band edge
 
 
-def figures(run_dir, band_name="ota1_band.raw", wide_name="ota1_wide.raw"):
+def figures(run_dir, band_name="ota1_band.raw", wide_name="ota1_wide.raw",
+            chop_name="ota1_chop.raw"):
     band = ns.read_raw(os.path.join(run_dir, band_name))
     f2, t2, n = ns.group_noise(band, "inoise", "xa1")
     wide = ns.read_raw(os.path.join(run_dir, wide_name))
     _, w2, n2 = ns.group_noise(wide, "onoise", "xa1")
     if n2 != n:
         raise ns.NoiseError(f"ota1 has {n} devices in the band plot and {n2} in the wide one")
+    chop = ns.read_raw(os.path.join(run_dir, chop_name))
+    c2, _, n3 = ns.group_noise(chop, "inoise", "xa1")
+    if n3 != n:
+        raise ns.NoiseError(f"ota1 has {n} devices in the band plot and {n3} in the chop one")
     flick = 1e6 * KREF * math.sqrt(f2)
     therm = 1e6 * KREF * math.sqrt(t2)
     folded = 1e6 * KREF * math.sqrt(w2) * math.sqrt(2 * FB / FS)
@@ -48,6 +57,8 @@ def figures(run_dir, band_name="ota1_band.raw", wide_name="ota1_wide.raw"):
         "ota1_in_thermal_uv": 1e6 * math.sqrt(t2),
         "ota1_top_thermal_uv": 1e6 * math.sqrt(w2),
         "ota1_devices": float(n),
+        "ota1_flicker_chopped_uv": 1e6 * KREF * math.sqrt(c2),
+        "ota1_thermal_folded_chopped_uv": folded,
     }
 
 

@@ -59,18 +59,20 @@ import ota1_noise_post as onp  # noqa: E402
 
 
 def test_ota1_post_known_answer():
-    out = onp.figures(case("ota1_run"), "ota1_band.txt", "ota1_wide.txt")
+    out = onp.figures(case("ota1_run"), "ota1_band.txt", "ota1_wide.txt", "ota1_chop.txt")
     assert out["ota1_flicker_uv"] == pytest.approx(9.2771, rel=1e-4)
     assert out["ota1_thermal_uv"] == pytest.approx(5.0312, rel=1e-4)
     assert out["ota1_thermal_folded_uv"] == pytest.approx(3.1820, rel=1e-4)
     assert out["ota1_devices"] == 3
+    assert out["ota1_flicker_chopped_uv"] == pytest.approx(0.92771, rel=1e-4)
+    assert out["ota1_thermal_folded_chopped_uv"] == out["ota1_thermal_folded_uv"]
 
 
 def test_ota1_post_device_sets_must_agree():
     with pytest.raises(ns.NoiseError):
-        onp.figures(case("ota1_run_short"), "ota1_band.txt", "ota1_wide.txt")
+        onp.figures(case("ota1_run_short"), "ota1_band.txt", "ota1_wide.txt", "ota1_chop.txt")
 
 
 def test_ota1_post_missing_run_fails():
     with pytest.raises(ns.NoiseError):
-        onp.figures(case("no_such_run"), "ota1_band.txt", "ota1_wide.txt")
+        onp.figures(case("no_such_run"), "ota1_band.txt", "ota1_wide.txt", "ota1_chop.txt")

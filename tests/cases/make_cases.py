@@ -9,7 +9,10 @@ and wr_vecnames), with answers known by construction:
   idda is 1 mA before 32 us and 300 uA after, IBIAS 10 uA, so idda_ua over 32-320 us is 310;
   x1 = 1000 V/s * t (0.032 V at clock 32), x2 = -2 * x1 (peak 0.641 V at 320.5 us); VTIA 0.8 V
   before 160 us and 0.55 V after, so rt_from_vtia_ohm is 25 kohm; offset_low_na is
-  (0.125 - 0.1) * 0.625 V / 31.25 kohm = 500 nA.
+  (0.125 - 0.1) * 0.625 V / 31.25 kohm = 500 nA. Output common modes cm1 = 0.9 V before 40 us and
+  0.8 V after, cm2 = 0.8 V: read at n us + 950 ns, x2's band over clocks 128-159 widened by 0.1 V is
+  -0.4199 .. -0.1579 V, which x2 enters at clock 78 (x1 at 28, cm1 at 40), so startup_clocks is
+  78 - 16 + 1 = 63.
 - full_scale_run: density 7/8 (11111110) for 160 clocks with Rt = 25 kohm: ideal 0.9, so
   err_pct = (0.875 - 0.9) / 0.8 = -3.125 %.
 - garbled and missing inputs next to them.
@@ -63,9 +66,11 @@ def main():
         lambda t: 20e-6,                            # iddd
         lambda t: 10e-6,                            # iibias
     ]
-    rows = bit_record(bits, 320.5e-6, extra)
+    cms = [lambda t: 0.9 if t < 40e-6 else 0.8, lambda t: 0.8]   # cm1, cm2
+    rows = bit_record(bits, 320.5e-6, extra[:2] + cms + extra[2:])
+    write_wr(os.path.join(d, "dc_step.wr"),
+             ["bs", "x1", "x2", "cm1", "cm2", "vtia", "idda", "iddd", "iibias"], rows, note)
     names = ["bs", "x1", "x2", "vtia", "idda", "iddd", "iibias"]
-    write_wr(os.path.join(d, "dc_step.wr"), names, rows, note)
     with open(os.path.join(d, "factory.txt"), "w") as f:
         f.write("rt_ohm 31250\nrtrim_code 5\nvddd_v 1.8\n")
 

@@ -8,7 +8,9 @@ element; xa2 one MOSFET, which must not be counted with xa1.
   xa1 sums: flicker^2 1.53e-10, white^2 4.5e-11, 3 devices. xa2.xm1: total 7e-6, 1overf 0.
 ota1_run/: that band plot and an output-referred wide plot of ten times the values, so at VTIA
   flicker 0.75 sqrt(1.53e-10) = 9.277 uV, thermal 0.75 sqrt(4.5e-11) = 5.031 uV, folded
-  0.75 x 10 sqrt(4.5e-11) sqrt(4e-3) = 3.182 uV. ota1_run_short/: xa1.xm2 missing from the wide plot.
+  0.75 x 10 sqrt(4.5e-11) sqrt(4e-3) = 3.182 uV; and a chop plot (input-referred, around fs/2) of a
+  tenth of the band's values, so flicker chopped 0.75 sqrt(1.53e-12) = 0.9277 uV.
+  ota1_run_short/: xa1.xm2 missing from the wide plot.
 """
 
 HEAD = "Title: case\nDate: none\nPlotname: Integrated Noise\nFlags: real\nNo. Variables: {n}\nNo. Points: 1\nVariables:\n"
@@ -60,7 +62,9 @@ if __name__ == "__main__":
     os.makedirs("ota1_run", exist_ok=True)
     write("ota1_run/ota1_band.txt", PAIRS)
     write("ota1_run/ota1_wide.txt", [(n.replace("inoise", "onoise"), 10 * v) for n, v in PAIRS])
+    write("ota1_run/ota1_chop.txt", [(n, v / 10) for n, v in PAIRS])
     os.makedirs("ota1_run_short", exist_ok=True)
     write("ota1_run_short/ota1_band.txt", PAIRS)
+    write("ota1_run_short/ota1_chop.txt", [(n, v / 10) for n, v in PAIRS])
     write("ota1_run_short/ota1_wide.txt", [(n.replace("inoise", "onoise"), 10 * v) for n, v in PAIRS
                                            if "xa1.xm2" not in n])
