@@ -1,33 +1,4 @@
-"""cal_bench: the calibration logic (rtl/rolux_cal.sv) around the channel model, self-checking.
-
-Each case writes a copy of model/ideal.params with its planted errors into the run folder
-($SIGNOFF_DIR, else a temporary folder), runs tb/cal_bench_tb.sv (compiled there once per run)
-and judges the trace it writes against expectations computed from the model's own figures as the
-test bench prints them (rt_ohm, ios_a, trim_a[0..127]):
-
-- residual of code c: r(c) = ios_a + iin + trim_a[c] (the model's zero-current offset, the input
-  and the trim current); its ones density d = 0.1 + 0.8 r Rt / 0.5 V, and its code 16384 d.
-- residual: |r(trim)| <= 15 nA (design review DR 5), and |r(trim)| <= min over c of |r(c)| plus
-  a tolerance (TOL_BEST_LSB trim LSB; 2 LSB in the noise cases).
-- search: every trial trim and decision replayed by the plan's rule (keep a bit while code <= THR,
-  then k or k+1, whichever code is nearer 10 %) on the codes of the traced bits, with the plan's
-  timing (RST 16 clocks, 64 clocks, a 256-clock window, 32 clocks before each later window);
-  code_pre and code_post equal to those codes.
-- code_pre (at 64) and code_post (at the trim found) within TOL_CODE codes of the density that
-  their residual implies (20 codes in the noise cases).
-- done within LIMIT_CAL clocks of the release or start; busy and done never both high or low.
-- reset: trim 64 and rst_int high while rst_n is low; rst_int high for exactly the first 16
-  clocks after each release, trim 64 until the first window's end.
-- RST elsewhere only for an overload: every other rst_int pulse lasts exactly 2 clocks and
-  follows 64 equal bits (the 64th two clocks before the pulse's first); no run of more than
-  MAX_RUN equal bits; in the overload case at least 4 pulses in each overload stretch, none
-  200 to 300 clocks after it, and a density of 5 to 15 % there.
-- noise: the spread of the code over 16 windows at the trim found, the premise of that case.
-
-Prints one line a case (name, pass or miss, figures, the checks missed) and `failures = N`, the
-number of checks missed. Exits non-zero when a compile or simulation fails or a trace or model
-line cannot be read.
-"""
+"""cal_bench: the calibration logic (rtl/rolux_cal.sv) around the channel model, self-checking."""
 import math
 import os
 import sys
@@ -109,16 +80,20 @@ def dnl_changes(carry, dnl_lsb):
     return {"trim_a_%03d" % c: ideal_trim(c) - dnl_lsb * LSB_A for c in range(carry)}
 
 
-def offset_changes(ios_a, rt_ohm=25e3):
-    """tia_vos_v for a zero-current offset ios_a as an input current: ios_a = -tia_vos_v / Rt."""
-    return {"tia_vos_v": -ios_a * rt_ohm}
+VOS1_REFERRAL = 0.75            # OTA1's offset at VTIA: (Cs + Cr) / (2 Cs) of the ideal channel
+
+
+def offset_changes(ios_a, ios1_a=0.0, rt_ohm=25e3):
+    """tia_vos_v and vos1_v for a zero-current offset ios_a (CHOP low) as an input current, of
+    which ios1_a is OTA1's: ios1_a = -0.75 vos1_v / Rt, ios_a - ios1_a = -tia_vos_v / Rt."""
+    return {"tia_vos_v": -(ios_a - ios1_a) * rt_ohm, "vos1_v": -ios1_a * rt_ohm / VOS1_REFERRAL}
 
 
 # ---- test bench output ----
 
 def parse_model(text):
-    """rt_ohm, ios_a and trim_a[0..127] as the test bench printed them; the end line's kind."""
-    rt = ios = None
+    """rt_ohm, ios_a, ios1_a, chop and trim_a[0..127] as the test bench printed them; the end line's kind."""
+    rt = ios = ios1 = chop = None
     trim = {}
     end = None
     for line in text.splitlines():
@@ -131,6 +106,10 @@ def parse_model(text):
                     rt = float(tok[2])
                 elif len(tok) == 3 and tok[1] == "ios_a" and ios is None:
                     ios = float(tok[2])
+                elif len(tok) == 3 and tok[1] == "ios1_a" and ios1 is None:
+                    ios1 = float(tok[2])
+                elif len(tok) == 3 and tok[1] == "chop" and chop is None and tok[2] in ("0", "1"):
+                    chop = int(tok[2])
                 elif len(tok) == 4 and tok[1] == "trim_a" and int(tok[2]) not in trim:
                     trim[int(tok[2])] = float(tok[3])
                 else:
@@ -141,18 +120,19 @@ def parse_model(text):
             if len(tok) != 3 or tok[1] not in ("done", "limit") or end is not None:
                 raise BenchError("garbled end line: %r" % line)
             end = tok[1]
-    if rt is None or ios is None:
-        raise BenchError("rt_ohm or ios_a missing from the model lines")
+    if rt is None or ios is None or ios1 is None or chop is None:
+        raise BenchError("rt_ohm, ios_a, ios1_a or chop missing from the model lines")
     if sorted(trim) != list(range(128)):
         raise BenchError("trim_a incomplete: %d of 128 codes" % len(trim))
     if end is None:
         raise BenchError("no end line: the test bench did not finish")
-    for v in [rt, ios] + list(trim.values()):
+    for v in [rt, ios, ios1] + list(trim.values()):
         if not math.isfinite(v):
             raise BenchError("a model figure is not finite")
     if rt <= 0:
         raise BenchError("rt_ohm %g" % rt)
-    return {"rt": rt, "ios": ios, "trim_a": [trim[c] for c in range(128)], "end": end}
+    return {"rt": rt, "ios": ios, "ios1": ios1, "chop": chop, "trim_a": [trim[c] for c in range(128)],
+            "end": end}
 
 
 FIELDS = ("edge", "rst_n", "bs", "rst_int", "trim", "busy", "done", "code_pre", "code_post", "iin")
@@ -203,7 +183,9 @@ def expected_code(res_a, rt):
 
 
 def residual(model, code, iin):
-    return model["ios"] + iin + model["trim_a"][code]
+    """The model's DC input-referred residual at code `code`: with CHOP high OTA1's share is at fs/2."""
+    ios = model["ios"] - (model["ios1"] if model["chop"] else 0.0)
+    return ios + iin + model["trim_a"][code]
 
 
 def best_residual(model, iin):
@@ -445,9 +427,9 @@ def code_spread(tr, d, windows):
 # ---- cases ----
 
 def case(name, mode="cal", ios=0.0, iin=0.0, iin2=0.0, dnl=None, noise=0.0, seed=1,
-         tol_best=TOL_BEST_LSB, tol_code=TOL_CODE, spread=None, hold=0):
+         tol_best=TOL_BEST_LSB, tol_code=TOL_CODE, spread=None, hold=0, ios1=0.0, chop=0):
     return dict(name=name, mode=mode, ios=ios, iin=iin, iin2=iin2, dnl=dnl, noise=noise, seed=seed,
-                tol_best=tol_best, tol_code=tol_code, spread=spread, hold=hold)
+                tol_best=tol_best, tol_code=tol_code, spread=spread, hold=hold, ios1=ios1, chop=chop)
 
 
 NOISE_V = 1.9e-3                # white noise at VTIA: 3.9 to 4.3 codes (1 LSB) rms on a window's
@@ -479,12 +461,15 @@ CASES = [
     case("reset", mode="reset", ios=+77.7e-9),
     case("restart", mode="restart", ios=-33.3e-9, iin2=+45.6e-9),
     case("overload", mode="overload", ios=+20.0e-9),
+    # CHOP high: OTA1's share (ios1, 3 sigma) leaves the DC, so the trim nulls the rest alone
+    case("chop_a", ios=+58.3e-9, ios1=+120.0e-9, chop=1),
+    case("chop_b", ios=+48.2e-9, ios1=-95.0e-9, chop=1),
 ]
 
 
 def run_case(c, d, vvp):
     changes = {}
-    changes.update(offset_changes(c["ios"]))
+    changes.update(offset_changes(c["ios"], c["ios1"]))
     if c["dnl"]:
         changes.update(dnl_changes(*c["dnl"]))
     changes["noise_white_v"] = c["noise"]
@@ -495,7 +480,7 @@ def run_case(c, d, vvp):
         os.remove(trace)
     args = ["+params=" + params, "+seed=%d" % c["seed"], "+trace=" + trace, "+mode=" + c["mode"],
             "+iin=%.9e" % c["iin"], "+iin2=%.9e" % c["iin2"], "+hold=%d" % c["hold"],
-            "+limit=%d" % LIMIT_RUN]
+            "+limit=%d" % LIMIT_RUN, "+chop=%d" % c["chop"]]
     text = ls.simulate(vvp, args, os.path.join(d, "%s.log" % c["name"]), d)
     model = parse_model(text)
     with open(trace) as f:
@@ -510,6 +495,9 @@ def judge_case(c, model, tr):
     # the planted offset as the model reads it, and code 64 carrying no current
     checks.append(("planted_offset", abs(model["ios"] - c["ios"]) < 1e-12,
                    "ios_a %.2f nA, planted %.2f" % (model["ios"] * 1e9, c["ios"] * 1e9)))
+    checks.append(("planted_ota1_offset", abs(model["ios1"] - c["ios1"]) < 1e-12,
+                   "ios1_a %.2f nA, planted %.2f" % (model["ios1"] * 1e9, c["ios1"] * 1e9)))
+    checks.append(("chop_mode", model["chop"] == c["chop"], "CHOP %d, case %d" % (model["chop"], c["chop"])))
     checks.append(("trim64_zero", model["trim_a"][64] == 0.0, "trim_a[64] %.3g A" % model["trim_a"][64]))
     if model["end"] != "done":
         checks.append(("finished", False, "case reached its clock limit"))

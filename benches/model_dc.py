@@ -1,12 +1,4 @@
-"""model_dc: the 320-clock step of dc_step on the model and on the transistors, in one run.
-
-Runs benches/dc_step.sp on the transistors (the drawn core extracted) and its post script's code
-reading, takes the model's parameters from the block benches at the same corner (model/bench.py),
-runs the model through the same step (RST for clocks 0-15, 0 uA, 10 uA from clock 160, trim 64)
-and reads both with the same sinc2 windows (clocks 32-159 and 192-319). Prints agreement_pct, the
-model's code difference minus the transistors', in % of full scale (0.8 of density), with both
-differences beside it. Noise in the model is an estimate from .noise, seed 1.
-"""
+"""model_dc: the 320-clock step of dc_step on the model and on the transistors, in one run."""
 import math
 import os
 import sys

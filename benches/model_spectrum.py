@@ -1,14 +1,4 @@
-"""model_spectrum: SNDR in 2 kHz and dynamic range on the model, at this run's corner.
-
-The model's parameters come from the block benches at this corner (model/bench.py, every block
-bench: DC, trim codes, OTA gains, the TIA's clocked residual, reference loading, noise). The input
-is a 5 uA sine about 10 uA (-6.02 dBFS) on 67 cycles of a 2^17-clock record (511.2 Hz, coherent),
-after 1024 clocks of start-up (RST for clocks 0-15), trim at 64; SNDR is read by model/spectrum.py
-(periodic Hann window, bins 3 to 262 = 23 Hz to 1999 Hz, DC and the signal's 5 bins left out).
-The dynamic range comes from the same record with the amplitude at -20, -40 and -60 dBFS: a line of
-slope 1 through those points crosses 0 dB at -DR dBFS. Noise is an estimate from .noise (white
-noise sampled once a clock, flicker as a seeded 1/f sequence), seed 1 for every record.
-"""
+"""model_spectrum: SNDR in 2 kHz and dynamic range on the model, at this run's corner."""
 import math
 import os
 import sys
@@ -34,11 +24,12 @@ DC_WORDS = 16
 DC_CLOCKS = 140000          # the bits' long-run density, after start-up, beside the row's
 
 
-def record(vvp, path, dbfs, tag):
+def record(vvp, path, dbfs, tag, chop=0):
     amp = FS_AMP_A * 10 ** (dbfs / 20)
     bits = "bits_%s.txt" % tag
     B.run_model(vvp, ["+params=" + path, "+seed=1", "+bits=" + bits, "+clocks=%d" % (SKIP + N),
-                      "+sine", "+dc=%.9g" % DC_A, "+amp=%.9g" % amp, "+cycles=%d" % CYCLES, "+n=%d" % N],
+                      "+chop=%d" % chop, "+sine", "+dc=%.9g" % DC_A, "+amp=%.9g" % amp,
+                      "+cycles=%d" % CYCLES, "+n=%d" % N],
                 "model_%s.log" % tag)
     x = S.record(os.path.join(B.run_dir(), bits), SKIP, N)
     return S.sndr(x, signal_bin=CYCLES)
@@ -86,13 +77,18 @@ def body():
     for a in SWEEP_DBFS:
         pts.append((a, record(vvp, path, a, "%d" % -a).sndr_db))
     dr = S.dynamic_range([a for a, _ in pts], [s for _, s in pts])
+    # the same record with CHOP high: OTA1's offset and flicker at fs/2
+    chop = record(vvp, path, MAIN_DBFS, "main_chop", chop=1)
     out = {
         "sndr_db": main.sndr_db,
+        "sndr_chop_db": chop.sndr_db,
         "dr_db": dr.dr_db,
         "signal_dbfs": main.signal_dbfs,
+        "signal_chop_dbfs": chop.signal_dbfs,
         "rt_ohm": p["rt_ohm"],
         "inband_white_uv": info["inband_white_uv"],
         "inband_flicker_uv": info["inband_flicker_uv"],
+        "inband_flicker_ota1_uv": info["inband_flicker_ota1_uv"],
         "ktc_uv": info["ktc_uv"],
         "ota1_gain_db": 20 * math.log10(p["a1_vv"]),
         "ota2_gain_db": 20 * math.log10(p["a2_vv"]),

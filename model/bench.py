@@ -1,12 +1,4 @@
-"""rolux model benches: block simulations for the model's parameters, and the model's runs.
-
-Used by the command benches model_dc, model_spectrum and model_cal (benches/model_*.py). Each run
-works in $SIGNOFF_DIR: it writes its decks there with $SIGNOFF_HEADER (models, corner, seed) and
-$SIGNOFF_NETLIST (the cells, the drawn ones extracted), runs ngspice on one thread, reads the
-printed figures, writes the parameter file and runs the model (Icarus). Benches share no results
-and keep no cache. Any failed simulation, missing figure or unparsable line raises BenchError, and
-the bench exits non-zero.
-"""
+"""rolux model benches: block simulations for the model's parameters, and the model's runs."""
 import math
 import os
 import re
@@ -174,10 +166,11 @@ OSR = FS_HZ / (2 * BAND_HZ)
 
 
 def noise_params(nf):
-    """Per-clock white noise and flicker density at VTIA from in-band figures (uV rms).
+    """Per-clock white noise and flicker densities at VTIA from in-band figures (uV rms).
 
     White noise sampled once a clock lands 1/OSR of its variance in band, so the per-clock rms is
-    sqrt(OSR) times the folded in-band figure. Flicker K / f over 1 Hz to 2 kHz holds K ln(2000)."""
+    sqrt(OSR) times the folded in-band figure. Flicker K / f over 1 Hz to 2 kHz holds K ln(2000):
+    flicker_v2hz is every block's K, flicker1_v2hz OTA1's part of it, which CHOP chops."""
     temp_k = 273.15 + nf["temp_c"]
     ktc = KT_C_UV_300K * math.sqrt(temp_k / 300.0)
     white_uv2 = nf["tia_folded_uv"] ** 2 + nf["ota1_thermal_folded_uv"] ** 2 + ktc ** 2
@@ -185,8 +178,10 @@ def noise_params(nf):
     return {
         "noise_white_v": 1e-6 * math.sqrt(white_uv2 * OSR),
         "flicker_v2hz": 1e-12 * flick_uv2 / math.log(BAND_HZ / 1.0),
+        "flicker1_v2hz": 1e-12 * nf["ota1_flicker_uv"] ** 2 / math.log(BAND_HZ / 1.0),
         "inband_white_uv": math.sqrt(white_uv2),
         "inband_flicker_uv": math.sqrt(flick_uv2),
+        "inband_flicker_ota1_uv": nf["ota1_flicker_uv"],
         "ktc_uv": ktc,
     }
 
@@ -237,6 +232,7 @@ def block_params(full=True):
         n = noise_params(nf)
         p["noise_white_v"] = n["noise_white_v"]
         p["flicker_v2hz"] = n["flicker_v2hz"]
+        p["flicker1_v2hz"] = n["flicker1_v2hz"]
         info.update(n)
     return p, info
 

@@ -1,8 +1,6 @@
-"""rolux model parameters: names, the ideal channel, and the file the model reads.
+"""rolux model parameters: names, the ideal channel and the file the model reads.
 
-One `name value` pair a line, SI units; model/rolux_model.sv reads it with +params=FILE and stops on
-a missing, unknown, repeated or unparsable name. `python3 model/params.py --ideal model/ideal.params`
-writes the ideal channel (the committed model/ideal.params is made so).
+Usage: python3 model/params.py --ideal model/ideal.params (the committed ideal channel).
 """
 import math
 import sys
@@ -36,7 +34,8 @@ BLOCK = [
 ]
 NOISE = [
     ("noise_white_v", "rms of the white noise sampled each clock, at VTIA, V"),
-    ("flicker_v2hz", "flicker density at VTIA at 1 Hz, V^2/Hz"),
+    ("flicker_v2hz", "flicker density at VTIA at 1 Hz, every block's, V^2/Hz"),
+    ("flicker1_v2hz", "OTA1's part of flicker_v2hz (chopped with CHOP), V^2/Hz"),
 ]
 TRIM = ["trim_a_%03d" % k for k in range(128)]
 NAMES = [n for n, _ in BLOCK] + TRIM + [n for n, _ in NOISE]
@@ -53,7 +52,7 @@ def ideal():
         "cs1_f": 4e-12, "cr1_f": 2e-12, "ci1_f": 12e-12, "a1_vv": 1e9, "vos1_v": 0.0,
         "x1_max_v": 1.2, "kref_a_v": 0.0,
         "cs2_f": 0.6e-12, "cr2_f": 0.2e-12, "ci2_f": 3e-12, "a2_vv": 1e9, "x2_max_v": 1.2,
-        "cmp_vos_v": 0.0, "noise_white_v": 0.0, "flicker_v2hz": 0.0,
+        "cmp_vos_v": 0.0, "noise_white_v": 0.0, "flicker_v2hz": 0.0, "flicker1_v2hz": 0.0,
     }
     for k in range(128):
         p["trim_a_%03d" % k] = (k - 64) * LSB_A

@@ -1,8 +1,5 @@
 // rolux calibration on the model: the offset before and after the logic's trim search
-//   +params=FILE +seed=N +before=FILE +after=FILE +limit=N (clocks allowed for the search)
-// Phase 1: the model alone at trim 64 (RST for clocks 0-15, 64 clocks of wait, 4096 clocks kept).
-// Phase 2: rolux_cal from reset (it starts by itself) until done (or the clock limit), driving TRIM and RST.
-// Phase 3: the trim it left, 64 clocks of wait, 4096 clocks kept. Photodiode current 0 throughout.
+//   +params=FILE +seed=N +before=FILE +after=FILE +limit=N (clocks for the search) [+chop=0|1]
 `timescale 1ns/1ps
 module rolux_cal_model_tb;
   logic clk = 1'b0, rst_n = 1'b0, start = 1'b0;
@@ -12,16 +9,17 @@ module rolux_cal_model_tb;
   logic own;                       // 1: the bench drives the model, 0: the logic does
   logic [6:0] trim_own;
   logic rst_own;
+  logic chop;                      // CHOP, held through the whole run
   real iin = 0.0;
 
   rolux_cal cal(.clk(clk), .rst_n(rst_n), .start(start), .bs(bs), .trim(trim_logic),
                 .rst_int(rst_int), .busy(busy), .done(done), .code_pre(code_pre), .code_post(code_post));
   assign trim_m = own ? trim_own : trim_logic;
   assign rst_m = own ? rst_own : rst_int;
-  rolux_model dut(.clk(clk), .rst(rst_m), .trim(trim_m), .iin(iin), .bs(bs));
+  rolux_model dut(.clk(clk), .rst(rst_m), .trim(trim_m), .iin(iin), .chop(chop), .bs(bs));
 
   string fb, fa;
-  integer fd, limit, n;
+  integer fd, limit, n, chop_arg;
 
   task automatic tick();
     #1 clk = 1'b1;
@@ -46,12 +44,16 @@ module rolux_cal_model_tb;
     if (!$value$plusargs("before=%s", fb) || !$value$plusargs("after=%s", fa))
       $fatal(1, "give +before=FILE and +after=FILE");
     if (!$value$plusargs("limit=%d", limit)) $fatal(1, "give +limit=N");
+    if (!$value$plusargs("chop=%d", chop_arg)) chop_arg = 0;
+    if (chop_arg != 0 && chop_arg != 1) $fatal(1, "+chop is 0 or 1");
+    chop = chop_arg[0];
+    // the model alone at trim 64: RST for 16 clocks, 64 clocks of wait, 4096 clocks kept
     own = 1'b1; trim_own = 7'd64; rst_own = 1'b1;
     repeat (16) tick();
     rst_own = 1'b0;
     repeat (64) tick();
     keep(fb, 4096);
-    // the logic from reset
+    // the logic from reset (it starts by itself) until done, driving TRIM and RST
     own = 1'b0; rst_n = 1'b0; start = 1'b0;
     repeat (4) tick();
     rst_n = 1'b1;
@@ -62,6 +64,7 @@ module rolux_cal_model_tb;
     $display("trim_code = %0d", trim_logic);
     $display("code_pre = %0d", code_pre);
     $display("code_post = %0d", code_post);
+    // the trim it left: 64 clocks of wait, 4096 clocks kept
     own = 1'b1; trim_own = trim_logic; rst_own = 1'b0;
     repeat (64) tick();
     keep(fa, 4096);

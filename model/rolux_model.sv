@@ -1,23 +1,4 @@
 // rolux channel: real-number model
-//
-// The signal-chain equations of the signal-chain page ("Modulator", "Transimpedance stage"), one
-// clock at a time, with every figure read from a parameter file that the model benches write from
-// block simulations at the run's corner and sample (model/ideal.params is the ideal channel).
-// Differential integrator outputs in volts; currents in amperes.
-//
-//   VTIA  = VCM + tia_vos - tia_gain * Rt * (iin + I_trim) + e_clk(i) + noise, clipped
-//   q1    = 2 Cs (VREFN' - VTIA) - (2b - 1) 2 Cr (VREFP - VREFN') - (Cs + Cr) vos1
-//   x1   <= leak1 * x1 + g1 * q1 / Ci1                               clipped at +-x1_max
-//   x2   <= leak2 * x2 + g2 * (Cs2 x1_before - (2b - 1) 2 Cr2 (VREFP - VREFN)) / Ci2
-//   b     = (x2 + cmp_vos > 0), decided at the start of each clock on x2 as the last P2 left it
-//   VREFN' = VREFN - rref * kref * (VTIA - VCM)       reference loading through the source
-//   leak  = 1 - (Cs + Cr) / (Ci A),  g = 1 - (1 + (Cs + Cr) / Ci) / A     finite OTA gain
-//
-// Start as in the circuit: a clock that begins with RST high shorts Ci1 and Ci2 and gives B = 0;
-// the first clock after the release gives B = 1, then the loop decides normally.
-// Noise (an estimate from .noise wherever it is printed): a fresh Gaussian at the sampler each
-// clock with the variance of the sampled wideband noise, and flicker as a sum of one-pole
-// sequences (two poles a decade, 0.1 Hz to 100 kHz) whose spectrum is flicker_v2hz / f.
 `timescale 1ns/1ps
 
 module rolux_model (
@@ -25,10 +6,12 @@ module rolux_model (
   input  logic       rst,   // RST, high active
   input  logic [6:0] trim,  // TRIM[6:0], offset binary
   input  real        iin,   // photodiode current into IIN, A
+  input  logic       chop = 1'b0,  // CHOP, static: changes only while RST is high
   output logic       bs     // BS: bit n, from 1 ns after clock n's rising edge
 );
   localparam real FS = 1.0e6;
   localparam int  NPOLE = 13;
+  localparam int  NSEQ = 2;  // flicker sequences: 0 the rest (or all with CHOP low), 1 OTA1's
 
   // ---- parameters (read from +params=FILE) ----
   real vcm_v, vrefn_v, vrefp_v, rref_ohm;
@@ -36,34 +19,41 @@ module rolux_model (
   real trim_a [0:127];
   real cs1_f, cr1_f, ci1_f, a1_vv, vos1_v, x1_max_v, kref_a_v;
   real cs2_f, cr2_f, ci2_f, a2_vv, x2_max_v, cmp_vos_v;
-  real noise_white_v, flicker_v2hz;
-  real ios_a;               // own zero-current offset as an input current, trim DAC apart
+  real noise_white_v, flicker_v2hz, flicker1_v2hz;
+  real ios_a;               // own zero-current offset as an input current, trim DAC apart, CHOP low
+  real ios1_a;              // OTA1's share of ios_a, which chopping moves to fs/2
 
   // ---- state ----
   real x1, x2, vtia_s;
-  real fl [0:NPOLE-1];
+  real fl [0:NSEQ-1][0:NPOLE-1];
   real fl_a [0:NPOLE-1];
-  real fl_g [0:NPOLE-1];
+  real fl_g [0:NSEQ-1][0:NPOLE-1];
   logic first;              // first clock after RST's release
-  integer seed;
+  logic odd;                // clock n odd: the choppers crossed
+  logic chop_q;             // CHOP as the last clock found it
+  integer seed;             // sequence 0 and the white noise
+  integer seed1;            // sequence 1 (OTA1), its own stream: seed + 1000
 
   // ---- parameter file ----
   localparam int NNAMES = 24;
-  bit seen [0:NNAMES+127];
+  localparam int NNOISE = 3;
+  bit seen [0:NNAMES+128+NNOISE-1];
 
   string block_names [0:NNAMES-1] = '{
     "vcm_v", "vrefn_v", "vrefp_v", "rref_ohm", "rt_ohm", "tia_gain", "tia_vos_v", "tia_clk0_v",
     "tia_clk20_v", "vtia_min_v", "vtia_max_v", "cs1_f", "cr1_f", "ci1_f", "a1_vv", "vos1_v",
     "x1_max_v", "kref_a_v", "cs2_f", "cr2_f", "ci2_f", "a2_vv", "x2_max_v", "cmp_vos_v"};
 
-  // block figures 0..23, trim_a_000..127 at 24.., the two noise figures after them; -1 unknown
+  string noise_names [0:NNOISE-1] = '{"noise_white_v", "flicker_v2hz", "flicker1_v2hz"};
+
+  // block figures 0..23, trim_a_000..127 at 24.., the noise figures after them; -1 unknown
   function automatic int name_index(input string n);
     int k;
     string d;
     for (k = 0; k < NNAMES; k++)
       if (n == block_names[k]) return k;
-    if (n == "noise_white_v") return NNAMES + 128;
-    if (n == "flicker_v2hz") return NNAMES + 129;
+    for (k = 0; k < NNOISE; k++)
+      if (n == noise_names[k]) return NNAMES + 128 + k;
     if (n.len() == 10 && n.substr(0, 6) == "trim_a_") begin
       d = n.substr(7, 9);
       k = d.atoi();
@@ -82,6 +72,7 @@ module rolux_model (
       20: ci2_f = v;       21: a2_vv = v;       22: x2_max_v = v;    23: cmp_vos_v = v;
       NNAMES + 128: noise_white_v = v;
       NNAMES + 129: flicker_v2hz = v;
+      NNAMES + 130: flicker1_v2hz = v;
       default: trim_a[idx - NNAMES] = v;
     endcase
   endtask
@@ -90,9 +81,7 @@ module rolux_model (
     int fd, idx, n, lineno;
     string line, name, rest;
     real v;
-    bit got_noise, got_flicker;
     foreach (seen[k]) seen[k] = 0;
-    got_noise = 0; got_flicker = 0;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "rolux_model: cannot open parameter file '%s'", path);
     lineno = 0;
@@ -112,28 +101,20 @@ module rolux_model (
       n = $sscanf(rest, "%g", v);
       idx = name_index(name);
       if (idx < 0) $fatal(1, "rolux_model: %s line %0d: unknown name %s", path, lineno, name);
-      if (idx == NNAMES + 128) begin
-        if (got_noise) $fatal(1, "rolux_model: %s: %s given twice", path, name);
-        got_noise = 1;
-      end else if (idx == NNAMES + 129) begin
-        if (got_flicker) $fatal(1, "rolux_model: %s: %s given twice", path, name);
-        got_flicker = 1;
-      end else begin
-        if (seen[idx]) $fatal(1, "rolux_model: %s: %s given twice", path, name);
-        seen[idx] = 1;
-      end
+      if (seen[idx]) $fatal(1, "rolux_model: %s: %s given twice", path, name);
+      seen[idx] = 1;
       set_param(idx, v);
     end
     $fclose(fd);
-    for (int k = 0; k < NNAMES + 128; k++)
+    for (int k = 0; k < NNAMES + 128 + NNOISE; k++)
       if (!seen[k]) begin
         if (k < NNAMES) $fatal(1, "rolux_model: %s: block figure number %0d missing", path, k);
-        else $fatal(1, "rolux_model: %s: trim_a_%03d missing", path, k - NNAMES);
+        else if (k < NNAMES + 128) $fatal(1, "rolux_model: %s: trim_a_%03d missing", path, k - NNAMES);
+        else $fatal(1, "rolux_model: %s: %s missing", path, noise_names[k - NNAMES - 128]);
       end
-    if (!got_noise || !got_flicker)
-      $fatal(1, "rolux_model: %s: noise_white_v or flicker_v2hz missing", path);
     if (rt_ohm <= 0 || ci1_f <= 0 || ci2_f <= 0 || a1_vv <= 1 || a2_vv <= 1 || x1_max_v <= 0 ||
-        x2_max_v <= 0 || vtia_max_v <= vtia_min_v || noise_white_v < 0 || flicker_v2hz < 0)
+        x2_max_v <= 0 || vtia_max_v <= vtia_min_v || noise_white_v < 0 || flicker1_v2hz < 0 ||
+        flicker_v2hz < flicker1_v2hz)
       $fatal(1, "rolux_model: %s: a figure out of its physical range", path);
   endtask
 
@@ -154,31 +135,48 @@ module rolux_model (
   endfunction
 
   // ---- noise ----
-  function automatic real gauss();
-    return $dist_normal(seed, 0, 1000000) / 1.0e6;
+  // a unit Gaussian from stream 0 (seed) or 1 (seed1)
+  function automatic real gauss(input int j);
+    return (j == 0 ? $dist_normal(seed, 0, 1000000) : $dist_normal(seed1, 0, 1000000)) / 1.0e6;
   endfunction
 
-  task automatic flicker_setup();
-    // poles f_k = 0.1 Hz * sqrt(10)^k; each one-pole sequence has variance flicker_v2hz * ln(r)
-    // (the sum of Lorentzians approximates flicker_v2hz / f between the outer poles)
+  task automatic flicker_setup(input int j, input real k_v2hz);
+    // sequence j, density k_v2hz / f: poles f_k = 0.1 Hz * sqrt(10)^k, each one-pole sequence of
+    // variance k_v2hz * ln(r) (the sum of Lorentzians approximates k_v2hz / f between the outer poles)
     real fk, r;
     r = $sqrt(10.0);
     for (int k = 0; k < NPOLE; k++) begin
       fk = 0.1 * r ** k;
       fl_a[k] = $exp(-2.0 * 3.141592653589793 * fk / FS);
-      fl_g[k] = $sqrt(flicker_v2hz * $ln(r) * (1.0 - fl_a[k] * fl_a[k]));
-      fl[k] = $sqrt(flicker_v2hz * $ln(r)) * gauss();
+      fl_g[j][k] = $sqrt(k_v2hz * $ln(r) * (1.0 - fl_a[k] * fl_a[k]));
+      fl[j][k] = $sqrt(k_v2hz * $ln(r)) * gauss(j);
     end
   endtask
 
-  function automatic real flicker_step();
+  function automatic real flicker_step(input int j);
     real s;
     s = 0.0;
     for (int k = 0; k < NPOLE; k++) begin
-      fl[k] = fl_a[k] * fl[k] + fl_g[k] * gauss();
-      s += fl[k];
+      fl[j][k] = fl_a[k] * fl[j][k] + fl_g[j][k] * gauss(j);
+      s += fl[j][k];
     end
     return s;
+  endfunction
+
+  // The flicker at VTIA is f0 + c f1: f1 OTA1's (flicker1_v2hz / f), f0 the rest's. With CHOP low
+  // c = 1 and f0 + f1 is one sequence of density flicker_v2hz (half the draws of two); with CHOP
+  // high f0 (flicker_v2hz - flicker1_v2hz) and f1 are two. Set up at the first clock and again at
+  // a change of CHOP (in RST).
+  task automatic noise_setup();
+    if (chop) begin
+      flicker_setup(0, flicker_v2hz - flicker1_v2hz);
+      flicker_setup(1, flicker1_v2hz);
+    end else
+      flicker_setup(0, flicker_v2hz);
+  endtask
+
+  function automatic real flicker_at_vtia(input real c);
+    return chop ? flicker_step(0) + c * flicker_step(1) : flicker_step(0);
   endfunction
 
   // ---- blocks ----
@@ -195,12 +193,13 @@ module rolux_model (
   endfunction
 
   string pfile;
-  real leak1, g1, leak2, g2, vrn, q1, q2, x1_before, i_tot, vn;
+  real leak1, g1, leak2, g2, vrn, q1, q2, x1_before, i_tot, vn, c1;
   logic b;
 
   initial begin
     if (!$value$plusargs("params=%s", pfile)) $fatal(1, "rolux_model: no +params=FILE");
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    seed1 = seed + 1000;
     load_params(pfile);
     leak1 = 1.0 - (cs1_f + cr1_f) / (ci1_f * a1_vv);
     g1    = 1.0 - (1.0 + (cs1_f + cr1_f) / ci1_f) / a1_vv;
@@ -208,13 +207,20 @@ module rolux_model (
     g2    = 1.0 - (1.0 + (cs2_f + cr2_f) / ci2_f) / a2_vv;
     // zero-current offset: the TIA's DC and clocked offset and OTA1's input offset referred to
     // VTIA ((Cs + Cr) vos1 against 2 Cs), as an input current; code c adds trim_a[c]
-    ios_a = -(tia_vos_v + tia_clk0_v + (cs1_f + cr1_f) * vos1_v / (2.0 * cs1_f))
-            / (tia_gain * rt_ohm);
-    flicker_setup();
-    x1 = 0.0; x2 = 0.0; bs = 1'b0; first = 1'b0;
+    ios1_a = -(cs1_f + cr1_f) * vos1_v / (2.0 * cs1_f) / (tia_gain * rt_ohm);
+    ios_a = -(tia_vos_v + tia_clk0_v) / (tia_gain * rt_ohm) + ios1_a;
+    x1 = 0.0; x2 = 0.0; bs = 1'b0; first = 1'b0; odd = 1'b0; chop_q = 1'bx;
   end
 
   always @(posedge clk) begin
+    // CHOP: OTA1's offset and flicker times c1 = (-1)^n in clock n, else c1 = 1
+    if ($isunknown(chop)) $fatal(1, "rolux_model: CHOP is unknown");
+    if (!rst && !$isunknown(chop_q) && chop !== chop_q)
+      $fatal(1, "rolux_model: CHOP changed while RST was low");
+    if (chop !== chop_q) noise_setup();
+    chop_q = chop;
+    c1 = (chop && odd) ? -1.0 : 1.0;
+    odd = !odd;
     if (rst) begin
       // Ci1 and Ci2 shorted, comparator held
       x1 = 0.0; x2 = 0.0; first = 1'b1;
@@ -224,14 +230,14 @@ module rolux_model (
       b = first ? 1'b1 : (x2 + cmp_vos_v > 0.0);
       first = 1'b0;
       bs <= #1 b;
-      // P1: the sampler takes VTIA with its noise
+      // P1: the sampler takes VTIA with its noise (OTA1's flicker referred to VTIA, chopped)
       i_tot = iin + trim_a[trim];
-      vn = flicker_step() + noise_white_v * gauss();
+      vn = flicker_at_vtia(c1) + noise_white_v * gauss(0);
       vtia_s = clip(tia_out(i_tot) + vn, vtia_min_v, vtia_max_v);
       // P2: both integrators take their charge; int2 sees x1 as it stood before
       vrn = vrefn_v - rref_ohm * kref_a_v * (vtia_s - vcm_v);
       q1 = 2.0 * cs1_f * (vrn - vtia_s) - (b ? 1.0 : -1.0) * 2.0 * cr1_f * (vrefp_v - vrn)
-           - (cs1_f + cr1_f) * vos1_v;
+           - (cs1_f + cr1_f) * c1 * vos1_v;
       q2 = cs2_f * x1 - (b ? 1.0 : -1.0) * 2.0 * cr2_f * (vrefp_v - vrn);
       x1_before = x1;
       x1 = clip(leak1 * x1 + g1 * q1 / ci1_f, -x1_max_v, x1_max_v);

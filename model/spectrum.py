@@ -1,35 +1,8 @@
 """rolux spectrum measurement: SNDR and dynamic range of the channel's bitstream.
 
-Conventions (the signal-chain page's levels):
-- A bitstream is an array of 0/1 (bit n = B in clock n) or of -1/+1; 0/1 is mapped to v = 2b - 1.
-  Any other real array is taken as it is, in the same units (v = +-1 at the references).
-- dBFS: full scale is the 0-to-20 uA span as a sine of 10 uA amplitude about 10 uA, i.e. a ones
-  density of 0.5 +- 0.4, or an amplitude of 0.8 in v. The specification's 5 uA sine is -6.02 dBFS.
-- Record: 2^17 points at fs = 1 MHz (131.072 ms, bins of 7.63 Hz, 262 bins in 2 kHz) with the
-  signal coherent on a prime number of cycles: 67 cycles, 511.18 Hz.
-- Window: periodic Hann. Its sidelobes fall 18 dB an octave, faster than a second-order noise
-  shaper's 12 dB an octave rise, so the large quantisation noise near fs/2 does not leak into the
-  band; its main lobe is the narrowest of the usual windows (a coherent tone fills 3 bins, the DC
-  bins 0 and 1), so the fewest in-band bins are lost. A 4-term Blackman-Harris window has lower
-  near sidelobes, which a coherent tone does not need, and far sidelobes that fall only 6 dB an
-  octave; it is kept as a cross-check (window="blackmanharris").
-- Bins, with h the window's main-lobe half-width (Hann 2, Blackman-Harris 4): signal power is the
-  sum over bins k0 - h .. k0 + h; the DC bins 0 .. h (the mean and its leakage) are left out; noise
-  and distortion are every other bin from h + 1 to floor(band * N / fs). At the defaults the lowest
-  frequency counted is bin 3, 22.9 Hz, and the highest bin 262, 1998.9 Hz; 255 bins are counted
-  against 262.1 bins in 2 kHz, and the noise of those left out is not added back (white noise
-  reads 0.12 dB high).
-- Dynamic range: amplitude from where SNDR = 0 dB to full scale (0 dBFS), with the 0 dB point
-  extrapolated along a line of slope 1 through the low-amplitude points (see dynamic_range).
-
-Command line (prints figures as "name = number", details on lines starting with "#"):
-    python -m model.spectrum FILE [--skip K] [--points N] [--bin 67] [--band 2000] [--fs 1e6]
-    python -m model.spectrum --sweep FILE:DBFS [FILE:DBFS ...]   (also prints dr_db)
-A bitstream file holds one value a line, 0 or 1 (or -1 and 1, not mixed with 0); lines starting
-with "#" are comments. The first K values are skipped (start-up) and exactly N must follow. A
-missing, empty, garbled, non-binary or short file exits non-zero with no figure.
+Usage: python -m model.spectrum FILE [--skip K] [--points N] [--bin 67] [--band 2000] [--fs 1e6]
+       python -m model.spectrum --sweep FILE:DBFS [FILE:DBFS ...]   (also prints dr_db)
 """
-
 import argparse
 import math
 import sys

@@ -1,19 +1,6 @@
 // rolux_cal around the channel model: stimulus and trace
-//
-// Drives the logic and model/rolux_model.sv through one case and writes what both did at every
-// clock edge to the trace file; benches/cal_bench.py judges it. Plusargs:
-//   +params=FILE +seed=N   the model's (it reads them itself)
-//   +trace=FILE            one line an edge: edge rst_n bs rst_int trim busy done code_pre code_post iin
-//                          (values as the edge finds them: bs is the bit of the clock before)
-//   +mode=M                cal:      reset, one calibration, 20 clocks more
-//                          reset:    as cal, and rst_n low again for 3 clocks at clock 1000 of the
-//                                    calibration, then a whole calibration
-//                          restart:  as cal, a start at clock 1000 (busy: ignored), after done
-//                                    iin = iin2 and a start, then that calibration
-//                          overload: as cal, then iin = +60 uA, 0, -20 uA, 0 (500, 300, 500, 300 clocks)
-//                          hold:     as cal, then `hold` clocks more at the trim found
-//   +iin=A +iin2=A +hold=N +limit=N (clocks from the first release; reaching it ends the case)
-// Before the run it prints the model's readable figures: rt_ohm, ios_a and trim_a[0..127].
+//   +params=FILE +seed=N (the model's) +trace=FILE +mode=cal|reset|restart|overload|hold +limit=N
+//   [+iin=A +iin2=A +hold=N +chop=0|1]
 `timescale 1ns/1ps
 
 module cal_bench_tb;
@@ -24,8 +11,9 @@ module cal_bench_tb;
   logic [6:0] trim;
   logic [14:0] code_pre, code_post;
   real iin = 0.0;
+  logic chop = 1'b0;                   // CHOP, set before the first clock and held
 
-  rolux_model model (.clk(clk), .rst(rst_int), .trim(trim), .iin(iin), .bs(bs));
+  rolux_model model (.clk(clk), .rst(rst_int), .trim(trim), .iin(iin), .chop(chop), .bs(bs));
   rolux_cal dut (.clk(clk), .rst_n(rst_n), .start(start), .bs(bs), .trim(trim), .rst_int(rst_int),
                  .busy(busy), .done(done), .code_pre(code_pre), .code_post(code_post));
 
@@ -33,10 +21,12 @@ module cal_bench_tb;
 
   string mode, trace;
   real iin1, iin2;
-  int hold, limit, fd;
+  int hold, limit, fd, chop_arg;
   int edge_n = 0;
   int released = 0;                    // edge of the first release
 
+  // one trace line an edge, values as the edge finds them (bs is the bit of the clock before):
+  // edge rst_n bs rst_int trim busy done code_pre code_post iin
   always @(posedge clk) begin
     edge_n = edge_n + 1;
     $fdisplay(fd, "%0d %b %b %b %0d %b %b %0d %0d %.6e", edge_n, rst_n, bs, rst_int, trim, busy,
@@ -73,19 +63,27 @@ module cal_bench_tb;
     if (!$value$plusargs("iin2=%f", iin2)) iin2 = 0.0;
     if (!$value$plusargs("hold=%d", hold)) hold = 0;
     if (!$value$plusargs("limit=%d", limit)) $fatal(1, "cal_bench_tb: no +limit");
+    if (!$value$plusargs("chop=%d", chop_arg)) chop_arg = 0;
+    if (chop_arg != 0 && chop_arg != 1) $fatal(1, "cal_bench_tb: +chop is 0 or 1");
+    chop = chop_arg[0];
     fd = $fopen(trace, "w");
     if (fd == 0) $fatal(1, "cal_bench_tb: cannot write %s", trace);
     #1;
+    // the model's figures: Rt, its offset (CHOP low), OTA1's share of it, CHOP, the trim table
     $display("model rt_ohm %.9e", model.rt_ohm);
     $display("model ios_a %.9e", model.ios_a);
+    $display("model ios1_a %.9e", model.ios1_a);
+    $display("model chop %0d", model.chop);
     for (int k = 0; k < 128; k++) $display("model trim_a %0d %.9e", k, model.trim_a[k]);
     iin = iin1;
     clocks(4);
     release_reset();
     if (mode == "cal") begin
+      // one calibration, 20 clocks more
       wait_done();
       clocks(20);
     end else if (mode == "reset") begin
+      // rst_n low again for 3 clocks at clock 1000 of the calibration, then a whole calibration
       clocks(1000);
       rst_n = 1'b0;
       clocks(3);
@@ -93,6 +91,7 @@ module cal_bench_tb;
       wait_done();
       clocks(20);
     end else if (mode == "restart") begin
+      // a start at clock 1000 (busy: ignored); after done iin = iin2 and a start, that calibration
       clocks(1000);
       start = 1'b1;
       clocks(1);
@@ -107,6 +106,7 @@ module cal_bench_tb;
       wait_done();
       clocks(20);
     end else if (mode == "overload") begin
+      // after the calibration iin = +60 uA, 0, -20 uA, 0 (500, 300, 500, 300 clocks)
       wait_done();
       clocks(100);
       iin = 60.0e-6;
@@ -118,6 +118,7 @@ module cal_bench_tb;
       iin = 0.0;
       clocks(300);
     end else if (mode == "hold") begin
+      // after the calibration, `hold` clocks more at the trim found
       wait_done();
       clocks(hold);
     end else begin

@@ -1,6 +1,4 @@
 // rolux logic reset test: any output unknown after reset?
-// rst_n, start and bs start x; every output printed in binary at each check (mid-clock), through a
-// calibration and the decimator's first valid words, a start, and a second reset with the inputs x.
 `timescale 1ns/1ps
 
 module rolux_logic_reset_tb;
@@ -55,6 +53,9 @@ module rolux_logic_reset_tb;
   int list [0:34] = '{1, 2, 3, 4, 8, 15, 16, 17, 18, 40, 79, 80, 81, 82, 100, 200, 250, 251, 336, 337,
                   338, 400, 700, 1000, 1500, 2000, 2500, 2630, 2640, 2641, 2700, 3000, 3500, 3501, 3751};
 
+  // rst_n, start and bs start x; every output printed in binary at each check (mid-clock), through
+  // a calibration and the decimator's first valid words, a start, and a second reset with the
+  // inputs x
   initial begin
     rst_n = 1'bx; start = 1'bx; bs = 1'bx;
     #100 rst_n = 1'b0;

@@ -1,23 +1,5 @@
 // rolux sinc3 decimator: stimulus and trace
-//
-// Drives one case and writes what the decimator saw and wrote at every clock edge to the trace
-// file; benches/sinc3_bench.py judges it. Plusargs:
-//   +params=FILE           the model's (it reads them itself; unused by the alone cases)
-//   +trace=FILE            one line an edge: edge rst_n bs rst_int busy trim word valid
-//                          (values as the edge finds them, before its updates)
-//   +mode=M                alone:    rolux_sinc3 alone; bits from a first-order sigma-delta at
-//                                    +density=P percent (running in reset too), rst_int 0, busy 0,
-//                                    trim 64
-//                          marks:    as alone, and at clock n of the release trim 65 from n = 1249
-//                                    on, rst_int 1 for n = 2746 .. 2760, busy 1 for n = 3997 .. 4498
-//                          reset:    as alone, and rst_n low at clocks 1630 .. 1632, then released
-//                          sine:     rolux_logic with the model: a dark calibration, then
-//                                    10 uA + 5 uA sin(2 pi 500 Hz t) for N clocks
-//                          overload: as sine, but after the calibration 0 for 1000 clocks,
-//                                    +30 uA for 1000 and 0 for N
-//   +clocks=N              alone, marks, reset: 4 + N edges in all
-// Every case begins with rst_n low for 4 clocks; the release's first edge is clock 1. The end line
-// is `end edges E` (E trace lines), or `end nodone E` when the calibration took LIMIT_CAL clocks.
+//   +mode=alone|marks|reset|sine|overload +trace=FILE +clocks=N +params=FILE [+density=P]
 `timescale 1ns/1ps
 
 module sinc3_bench_tb;
@@ -39,7 +21,7 @@ module sinc3_bench_tb;
   logic [6:0] m_trim;
   logic [14:0] m_pre, m_post;
   logic [23:0] m_word;
-  rolux_model model (.clk(clk), .rst(m_rst_int), .trim(m_trim), .iin(iin), .bs(m_bs));
+  rolux_model model (.clk(clk), .rst(m_rst_int), .trim(m_trim), .iin(iin), .chop(1'b0), .bs(m_bs));
   rolux_logic logic_top (.clk(clk), .rst_n(rst_n), .start(1'b0), .bs(m_bs), .trim(m_trim),
                          .rst_int(m_rst_int), .busy(m_busy), .done(m_done), .code_pre(m_pre),
                          .code_post(m_post), .word(m_word), .valid(m_valid));
@@ -51,6 +33,8 @@ module sinc3_bench_tb;
   bit use_alone;
   int edge_n = 0;
 
+  // one trace line an edge, values as the edge finds them (before its updates):
+  // edge rst_n bs rst_int busy trim word valid
   always @(posedge clk) begin
     edge_n = edge_n + 1;
     if (use_alone)
@@ -96,6 +80,17 @@ module sinc3_bench_tb;
     $finish;
   endtask
 
+  // Every case begins with rst_n low for 4 clocks; the release's first edge is clock 1. The end
+  // line is `end edges E` (E trace lines), or `end nodone E` when the calibration took LIMIT_CAL
+  // clocks.
+  //   alone:    rolux_sinc3 alone; bits from a first-order sigma-delta at +density=P percent
+  //             (running in reset too), rst_int 0, busy 0, trim 64; 4 + N edges in all (+clocks=N)
+  //   marks:    as alone, and at clock n of the release trim 65 from n = 1249 on, rst_int 1 for
+  //             n = 2746 .. 2760, busy 1 for n = 3997 .. 4498
+  //   reset:    as alone, and rst_n low at clocks 1630 .. 1632, then released
+  //   sine:     rolux_logic with the model (+params=FILE, CHOP low): a dark calibration, then
+  //             10 uA + 5 uA sin(2 pi 500 Hz t) for N clocks
+  //   overload: as sine, but after the calibration 0 for 1000 clocks, +30 uA for 1000 and 0 for N
   initial begin
     int n;
     rst_n = 1'b0;                      // at time 0: a falling edge, so the flops clear at once

@@ -1,8 +1,6 @@
-"""Tests of the logic benches' own reading and judging (benches/logic_reset.py, benches/cal_bench.py).
-
-Known answers tight enough to catch an edge or tap off by one, a swapped decision or a doubled
-weight; every garbled or missing input must fail. No simulation runs here.
-"""
+"""Tests of the logic benches' own reading and judging (benches/logic_reset.py, benches/cal_bench.py)."""
+# Known answers tight enough to catch an edge or tap off by one, a swapped decision or a doubled
+# weight; every garbled or missing input must fail. No simulation runs here.
 import os
 import sys
 
@@ -92,8 +90,9 @@ def test_expected_code():
     assert cb.expected_code(-6.25e-9, 25e3) - 1638.4 == pytest.approx(-4.096)
 
 
-def model(ios=0.0):
-    return {"rt": 25e3, "ios": ios, "trim_a": [cb.ideal_trim(c) for c in range(128)], "end": "done"}
+def model(ios=0.0, ios1=0.0, chop=0):
+    return {"rt": 25e3, "ios": ios, "ios1": ios1, "chop": chop, "trim_a": [cb.ideal_trim(c) for c in range(128)],
+            "end": "done"}
 
 
 def test_residual_and_best():
@@ -101,6 +100,23 @@ def test_residual_and_best():
     assert cb.residual(m, 64, 0.0) == pytest.approx(10e-9)
     assert cb.residual(m, 62, 2e-9) == pytest.approx(-0.5e-9)
     assert cb.best_residual(m, 0.0) == pytest.approx(2.5e-9)      # code 62: -2.5, code 63: +3.75
+
+
+def test_residual_with_chop():
+    # +130 nA of which OTA1 +120 nA: CHOP low leaves it all, CHOP high the TIA's +10 nA alone
+    assert cb.residual(model(ios=130e-9, ios1=120e-9, chop=0), 64, 0.0) == pytest.approx(130e-9)
+    assert cb.residual(model(ios=130e-9, ios1=120e-9, chop=1), 64, 0.0) == pytest.approx(10e-9)
+    # OTA1's share of the other sign: -110 nA of which OTA1 -120 nA leaves +10 nA
+    assert cb.residual(model(ios=-110e-9, ios1=-120e-9, chop=1), 62, 0.0) == pytest.approx(-2.5e-9)
+    assert cb.best_residual(model(ios=130e-9, ios1=120e-9, chop=1), 0.0) == pytest.approx(2.5e-9)
+
+
+def test_offset_changes_with_ota1():
+    # +220 nA of which OTA1 +120 nA: the TIA's 100 nA at VTIA is -2.5 mV, OTA1's 120 nA x 25 k / 0.75 = -4 mV
+    c = cb.offset_changes(220e-9, 120e-9)
+    assert c["tia_vos_v"] == pytest.approx(-2.5e-3) and c["vos1_v"] == pytest.approx(-4e-3)
+    c = cb.offset_changes(-20e-9, 120e-9)
+    assert c["tia_vos_v"] == pytest.approx(+3.5e-3) and c["vos1_v"] == pytest.approx(-4e-3)
 
 
 # ---- cal_bench: parameter copies ----
@@ -121,11 +137,12 @@ def test_dnl_changes():
 
 def test_write_params(tmp_path):
     src = tmp_path / "a.params"
-    src.write_text("# head\nrt_ohm 25000  # ohm\ntia_vos_v 0\n\nnoise_white_v 0\n")
+    src.write_text("# head\nrt_ohm 25000  # ohm\ntia_vos_v 0\nvos1_v 0\n\nnoise_white_v 0\n")
     dst = tmp_path / "b.params"
     cb.write_params(str(src), str(dst), cb.offset_changes(100e-9))
     rows = {r[0]: float(r[1]) for r in cb.read_params(str(dst)) if r[0]}
-    assert rows == {"rt_ohm": 25000.0, "tia_vos_v": pytest.approx(-2.5e-3), "noise_white_v": 0.0}
+    assert rows == {"rt_ohm": 25000.0, "tia_vos_v": pytest.approx(-2.5e-3), "vos1_v": 0.0,
+                    "noise_white_v": 0.0}
     with pytest.raises(cb.BenchError):
         cb.write_params(str(src), str(dst), {"no_such_name": 1.0})
     bad = tmp_path / "c.params"
@@ -140,7 +157,7 @@ def test_write_params(tmp_path):
 # ---- cal_bench: test bench output ----
 
 def model_text(skip=None, end="end done 10"):
-    lines = ["model rt_ohm 2.5e4", "model ios_a -1.0e-9"]
+    lines = ["model rt_ohm 2.5e4", "model ios_a -1.0e-9", "model ios1_a 3.0e-9", "model chop 1"]
     lines += ["model trim_a %d %.6e" % (c, cb.ideal_trim(c)) for c in range(128) if c != skip]
     return "\n".join(lines + ([end] if end else []))
 
@@ -148,6 +165,8 @@ def model_text(skip=None, end="end done 10"):
 def test_parse_model():
     m = cb.parse_model(model_text())
     assert m["rt"] == 25e3 and m["ios"] == -1e-9 and m["trim_a"][0] == pytest.approx(-400e-9)
+    assert m["ios1"] == 3e-9 and m["chop"] == 1
+    assert cb.parse_model(model_text().replace("model chop 1", "model chop 0"))["chop"] == 0
     assert cb.parse_model(model_text(end="end limit 12000"))["end"] == "limit"
 
 
@@ -159,6 +178,12 @@ def test_parse_model():
     model_text().replace("model rt_ohm 2.5e4", "model rt_ohm 25k"),
     model_text().replace("model rt_ohm 2.5e4", "model rt_ohm 0"),
     model_text().replace("model rt_ohm 2.5e4", ""),
+    model_text().replace("model ios1_a 3.0e-9", ""),
+    model_text().replace("model chop 1", ""),
+    model_text().replace("model chop 1", "model chop 2"),
+    model_text().replace("model chop 1", "model chop x"),
+    model_text() + "\nmodel chop 0",
+    model_text().replace("model ios1_a 3.0e-9", "model ios1_a nan"),
 ])
 def test_parse_model_garbled_fails(text):
     with pytest.raises(cb.BenchError):

@@ -214,9 +214,27 @@ the circuits of bf83cfe, 2026-12-24; the bench has no row of its own: `model_dc`
 
 `model/rolux_model.sv` is the channel in real numbers, one clock at a time, with the equations of
 "Modulator" and "Transimpedance stage" above; its ports are the top cell's signal pins (CLK, RST,
-TRIM[6:0], the photodiode current IIN as a real, BS; supplies, references and RTRIM are
+TRIM[6:0], the photodiode current IIN as a real, CHOP, BS; supplies, references and RTRIM are
 parameters). It starts as the circuit does: a clock that begins with RST high shorts both
-integrators and gives B = 0, the first clock after the release gives B = 1.
+integrators and gives B = 0, the first clock after the release gives B = 1. In clock n (n counted
+from the model's first clock):
+
+    VTIA   = VCM + Vos - g Rt (I + I_trim) + e_clk(I) + f0[n] + c[n] f1[n] + w[n]     clipped
+    q1     = 2 Cs (VREFN' - VTIA) - (2b - 1) 2 Cr (VREFP - VREFN') - (Cs + Cr) c[n] vos1
+    x1    <= leak1 x1 + g1 q1 / Ci1                                    clipped at +-x1_max
+    x2    <= leak2 x2 + g2 (Cs2 x1_before - (2b - 1) 2 Cr2 (VREFP - VREFN)) / Ci2
+    b      = (x2 + cmp_vos > 0), decided at the start of the clock on x2 as the last P2 left it
+    VREFN' = VREFN - rref kref (VTIA - VCM)                  reference loading through the source
+    leak   = 1 - (Cs + Cr) / (Ci A),  g = 1 - (1 + (Cs + Cr) / Ci) / A        finite OTA gain
+    c[n]   = (-1)^n with CHOP high, 1 with CHOP low
+
+f1 is OTA1's flicker referred to VTIA, f0 the flicker of the TIA, trim DAC and bias, and w the white
+noise sampled each clock. With CHOP low c = 1 and f0 + f1 is drawn as one sequence of the summed
+density (half the draws of two, and the draws of a model with one flicker figure); with CHOP high f0
+and f1 are two, each of its own density. CHOP is static: the model stops when it is unknown or
+changes while RST is low (it changes only while the logic's rst_n is low, so every calibration runs
+in its mode: design review C5). With CHOP high OTA1's offset and flicker leave the band for fs/2, a
+null of the sinc2 windows of the calibration and the measurements and of the sinc3 decimator.
 
 | parameter | in the model | from (at the run's corner and sample) |
 |---|---|---|
@@ -225,27 +243,149 @@ integrators and gives B = 0, the first clock after the release gives B = 1.
 | clocked residual | sampled VTIA minus its DC value, at 0 and 20 uA, interpolated | `model/decks/tia_clocked.sp`: the `tia_settle` circuit, mean of VTIA where P1 and where P2 fall, clocks 4 to 7 |
 | I_trim(code) | the measured current of each of the 128 codes | `model/decks/dac_codes.sp`: one `.dc` sweep of the code, IOUT at VCM |
 | OTA1, OTA2 gain A | leak 1 - (Cs + Cr) / (Ci A), charge gain 1 - (1 + (Cs + Cr) / Ci) / A | `dc_params.sp`: each integrator held in P2 with 1 Gohm across Ci; 200 pA into a summing node |
-| OTA1 offset | -(Cs + Cr) Vd0 in the charge per clock | `dc_params.sp`, as `offset_blocks` |
+| OTA1 offset | -(Cs + Cr) c[n] vos1 in the charge per clock | `dc_params.sp`, as `offset_blocks` |
 | reference loading | VREFN - 10 ohm x k (VTIA - VCM) | `int1_refload` (design review DR 7) |
 | capacitors | Cs, Cr, Ci1 = 4, 2, 12 pF; Cs2, Cr2, Ci2 = 0.6, 0.2, 3 pF | the cells' MIM unit counts (their ratios; LVS holds the drawn core to them) |
 | white noise | a fresh Gaussian at the sampler each clock, variance 250 x (in-band folded figures) | `tia_noise` (tia_folded_uv), `ota1_noise` (thermal, folded), kT/C 2.7 uV at 300 K scaled by sqrt(T) (hand figure) |
-| flicker | 13 one-pole sequences, two a decade from 0.1 Hz, summing to K / f | `tia_noise` (TIA and trim DAC with bias), `ota1_noise`: K = (in-band rms)^2 / ln 2000 |
+| flicker f0 + f1 (`flicker_v2hz`) | 13 one-pole sequences, two a decade from 0.1 Hz, summing to K / f | `tia_noise` (TIA, and trim DAC with bias), `ota1_noise`: K = (in-band rms)^2 / ln 2000 |
+| OTA1's part f1 (`flicker1_v2hz`) | with CHOP high 13 sequences of its own, times c[n] (f0 keeps the rest of K) | `ota1_noise` (flicker, referred to VTIA): K as above |
 | comparator offset | x2 + Vos > 0 | 0: behind both integrators, an offset at the comparator moves no DC code; not simulated |
 | integrator clip | +-x_max | `model/decks/ota_swing.sp`: the largest differential output reached with an incremental gain of at least 40 dB (0.3 V steps); `model_cal` keeps 1.2 V (at zero current x1 and x2 stay within +-0.6 and +-0.3 V) |
 
-Noise in the model is an estimate from `.noise` wherever it is printed. All sequences have fixed
-seeds (seed 1). The spectrum method (`model/spectrum.py`) counts 23 Hz to 2 kHz: flicker below
-23 Hz, about 40 % of a pure 1/f density's power from 1 Hz, is not in the SNDR figures (about 0.4 dB
-at the budget's flicker lines). Left out of the model: the reference current at VTIA = VCM (49 uV
-on VREFN at tt; an offset and a 0.008 % gain change), the drawn integrator's parasitic
-capacitance (int1_step, -0.5 to -0.6 % of the step; it moves the loop's gain, not its DC transfer).
+The parameter file has one `name value` pair a line in SI units (`#` starts a comment); the model
+stops on a missing, unknown, repeated or unparsable name, or a figure out of its physical range.
+`model/ideal.params` is the ideal channel (the architecture's transfer, no offset or noise), written
+by `python3 model/params.py --ideal model/ideal.params`.
 
-Benches: `model_dc` (tt) runs `dc_step` on the transistors and the same step on the model in one run
-and prints their code differences; `model_spectrum` (every corner) the -6 dBFS sine and the
-amplitude sweep, then the decimator `rtl/rolux_sinc3.sv` behind the model (`model/rolux_model_tb.sv`
-with +words): 512 words of the same sine, now on 67 cycles of their 128 000 clocks so that words
-and bits are both coherent (523.4 Hz), and 16 words at 0, 10 and 20 uA against the bits' density
-(`model/words.py`); `model_cal` (every corner, 10 mismatch samples) the calibration logic on the
-model, with the DC benches only (the clocked residual, reference loading and noise are left at zero
-there: each needs a clocked transient of one to two minutes, 40 times a run; the calibration bench
-covers measurement noise).
+Noise in the model is an estimate from `.noise` wherever it is printed. All sequences have fixed
+seeds: +seed (1 in every bench) for f0 (or f0 + f1) and w, seed + 1000 for f1 with CHOP high, each
+its own stream, so that the draws of f0 and w do not depend on CHOP. The spectrum method
+(`model/spectrum.py`) counts 23 Hz to 2 kHz: flicker below 23 Hz, about 40 % of a pure 1/f density's
+power from 1 Hz, is not in the SNDR figures (about 0.4 dB at the budget's flicker lines). Left out
+of the model: the reference current at VTIA = VCM (49 uV on VREFN at tt; an offset and a 0.008 %
+gain change), the drawn integrator's parasitic capacitance (int1_step, -0.5 to -0.6 % of the step;
+it moves the loop's gain, not its DC transfer), and with CHOP high the choppers' own residual offset
+(switch charge injection mismatch, at most 2 nA input-referred in the architecture's budget) and
+OTA1's slew at each swap (in the P2 settling budget of the transistor benches).
+
+### Spectrum measurement (`model/spectrum.py`)
+
+- A bitstream is an array of 0/1 (bit n = B in clock n) or of -1/+1; 0/1 is mapped to v = 2b - 1.
+  Any other real array is taken as it is, in the same units (v = +-1 at the references).
+- dBFS: full scale is the 0-to-20 uA span as a sine of 10 uA amplitude about 10 uA, a ones density
+  of 0.5 +- 0.4, or an amplitude of 0.8 in v. The specification's 5 uA sine is -6.02 dBFS.
+- Record: 2^17 points at fs = 1 MHz (131.072 ms, bins of 7.63 Hz, 262 bins in 2 kHz) with the
+  signal coherent on a prime number of cycles: 67 cycles, 511.18 Hz.
+- Window: periodic Hann. Its sidelobes fall 18 dB an octave, faster than a second-order noise
+  shaper's 12 dB an octave rise, so the large quantisation noise near fs/2 does not leak into the
+  band; its main lobe is the narrowest of the usual windows (a coherent tone fills 3 bins, the DC
+  bins 0 and 1), so the fewest in-band bins are lost. A 4-term Blackman-Harris window has lower
+  near sidelobes, which a coherent tone does not need, and far sidelobes that fall only 6 dB an
+  octave; it is kept as a cross-check (window="blackmanharris").
+- Bins, with h the window's main-lobe half-width (Hann 2, Blackman-Harris 4): signal power is the
+  sum over bins k0 - h .. k0 + h; the DC bins 0 .. h (the mean and its leakage) are left out; noise
+  and distortion are every other bin from h + 1 to floor(band * N / fs). At the defaults the lowest
+  frequency counted is bin 3, 22.9 Hz, and the highest bin 262, 1998.9 Hz; 255 bins are counted
+  against 262.1 bins in 2 kHz, and the noise of those left out is not added back (white noise
+  reads 0.12 dB high).
+- Dynamic range: amplitude from where SNDR = 0 dB to full scale (0 dBFS), with the 0 dB point
+  extrapolated along a line of slope 1 through the low-amplitude points.
+- Command line: figures print as "name = number", details on lines starting with "#". A bitstream
+  file holds one value a line, 0 or 1 (or -1 and 1, not mixed with 0); lines starting with "#" are
+  comments. The first K values are skipped (start-up) and exactly N must follow. A missing, empty,
+  garbled, non-binary or short file exits non-zero with no figure.
+
+### Model benches
+
+Each of `model_dc`, `model_spectrum` and `model_cal` (`benches/model_*.py`, with `model/bench.py`)
+works in its run folder: it writes its decks there with the run's header (models, corner, seed) and
+netlist (the cells, the drawn ones extracted), runs ngspice on one thread, reads the printed
+figures, writes the parameter file and runs the model in Icarus. Benches share no results and keep
+no cache. Any failed simulation, missing figure or unparsable line stops the bench with a non-zero
+exit and no figure. The model's bench `model/rolux_model_tb.sv` holds RST for clocks 0-15, then
+one stimulus (a step or a sine) with trim and CHOP held, and writes one bit a line (and with
++words the decimator's words, with +x1 int1's output after each clock).
+
+- `model_dc` (tt): runs `dc_step` on the transistors (the drawn core extracted) with its post
+  script's code reading, takes the model's parameters from the block benches at the same corner,
+  runs the model through the same step (RST for clocks 0-15, 0 uA, 10 uA from clock 160, trim 64,
+  CHOP low) and reads both with the same sinc2 windows (clocks 32-159 and 192-319).
+  `agreement_pct` is the model's code difference minus the transistors', in % of full scale (0.8 of
+  density), with both differences beside it.
+- `model_spectrum` (every corner): every block bench (DC, trim codes, OTA gains, the TIA's clocked
+  residual, reference loading, noise) sets the parameters. The input is a 5 uA sine about 10 uA
+  (-6.02 dBFS) on 67 cycles of a 2^17-clock record (511.2 Hz, coherent), after 1024 clocks of
+  start-up (RST for clocks 0-15), trim at 64, seed 1 for every record; `sndr_db` is its SNDR with
+  CHOP low and `sndr_chop_db` the same record with CHOP high (one more model run, on the same
+  parameters). The dynamic range comes from the same record with CHOP low and the amplitude at -20,
+  -40 and -60 dBFS: a line of slope 1 through those points crosses 0 dB at -DR dBFS. Then the
+  decimator `rtl/rolux_sinc3.sv` behind the model (+words): 512 words of the same sine, now on
+  67 cycles of their 128 000 clocks so that words and bits are both coherent (523.4 Hz), and 16
+  words at 0, 10 and 20 uA against the bits' density (`model/words.py`).
+- `model_cal` (every corner, 10 mismatch samples): the calibration logic on the model, with the DC
+  block benches only (`dc_params.sp`: the circuits of `offset_blocks` and `tia_dc` with both OTAs'
+  gains; `dac_codes.sp`: every code of `trimdac_dc`). `model/rolux_cal_model_tb.sv` runs the model
+  alone at trim 64 (RST for 16 clocks, 64 clocks of wait, 4096 clocks kept), then `rtl/rolux_cal.sv`
+  from reset (it starts by itself) until done, driving TRIM and RST, then the trim it left (64
+  clocks of wait, 4096 clocks kept), all with the photodiode current at 0. `offset_before_na` and
+  `offset_after_na` are the input-referred offsets read over those 4096 clocks (a sinc2 of two
+  2048-clock boxcars) at code 64 and at the code found: I = (d - 0.1) 0.625 V / Rt. The same run
+  again with CHOP high (one more model run of about 12 000 clocks on the same parameters: a
+  calibration in that mode, from reset) gives `offset_before_chop_na` and `offset_after_chop_na`,
+  the offsets without OTA1's share. Left out here, and why: the model's noise (the calibration
+  bench covers measurement noise), the clocked residual of the sampled VTIA and reference loading
+  (systematic; each needs a clocked transient of a minute or more, 40 times a CI run; the clocked
+  residual is a further offset of -0.5 mV at VTIA at tt on the drawn core, `model_dc` prints it).
+
+CHOP on the model at tt (model with the block figures of the schematic and the drawn core
+extracted; `signoff sim signoff/rolux.toml model_spectrum --corner tt --samples 0` and
+`signoff sim signoff/rolux.toml model_cal --corner tt`, 2026-12-25): `sndr_db` 85.85 dB with CHOP
+low, `sndr_chop_db` 85.79 dB with it high. OTA1's flicker is 1.35 uV of the 2.22 uV in band
+there, and its offset in the nominal run is -21 pV, so CHOP moves little: the 0.06 dB between the two
+is within one record's scatter (the same CHOP-high record with OTA1's flicker left unchopped,
+`flicker1_v2hz` 0, read 85.74 dB in a hand run of `model/rolux_model_tb.sv`). Over the 10 mismatch
+samples `offset_after_na` reads 0.57 to 4.02 nA and `offset_after_chop_na` 0.36 to 3.52 nA; the
+offsets before the search, 8.2 to 89.3 nA and 14.4 to 98.3 nA, differ by OTA1's share, -21.8 to
++26.6 nA in these samples. The CHOP-low figures of both benches are the same, digit for digit, as
+before CHOP was added to the model.
+
+### Calibration bench (`cal_bench`, the logic on the model)
+
+`benches/cal_bench.py` runs `rtl/rolux_cal.sv` around the model in `tb/cal_bench_tb.sv`, one case
+at a time: a copy of `model/ideal.params` with the case's planted errors (the zero-current offset
+with CHOP low, OTA1's share of it, trim DAC steps at a carry, white noise at VTIA). The test bench
+prints the model's Rt, its offset ios_a (CHOP low), OTA1's share ios1_a, CHOP and the trim table,
+then writes a trace line at every clock edge (edge, rst_n, bs, rst_int, trim, busy, done,
+code_pre, code_post, iin; bs is the bit of the clock before). Modes: `cal` (one calibration),
+`reset` (rst_n low again for 3 clocks at clock 1000 of the calibration, then a whole calibration),
+`restart` (a start at clock 1000, ignored while busy; after done the input changes and a start
+runs a second calibration), `overload` (+60 uA, 0, -20 uA, 0 for 500, 300, 500, 300 clocks after
+the calibration), `hold` (more clocks at the trim found). The bench judges the trace against
+figures computed from the model's own printed figures:
+
+- residual of code c: r(c) = ios + iin + trim_a[c], with ios = ios_a - ios1_a when CHOP is high
+  (OTA1's share is at fs/2); its ones density d = 0.1 + 0.8 r Rt / 0.5 V, and its code 16384 d.
+- residual: |r(trim)| <= 15 nA (design review DR 5), and |r(trim)| <= min over c of |r(c)| plus
+  a tolerance (1.25 trim LSB; 2 LSB in the noise cases).
+- search: every trial trim and decision replayed by the plan's rule (keep a bit while code <= 1640,
+  then k or k+1, whichever code is nearer 10 %) on the codes of the traced bits, with the plan's
+  timing (RST 16 clocks, 64 clocks, a 256-clock window, 32 clocks before each later window);
+  code_pre and code_post equal to those codes.
+- code_pre (at 64) and code_post (at the trim found) within 8 codes of the density that their
+  residual implies (20 codes in the noise cases).
+- done within 2640 clocks of the release or start; busy and done never both high or low.
+- reset: trim 64 and rst_int high while rst_n is low; rst_int high for exactly the first 16
+  clocks after each release, trim 64 until the first window's end.
+- RST elsewhere only for an overload: every other rst_int pulse lasts exactly 2 clocks and
+  follows 64 equal bits (the 64th two clocks before the pulse's first); no run of more than 68
+  equal bits; in the overload case at least 4 pulses in each overload stretch, none 200 to 300
+  clocks after it, and a density of 5 to 15 % there.
+- noise: the spread of the code over 16 windows at the trim found, the premise of that case.
+- planted: ios_a, ios1_a and CHOP as the case planted them.
+
+The two CHOP cases plant OTA1's share at 3 and 2.4 times its 40 nA sigma (+120 and -95 nA) against
+TIA shares of -61.7 and +143.2 nA: with c[n] held at 1 in the model (a check of the bench, not
+kept) both missed, 118 and 93 nA off. The bench prints
+one line a case (name, pass or miss, figures, the checks missed) and `failures = N`, the number of
+checks missed; it exits non-zero when a compile or simulation fails or a trace or model line
+cannot be read.
