@@ -73,6 +73,23 @@ let td[0] = (ts2 - tc2)*1e9
 let td[1] = (ts3 - tc3)*1e9
 let t_decide_ns = vecmax(td)
 print rst_b rst_bb first_b bit_neg bit_pos t_decide_ns
+* kickback on the int2 output nodes in clock 3's decision: the inputs' largest step away from their
+* sources (+1 mV differential, 0.8 V common mode) from 5 ns before CLKC's rise to 45 ns after it
+let vdi = v(inp) - v(inn)
+let vci = (v(inp) + v(inn)) / 2
+meas tran kdmax max vdi from=2.995u to=3.05u
+meas tran kdmin min vdi from=2.995u to=3.05u
+meas tran kcmax max vci from=2.995u to=3.05u
+meas tran kcmin min vci from=2.995u to=3.05u
+let kd = vector(2)
+let kd[0] = (kdmax - 0.001)*1e3
+let kd[1] = (0.001 - kdmin)*1e3
+let kick_diff_mv = vecmax(kd)
+let kc = vector(2)
+let kc[0] = (kcmax - 0.8)*1e3
+let kc[1] = (0.8 - kcmin)*1e3
+let kick_cm_mv = vecmax(kc)
+print kick_diff_mv kick_cm_mv
 * t_flip_ns where both flips happened (clock 2: 1 -> 0 after the forced 1, clock 3: 0 -> 1)
 if (first_b = 1) & (bit_neg = 0) & (bit_pos = 1)
   meas tran tb2 when v(b)=v(vh) fall=1 td=1.9u

@@ -1,15 +1,4 @@
-"""dc_step post script: codes, errors, supply current and integrator states from the deck's record.
-
-Reads $SIGNOFF_DIR/dc_step.wr (bitstream, integrator outputs, supply currents) and
-$SIGNOFF_DIR/factory.txt (this corner's RTRIM code and Rt read on the string copy), prints figures
-as 'name = value'. Windows: sinc2 codes over clocks 32-159 and 192-319 (128 clocks each, read at
-clocks 159 and 319); offset_low_na: the zero-current code's distance from 10 % density as an
-input current, with this corner's Rt (every systematic offset of the channel, clocked ones too);
-rt_from_vtia_ohm: the change of the mean V(VTIA) over the two windows per 10 uA, printed beside
-rt_ohm to show the TIA's and sampler's gain error, which a Rt taken from V(VTIA) would cancel;
-supply current: mean over clocks 32-319 (32 us to 320 us, RST released and the
-loop settled, both input levels). Exits non-zero on any missing or garbled input.
-"""
+"""dc_step post script: codes, errors, supply current and integrator states."""
 
 import os
 import sys
@@ -19,13 +8,14 @@ import measure as m  # noqa: E402
 
 N_CLOCKS = 320
 STEP_A = 10e-6
-WINDOWS = ((32, 128), (192, 128))
-SUPPLY_WINDOW_S = (32e-6, 320e-6)
+WINDOWS = ((32, 128), (192, 128))          # (first clock, clocks): 0 uA, then 10 uA
+SUPPLY_WINDOW_S = (32e-6, 320e-6)          # RST released and the loop settled, both input levels
 STATE_CLOCK = 32
 WINDOWS_S = tuple((a * m.CLOCK_S, (a + n - 1) * m.CLOCK_S) for a, n in WINDOWS)
 
 
 def figures(run_dir):
+    # this corner's RTRIM code and Rt, read on the string copy by the deck
     fac = m.read_figures(os.path.join(run_dir, "factory.txt"), ["rt_ohm", "rtrim_code", "vddd_v"])
     wr = m.read_wrdata(os.path.join(run_dir, "dc_step.wr"),
                        ["bs", "x1", "x2", "vtia", "idda", "iddd", "iibias"])
@@ -39,8 +29,10 @@ def figures(run_dir):
         "code_high": high,
         "err_nominal_pct": m.step_error_pct(low, high, m.ideal_difference(STEP_A, 25e3)),
         "err_corner_pct": m.step_error_pct(low, high, m.ideal_difference(STEP_A, fac["rt_ohm"])),
+        # every systematic offset of the channel, clocked ones too, as an input current
         "offset_low_na": 1e9 * m.input_current(low, fac["rt_ohm"]),
         "rt_ohm": fac["rt_ohm"],
+        # beside rt_ohm: the TIA's and sampler's gain error (a Rt taken from VTIA would cancel it)
         "rt_from_vtia_ohm": (m.window_mean(t, wr["vtia"], *WINDOWS_S[0])
                              - m.window_mean(t, wr["vtia"], *WINDOWS_S[1])) / STEP_A,
         "idda_ua": 1e6 * (m.window_mean(t, wr["idda"], *SUPPLY_WINDOW_S)

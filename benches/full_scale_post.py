@@ -1,10 +1,4 @@
-"""full_scale post script: the sinc2 code of a steady 20 uA input against the ideal for Rt.
-
-Reads $SIGNOFF_DIR/full_scale.wr and factory.txt, written by benches/full_scale.sp. The window is
-clocks 32-159 (128 clocks, read at clock 159). density is the code; err_pct is its distance from
-0.1 + 20 uA * Rt / 0.625 V in % of full scale, Rt read on the string copy at this corner. The
-code is absolute, so err_pct also carries the channel's offset at this corner (no mismatch).
-"""
+"""full_scale post script: the sinc2 code of a steady 20 uA input against the ideal for Rt."""
 
 import os
 import sys
@@ -14,7 +8,7 @@ import measure as m  # noqa: E402
 
 N_CLOCKS = 160
 INPUT_A = 20e-6
-WINDOW = (32, 128)
+WINDOW = (32, 128)                 # (first clock, clocks)
 
 
 def figures(run_dir):
@@ -27,6 +21,7 @@ def figures(run_dir):
     return {
         "density": code,
         "ideal_density": ideal,
+        # the code is absolute, so err_pct also carries the channel's offset at this corner
         "err_pct": 100.0 * (code - ideal) / m.FS_DENSITY,
         "x1_peak_v": m.peak_abs(t, wr["x1"], 16e-6),
         "x2_peak_v": m.peak_abs(t, wr["x2"], 16e-6),

@@ -1,9 +1,4 @@
-"""Icarus runs of the logic benches: run folder, compile, simulate.
-
-Each run compiles its own sources into its run folder ($SIGNOFF_DIR, else a new temporary folder)
-and keeps nothing between runs. A missing tool, a failed compile, a simulation that exits non-zero
-or prints $fatal or $error raises SimError.
-"""
+"""Icarus runs of the logic benches: run folder, compile, simulate."""
 import os
 import shutil
 import subprocess
@@ -14,10 +9,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 class SimError(Exception):
-    pass
+    """A missing tool, a failed compile, a simulation that exits non-zero or prints $fatal or $error."""
 
 
 def run_dir(prefix):
+    """$SIGNOFF_DIR, else a new temporary folder: each run compiles into its own and keeps nothing."""
     d = os.environ.get("SIGNOFF_DIR")
     if d:
         os.makedirs(d, exist_ok=True)

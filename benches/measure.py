@@ -1,26 +1,18 @@
-"""rolux measurement library: bitstream codes, window means and figures from ngspice wrdata files.
-
-Product code for the whole-circuit benches (dc_step, full_scale). Conventions are those of the
-project's signal-chain page: bit n is the comparator output B during clock n, read at n us + 400 ns;
-a window's DC code is its sinc2 (two cascaded boxcars of half the window each) normalised to 1, so
-that the code equals the ones density; full scale (FS) is the 0-to-20 uA span, 0.8 of density.
-
-Every reader fails loudly (MeasureError) on a missing file, a missing column, a garbled line or a
-record too short for what is asked: a figure is never made up from a partial input.
-"""
+"""rolux measurement library: bitstream codes, window means and figures from ngspice wrdata files."""
 
 import math
 import os
 import sys
 
 CLOCK_S = 1e-6          # 1 MHz clock
-BIT_READ_S = 400e-9     # bit n is read at n * CLOCK_S + BIT_READ_S, inside P1 of clock n
+BIT_READ_S = 400e-9     # bit n (B during clock n) is read at n * CLOCK_S + BIT_READ_S, inside P1
 FS_DENSITY = 0.8        # 0 uA -> 10 % density, 20 uA -> 90 %
 VOLTS_PER_DENSITY = 0.625  # d = 0.1 + I * Rt / 0.625 V (references of the signal-chain page)
 
 
 class MeasureError(Exception):
-    """An input that cannot give an honest figure."""
+    """An input that cannot give an honest figure: a missing file or column, a garbled line or a
+    record too short for what is asked (a figure is never made up from a partial input)."""
 
 
 def read_wrdata(path, names, scale="time"):

@@ -1,19 +1,4 @@
-"""Noise of one instance's devices, summed from an ngspice ASCII raw file of an integrated noise plot.
-
-A `.noise` run leaves an integrated plot whose vectors include, for every device, its total noise and
-each of its generators, already integrated over the band:
-    inoise_total.m.<path>.msky130_fd_pr__<model>            MOSFET total
-    inoise_total.m.<path>.msky130_fd_pr__<model>.1overf     its flicker generator
-    inoise_total_r.<path>.<element>                         resistor element total
-    inoise_total_r.<path>.<element>_1overf                  its flicker generator
-(onoise_* alike for output-referred runs). Generators are uncorrelated, so squares add: the flicker
-of a group is sqrt(sum of 1overf^2) and its white (thermal) part sqrt(sum of (total^2 - 1overf^2)).
-The devices are found by their instance path, not by name, so the sum holds for a schematic and for
-an extracted netlist, whose devices are renumbered.
-
-`write FILE all` after `set filetype=ascii` writes such a file. Every reader fails (NoiseError) on a
-missing file, a garbled header or value, a complex or multi-point plot, or a group with no device.
-"""
+"""Noise of one instance's devices, summed from an ngspice ASCII raw file of an integrated noise plot."""
 
 import math
 import os
@@ -25,11 +10,13 @@ import measure  # noqa: E402
 
 
 class NoiseError(measure.MeasureError):
-    """An input that cannot give an honest figure."""
+    """A missing file, a garbled header or value, a complex or multi-point plot, or a group with no
+    device."""
 
 
 def read_raw(path):
-    """Variables of a one-point real ASCII raw file: name -> value."""
+    """Variables of a one-point real ASCII raw file (`write FILE all` after `set filetype=ascii`):
+    name -> value."""
     if not os.path.isfile(path):
         raise NoiseError(f"missing raw file: {path}")
     with open(path) as f:
@@ -82,7 +69,14 @@ def read_raw(path):
 def group_noise(values, kind, instance):
     """(flicker^2, white^2, devices) of every device under `instance` (e.g. 'xa1') in a plot.
 
-    kind is 'inoise' or 'onoise'. Squares are in V^2 (integrated).
+    kind is 'inoise' or 'onoise'. Squares are in V^2 (integrated). The plot holds, for every device,
+    its total and each of its generators, already integrated over the band:
+        inoise_total.m.<path>.msky130_fd_pr__<model>            MOSFET total
+        inoise_total.m.<path>.msky130_fd_pr__<model>.1overf     its flicker generator
+        inoise_total_r.<path>.<element>                         resistor element total
+        inoise_total_r.<path>.<element>_1overf                  its flicker generator
+    Generators are uncorrelated, so squares add: white^2 = total^2 - 1overf^2. Devices are found by
+    their instance path, not by name, so the sum holds for an extracted netlist's renumbered devices.
     """
     if kind not in ("inoise", "onoise"):
         raise NoiseError(f"kind {kind!r} is not inoise or onoise")

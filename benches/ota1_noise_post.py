@@ -1,19 +1,4 @@
-"""ota1_noise post script: OTA1's noise referred to VTIA, from the bench's two integrated noise plots.
-
-Reads, in $SIGNOFF_DIR, ota1_band.raw (the band, 1 Hz to 2 kHz, input-referred to the source VE in
-series with OTA1's input) and ota1_wide.raw (1 Hz to 1 GHz, output-referred at the top plates of Cs
-and Cr, which is what the summing node hands to the next phase), both written by the deck with
-`write` after `set filetype=ascii`. It sums every device of ota1 (instance xa1) by its instance path
-(benches/noise_sum.py), so the figures hold for the schematic and for the extracted netlist alike.
-Estimates from .noise (ngspice has no periodic noise analysis).
-
-Referral to VTIA: OTA1's input noise e_d enters the charge per clock as (Cs + Cr) e_d against the
-signal's 2 Cs VTIA, so v(VTIA) = 0.75 e_d with Cr = Cs / 2 (all MIM, corner-independent).
-Folding: the white noise at the top plates is sampled once a clock; 2 fB / fs = 1/250 of its
-variance lands in the 2 kHz band. Prints, in uV rms at VTIA unless named `_in_` (at OTA1's input):
-ota1_flicker_uv, ota1_thermal_uv, ota1_total_uv, ota1_thermal_folded_uv, ota1_total_folded_uv,
-ota1_in_flicker_uv, ota1_in_thermal_uv, ota1_top_thermal_uv and ota1_devices.
-"""
+"""ota1_noise post script: OTA1's noise referred to VTIA, from the bench's two integrated noise plots."""
 
 import math
 import os
@@ -23,12 +8,17 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure as m  # noqa: E402
 import noise_sum as ns  # noqa: E402
 
-KREF = 0.75     # (Cs + Cr) / (2 Cs), Cr = Cs / 2
+# OTA1's input noise e_d enters the charge per clock as (Cs + Cr) e_d against the signal's 2 Cs VTIA
+KREF = 0.75     # (Cs + Cr) / (2 Cs), Cr = Cs / 2 (all MIM, corner-independent)
 FS = 1e6        # clock
 FB = 2e3        # band edge
 
 
 def figures(run_dir, band_name="ota1_band.raw", wide_name="ota1_wide.raw"):
+    """In uV rms at VTIA, or at OTA1's input where named _in_; estimates from .noise (ngspice has no
+    periodic noise analysis). band: 1 Hz to 2 kHz, input-referred to the source VE in series with
+    OTA1's input; wide: 1 Hz to 1 GHz, output-referred at the top plates of Cs and Cr, which the
+    summing node hands to the next phase. Every device of ota1 (instance xa1) is summed."""
     band = ns.read_raw(os.path.join(run_dir, band_name))
     f2, t2, n = ns.group_noise(band, "inoise", "xa1")
     wide = ns.read_raw(os.path.join(run_dir, wide_name))
@@ -37,6 +27,7 @@ def figures(run_dir, band_name="ota1_band.raw", wide_name="ota1_wide.raw"):
         raise ns.NoiseError(f"ota1 has {n} devices in the band plot and {n2} in the wide one")
     flick = 1e6 * KREF * math.sqrt(f2)
     therm = 1e6 * KREF * math.sqrt(t2)
+    # the top plates' white noise is sampled once a clock: 2 fB / fs of its variance lands in band
     folded = 1e6 * KREF * math.sqrt(w2) * math.sqrt(2 * FB / FS)
     return {
         "ota1_flicker_uv": flick,

@@ -1,13 +1,4 @@
-"""sinc3_bench: the sinc3 decimator's words and valid flag against its documented timing (Icarus).
-
-Each case of tb/sinc3_bench_tb.sv runs in $SIGNOFF_DIR (else a temporary folder); its trace is
-judged at every edge. With n counted from each release (n = 1 at its first edge) and b_n the bit
-traced at edge n (0 for n <= 0), the word of edge n_d = 250 m is sum h[k] b_(n_d-4-k) over the
-748 taps of three 250-long boxcars, seen from edge n_d + 1; valid is 1 at edge n_d + 1 only, when
-bits n_d-751 .. n_d-4 are clean (rst_int 0, busy 0, trim as at the edge before, n >= 1).
-Prints one line a case and `failures = N`; a failed run or a garbled, short or missing trace
-exits non-zero.
-"""
+"""sinc3_bench: the sinc3 decimator's words and valid flag against its documented timing (Icarus)."""
 import os
 import re
 import sys
@@ -93,7 +84,12 @@ def releases(tr):
 
 
 def expected(tr):
-    """Word and valid at every edge by the documented timing; the written words [(s, n_d, word)]."""
+    """Word and valid at every edge by the documented timing; the written words [(s, n_d, word)].
+
+    With n counted from each release (n = 1 at its first edge) and b_n the bit traced at edge n (0 for
+    n <= 0), the word of edge n_d = 250 m is sum h[k] b_(n_d-4-k) over the 748 taps of three 250-long
+    boxcars, seen from edge n_d + 1; valid is 1 at edge n_d + 1 only, when bits n_d-751 .. n_d-4 are
+    clean (rst_int 0, busy 0, trim as at the edge before, n >= 1)."""
     h = kernel()
     n_all = len(tr["edge"])
     word = [0] * n_all

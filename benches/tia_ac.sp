@@ -178,6 +178,10 @@ let tdba = db(ta)
 let tdbb = db(tb)
 let tpha = 180 / pi * cph(ta)
 let tphb = 180 / pi * cph(tb)
+* the loop gain for the datasheet's curve (tools/curves.py)
+set wr_singlescale
+set wr_vecnames
+wrdata tia_loop.wr tdba tpha tdbb tphb
 meas ac fca when tdba = 0 fall = 1
 meas ac fcb when tdbb = 0 fall = 1
 meas ac pha find tpha at = fca
@@ -198,6 +202,9 @@ reset
 ac dec 20 10 100Meg
 let zdba = db(v(vtiac))
 let zdbb = db(v(vtiad))
+let zpha = 180 / pi * cph(v(vtiac))
+let zphb = 180 / pi * cph(v(vtiad))
+wrdata tia_zt.wr zdba zpha zdbb zphb
 let x = zdba[0] - 3.0103
 set ta3 = $&x
 let x = zdbb[0] - 3.0103

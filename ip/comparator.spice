@@ -50,8 +50,8 @@ XFPB FS FB FSS VDDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 p
 
 * ---- StrongARM latch ----
 XMT  T   CKI VSSD VSSD sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail: wide so the pair's sources fall fast with 0.8 V inputs at ss 1.62 V
-XM1  X   INP T VSSD sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair (INP above INN: OA falls, B = 1): 2 um2 each; offset sigma 5.1 mV with the latch (comparator_offset); at VTIA it is under 7 uV (both integrators in band)
-XM2  Y   INN T VSSD sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair, matched to XM1
+XM1  X   INP T VSSD sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ input pair (INP above INN: OA falls, B = 1): 6 um2 each, wide so that gm rises and the latch's share falls too: offset sigma 2.5 mV, at most 6.5 mV in 30 samples (comparator_offset); at VTIA under 4 uV
+XM2  Y   INN T VSSD sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ input pair, matched to XM1
 XM3  OA  OB  X VSSD sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled nfet: regeneration gm
 XM4  OB  OA  Y VSSD sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled nfet
 XM5  OA  OB  VDDD VDDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled pfet: restores the high side to VDDD

@@ -1,22 +1,4 @@
 // rolux calibration logic: trim search and modulator reset
-//
-// Behaviour where the architecture's plan leaves a choice:
-// - rst_n is asynchronous, active low. While it is low, trim = 64, rst_int = 1, busy = 1, done = 0.
-// - A calibration starts by itself when rst_n rises: RST for 16 clocks, 64 more clocks, then the
-//   windows. The photodiode must be dark for the whole run: 2640 clocks (2352 when k = 127).
-// - start is read only while done = 1: start = 1 then begins a new calibration from trim 64
-//   (no RST; the first window again after 64 clocks). Held high, it repeats calibrations.
-// - busy = 1 from reset until code_post is written; done = 1 from then until start is taken.
-//   code_pre is written after the first window, code_post after the last; both are 0 after reset.
-// - Overload (64 equal bits in a row) gives RST for 2 clocks at any time, also during a window;
-//   the window runs on and the search continues (the input is then far out of range anyway).
-//
-// Sequence: window 0 at trim 64 gives code_pre and decides TRIM6; windows 1..6 decide TRIM5..0
-// (a bit stays while code <= THR); window 7 measures the neighbour not yet measured of k and k+1
-// and keeps the code nearer 10 % (none when k = 127); window 8 gives code_post. 32 clocks before
-// every later window. bs is registered: the logic reads bit n-1 in clock n.
-// Code: the sum of the bits over 256 clocks weighted 1, 2, .. 128, 127, .. 1, 0 (two 128-clock
-// boxcars), so that all ones gives 2^14 = 16384.
 `timescale 1ns/1ps
 
 module rolux_cal (

@@ -268,3 +268,55 @@ def test_netlist_source(tmp_path):
     assert C.netlist_source(str(d)) == "transistors: ota1 extracted, the other cells schematic"
     (d / "cells.spice").write_text("* tia\n.subckt tia A B\n.ends\n")
     assert C.netlist_source(str(d)) == "transistors: schematic"
+
+
+# ---- the TIA curve from the tia_ac run ----
+
+def tia_run(tmp_path, pm_a=None):
+    """A tia_ac run folder at tt: two-pole loops (P1 crossing higher than P2) and one-pole
+    transresistances of 25 kohm (-3 dB at 300 and 400 kHz), with the figures the deck prints."""
+    d = tmp_path / "runs" / "spec" / "tia_ac" / "tt"
+    d.mkdir(parents=True)
+    (d / "cells.spice").write_text(CELLS)
+    f, da, pa = two_pole(1e4, 100.0, 3e6)
+    _, db, pb = two_pole(1e4, 100.0, 1e6)
+    za = 25e3 / (1 + 1j * f / 300e3)
+    zb = 25e3 / (1 + 1j * f / 400e3)
+    loop = ["frequency tdba tpha tdbb tphb"] + ["%.9g %.9g %.9g %.9g %.9g" % r for r in zip(f, da, pa, db, pb)]
+    zt = ["frequency zdba zpha zdbb zphb"] + ["%.9g %.9g %.9g %.9g %.9g" % (x, 20 * math.log10(abs(a)),
+          math.degrees(np.angle(a)), 20 * math.log10(abs(b)), math.degrees(np.angle(b))) for x, a, b in zip(f, za, zb)]
+    (d / "tia_loop.wr").write_text("\n".join(loop) + "\n")
+    (d / "tia_zt.wr").write_text("\n".join(zt) + "\n")
+    fa, pma = exact(1e4, 100.0, 3e6)
+    fb, pmb = exact(1e4, 100.0, 1e6)
+    (d / "run.log").write_text("fca = %g\npm_a = %.6g\npm_b = %.6g\nfc_a_mhz = %.6g\nfc_b_mhz = %.6g\n"
+                               % (fa, pma if pm_a is None else pm_a, pmb, fa / 1e6, fb / 1e6))
+    return [str(tmp_path / "runs")], (fa, pma, fb, pmb)
+
+
+def test_tia_curve_from_tia_ac(tmp_path):
+    roots, (fa, pma, fb, pmb) = tia_run(tmp_path)
+    what = C.tia(roots, str(tmp_path / "png"))
+    assert (tmp_path / "png" / "tia.png").stat().st_size > 10000
+    nums = [[float(w) for w in part.replace(",", "").split() if w[0].isdigit()] for part in what.split("; ")]
+    assert nums[0] == pytest.approx([fa / 1e6, pma, 300.0], rel=0.01)
+    assert nums[1] == pytest.approx([fb / 1e6, pmb, 400.0], rel=0.01)
+
+
+def test_tia_curve_apart_from_the_printed_row_fails(tmp_path):
+    roots, (_, pma, _, _) = tia_run(tmp_path, pm_a=None)
+    log = tmp_path / "runs" / "spec" / "tia_ac" / "tt" / "run.log"
+    log.write_text(log.read_text().replace("pm_a = %.6g" % pma, "pm_a = %.6g" % (pma + 2)))
+    with pytest.raises(C.CurveError, match="copy A"):
+        C.tia(roots, str(tmp_path / "png"))
+
+
+def test_tia_curve_missing_file_or_figure_fails(tmp_path):
+    roots, _ = tia_run(tmp_path)
+    d = tmp_path / "runs" / "spec" / "tia_ac" / "tt"
+    (d / "run.log").write_text("pm_a = 60\n")
+    with pytest.raises(C.CurveError, match="no figure"):
+        C.tia(roots, str(tmp_path / "png"))
+    os.remove(d / "tia_zt.wr")
+    with pytest.raises(C.CurveError, match="tia_zt.wr"):
+        C.tia(roots, str(tmp_path / "png"))

@@ -1,19 +1,12 @@
 // rolux calibration trace: the trim search on the model, clock by clock
 //   +params=FILE +seed=N +trace=FILE +limit=N (clocks allowed for the search)
-// rolux_cal from reset drives the model's TRIM and RST, photodiode current 0, as in phase 2 of the
-// calibration bench on the model (model/rolux_cal_model_tb.sv). Clock 0 is the first clock after
-// rst_n rises (4 clocks of rst_n low before it). The trace file holds, one line each:
-//   trim CLOCK CODE          the trim code the model takes from clock CLOCK on (clock 0, then each change)
-//   window CLOCK STEP CODE   a window's code (step 0 .. 8), CLOCK its last clock
-//   done N TRIM PRE POST     N clocks until done (model_cal's search_clocks), the trim code left,
-//                            code_pre and code_post
 `timescale 1ns/1ps
 module cal_trace_tb;
   logic clk = 1'b0, rst_n = 1'b0, start = 1'b0;
   logic [6:0] trim;
   logic rst_int, busy, done, bs;
   logic [14:0] code_pre, code_post;
-  real iin = 0.0;
+  real iin = 0.0;                      // photodiode dark, as in phase 2 of model/rolux_cal_model_tb.sv
 
   rolux_cal cal(.clk(clk), .rst_n(rst_n), .start(start), .bs(bs), .trim(trim),
                 .rst_int(rst_int), .busy(busy), .done(done), .code_pre(code_pre), .code_post(code_post));
@@ -37,8 +30,10 @@ module cal_trace_tb;
     fd = $fopen(ft, "w");
     if (fd == 0) $fatal(1, "cannot write %s", ft);
     repeat (4) tick();
-    rst_n = 1'b1;
+    rst_n = 1'b1;                        // clock 0 is the first clock after rst_n rises
     trim_was = trim;
+    // trace lines: trim CLOCK CODE (the code the model takes from CLOCK on), window CLOCK STEP CODE
+    // (CLOCK its last clock, STEP 0 .. 8), done N TRIM PRE POST (N: model_cal's search_clocks)
     $fwrite(fd, "trim 0 %0d\n", trim);
     n = 0;
     while (!done && n < limit) begin

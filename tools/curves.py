@@ -1,33 +1,6 @@
 """rolux datasheet curves: spectrum, SNDR against amplitude, DC transfer error, calibration, TIA.
 
     build/venv/bin/python tools/curves.py [--runs DIR ...] [--only NAME ...] [--out DIR]
-
-Each curve is one function, reads the run folders of a sign-off run (DIR/spec/BENCH/CORNER, default
-DIR build/signoff/rolux) and writes NAME.png into --out (default doc/plots), with a caption inside
-the picture naming this script, the run folder and whether the data is the model's or the
-transistors'. --runs may be given more than once: each bench's corner folder is taken from the
-first DIR that holds it (a `signoff sim CONFIG BENCH` run leaves its folder under
-build/signoff/CONFIG-NAME.sim.BENCH). Names (--only):
-
-  spectrum            model_spectrum/tt/bits_main.txt: output spectrum at -6 dBFS, periodic Hann
-                      window as model/spectrum.py, SNDR from model/spectrum.py
-  sndr_vs_amplitude   the model with model_spectrum/tt/model.params at 12 amplitudes (-100 to 0
-                      dBFS, the record of benches/model_spectrum.py), dynamic range from
-                      model/spectrum.dynamic_range; the -6 dBFS record must equal the run's bits_main
-  dc_transfer         the model with model_spectrum/CORNER/model.params (tt; ss_hot or else ss_cold;
-                      ff_cold; the two others where their folders exist) at 21 currents 0 to 20 uA,
-                      trim 64: sinc2 density over clocks 1024 .. 5119 against 0.1 + 0.8 I Rt / 0.5 V
-  calibration         rtl/rolux_cal.sv searching the trim code on the model with
-                      model_cal/tt_sample_1/model.params (tools/cal_trace_tb.sv); the code it leaves
-                      must equal the run's trim_code
-  tia                 tia_curves/tt (tools/tia_curves.sp): the TIA's transresistance and loop gain,
-                      the loop's crossover and phase margin
-  sinc3               model_spectrum/tt/words_sinc3.txt: the decimator's words at -6 dBFS, and the
-                      kernel's droop
-
-A missing run folder or file, a failed simulation or an unparsable line fails that curve; the
-script goes on with the others and exits 1 if any failed. The model runs in a temporary folder under
-build/, two at a time.
 """
 
 import argparse
@@ -57,7 +30,7 @@ import words as W  # noqa: E402
 
 DEFAULT_RUNS = os.path.join(ROOT, "build", "signoff", "rolux")
 DEFAULT_OUT = os.path.join(ROOT, "doc", "plots")
-JOBS = 2                                    # model runs at a time
+JOBS = 2                                    # model runs at a time, in a temporary folder under build/
 SWEEP_DBFS = (-100.0, -90.0, -80.0, -70.0, -60.0, -50.0, -40.0, -30.0, -20.0, -10.0,
               MS.MAIN_DBFS, 0.0)
 DC_SKIP = 1024                              # start-up clocks before the DC window
@@ -326,7 +299,8 @@ def model_data(folder):
 # ---- the curves ----
 
 def spectrum(roots, out_dir):
-    """Output spectrum at -6 dBFS from model_spectrum/tt/bits_main.txt."""
+    """Output spectrum at -6 dBFS from model_spectrum/tt/bits_main.txt, periodic Hann window and SNDR
+    as model/spectrum.py."""
     d = run_folder(roots, "model_spectrum", "tt")
     x = S.record(need(d, "bits_main.txt"), MS.SKIP, MS.N)
     r = S.sndr(x, signal_bin=MS.CYCLES)
@@ -349,7 +323,9 @@ def spectrum(roots, out_dir):
 
 
 def sndr_vs_amplitude(roots, out_dir):
-    """SNDR against input amplitude on the model with the tt parameters of model_spectrum."""
+    """SNDR against input amplitude on the model with model_spectrum/tt/model.params: 12 amplitudes,
+    -100 to 0 dBFS, each the record of benches/model_spectrum.py, dynamic range from
+    model/spectrum.dynamic_range. The -6 dBFS record must equal the run's bits_main.txt."""
     d = run_folder(roots, "model_spectrum", "tt")
     params = need(d, "model.params")
     P.read(params)
@@ -418,7 +394,9 @@ def dc_corners(roots):
 
 
 def dc_transfer(roots, out_dir):
-    """DC transfer error of the model at tt and a slow and a fast corner, trim 64."""
+    """DC transfer error of the model with model_spectrum/CORNER/model.params at tt, a slow and a fast
+    corner (and none drawn where no folder exists), trim 64: 21 currents 0 to 20 uA, sinc2 density
+    over clocks 1024 .. 5119 against 0.1 + 0.8 I Rt / 0.5 V."""
     corners, notes = dc_corners(roots)
     clocks = DC_SKIP + DC_WINDOW
     rows, curves = [], []
@@ -464,7 +442,8 @@ def dc_transfer(roots, out_dir):
 
 
 def calibration(roots, out_dir):
-    """The trim search of rolux_cal on the model of model_cal/tt_sample_1."""
+    """The trim search of rolux_cal on the model with model_cal/tt_sample_1/model.params, traced by
+    tools/cal_trace_tb.sv; the code it leaves must equal the run's trim_code."""
     d = run_folder(roots, "model_cal", CAL_SAMPLE)
     params = need(d, "model.params")
     rt = P.read(params)["rt_ohm"]
@@ -517,27 +496,50 @@ def calibration(roots, out_dir):
         t["trim"], t["clocks"], ", ".join(str(k) for k in wk), i_pre, i_post)
 
 
+# tia_ac's columns a phase: loop gain dB and degrees, transresistance dB ohm and degrees, and the
+# copy whose printed crossover and margin (fc_X_mhz, pm_X) the curve must match
+TIA_PHASES = {"p1": ("tdba", "tpha", "zdba", "zpha", "a"), "p2": ("tdbb", "tphb", "zdbb", "zphb", "b")}
+TIA_LOOP = [TIA_PHASES[p][i] for p in ("p1", "p2") for i in (0, 1)]
+TIA_ZT = [TIA_PHASES[p][i] for p in ("p1", "p2") for i in (2, 3)]
+TIA_PRINTED = ["fc_a_mhz", "fc_b_mhz", "pm_a", "pm_b"]
+TIA_FC_REL = 0.01                   # the curve's crossover against the printed one
+TIA_PM_DEG = 0.5                    # and its phase margin
+
+
+def check_printed(printed, copy, fc_hz, pm_deg):
+    """The crossover and margin read off the written curve against those tia_ac printed."""
+    fc_p, pm_p = printed["fc_%s_mhz" % copy] * 1e6, printed["pm_" + copy]
+    if abs(fc_hz - fc_p) > TIA_FC_REL * fc_p or abs(pm_deg - pm_p) > TIA_PM_DEG:
+        raise CurveError("copy %s: the curve reads %.4g MHz and %.2f deg, the run printed %.4g MHz and %.2f deg"
+                         % (copy.upper(), fc_hz / 1e6, pm_deg, fc_p / 1e6, pm_p))
+
+
 def tia(roots, out_dir):
-    """The TIA's transresistance and loop gain at tt (tools/tia_curves.sp)."""
-    d = run_folder(roots, "tia_curves", "tt")
-    lp = read_columns(need(d, "tia_loop.wr"), ["t_db_p1", "t_deg_p1", "t_db_p2", "t_deg_p2"])
-    zt = read_columns(need(d, "tia_zt.wr"), ["zt_db_p1", "zt_deg_p1", "zt_db_p2", "zt_deg_p2"])
+    """The TIA's transresistance and loop gain at tt from the tia_ac run (benches/tia_ac.sp writes
+    tia_loop.wr and tia_zt.wr, first integrator held in P1 (copies A, C) and in P2 (B, D)); the
+    crossovers and phase margins read here must match those the run printed."""
+    d = run_folder(roots, "tia_ac", "tt")
+    lp = read_columns(need(d, "tia_loop.wr"), TIA_LOOP)
+    zt = read_columns(need(d, "tia_zt.wr"), TIA_ZT)
+    printed = run_figures(d, TIA_PRINTED, log="run.log")
     src = netlist_source(d)
     fig, (a0, a1, a2) = figure(rows=3, height=7.0)
     res = {}
     for k, ph in enumerate(("p1", "p2")):
         c = "C%d" % k
         name = "int1 held in P%d" % (k + 1)
+        t_db, t_deg, z_db, _, loop = TIA_PHASES[ph]
         f = zt["frequency"]
-        z = zt["zt_db_" + ph]
+        z = zt[z_db]
         bw = falling_crossing(f, z, z[0] - 10 * math.log10(2))
         a0.semilogx(f, 10 ** (z / 20) / 1e3, color=c, lw=1, label="%s: %.1f kohm, -3 dB at %.0f kHz"
                     % (name, 10 ** (z[0] / 20) / 1e3, bw / 1e3))
         f = lp["frequency"]
-        fc, pm = loop_margin(f, lp["t_db_" + ph], lp["t_deg_" + ph])
+        fc, pm = loop_margin(f, lp[t_db], lp[t_deg])
+        check_printed(printed, loop, fc, pm)
         res[ph] = (fc, pm, bw)
-        a1.semilogx(f, lp["t_db_" + ph], color=c, lw=1, label="%s: crossover %.2f MHz" % (name, fc / 1e6))
-        a2.semilogx(f, lp["t_deg_" + ph], color=c, lw=1, label="%s: phase margin %.1f deg" % (name, pm))
+        a1.semilogx(f, lp[t_db], color=c, lw=1, label="%s: crossover %.2f MHz" % (name, fc / 1e6))
+        a2.semilogx(f, lp[t_deg], color=c, lw=1, label="%s: phase margin %.1f deg" % (name, pm))
         for a in (a1, a2):
             a.axvline(fc, color=c, ls=":", lw=0.8)
         a2.plot([fc, fc], [-180, pm - 180], "-", color=c, lw=2.5, alpha=0.6)
@@ -603,9 +605,15 @@ CURVES = {"spectrum": spectrum, "sndr_vs_amplitude": sndr_vs_amplitude, "dc_tran
 
 
 def main(argv=None):
+    """Each curve reads run folders DIR/spec/BENCH/CORNER, each bench's from the first DIR that holds
+    it, and writes NAME.png with a caption naming this script, the folder and whether the data is the
+    model's or the transistors'. A missing folder or file, a failed simulation or an unparsable line
+    fails that curve; the others go on, and the exit is 1 if any failed."""
     ap = argparse.ArgumentParser(description="rolux datasheet curves")
     ap.add_argument("--runs", action="append", metavar="DIR",
-                    help="a sign-off run's folder (repeatable; default build/signoff/rolux)")
+                    help="a sign-off run's folder (repeatable, the first that holds a bench's folder is "
+                    "taken; `signoff sim CONFIG BENCH` leaves build/signoff/CONFIG-NAME.sim.BENCH; "
+                    "default build/signoff/rolux)")
     ap.add_argument("--only", nargs="+", choices=sorted(CURVES), metavar="NAME",
                     help="some curves: %s" % ", ".join(CURVES))
     ap.add_argument("--out", default=DEFAULT_OUT, help="folder for the PNGs (default doc/plots)")

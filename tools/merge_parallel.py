@@ -1,16 +1,6 @@
 """Merge the parallel fingers of a flat extracted netlist into one instance each.
 
 Usage: merge_parallel.py IN.spice OUT.spice
-
-A drawn transistor split into fingers extracts as one instance a finger, and each instance costs
-the simulator a full model evaluation. Fingers with the same model, W and L, the same gate and bulk
-and the same drain and source (either way round) become one instance with m = N (ngspice multiplies
-the instance) and mult = N (the kit's mismatch terms scale as 1/sqrt(W L mult), so a merged group
-draws the spread of N fingers, not of one). Their ad, as, pd and ps are averaged, with a swapped
-finger's drain and source values swapped, so each net keeps its total junction area and perimeter.
-A transistor whose four pins are one net (a shorted dummy) joins no two nets and is dropped.
-Capacitors, resistors and comments are copied unchanged. Anything else fails: a line that is not
-understood is never copied on trust.
 """
 import re
 import sys
@@ -56,7 +46,16 @@ def parse_mos(words, lineno):
 
 
 def merge(lines):
-    """The merged netlist's lines and a summary (fingers in, instances out, dummies dropped)."""
+    """The merged netlist's lines and a summary (fingers in, instances out, dummies dropped).
+
+    Each finger extracts as one instance, and each instance costs the simulator a full model
+    evaluation. Fingers with the same model, W and L, the same gate and bulk and the same drain and
+    source (either way round) become one instance with m = N (ngspice multiplies the instance) and
+    mult = N (the kit's mismatch terms scale as 1/sqrt(W L mult), so a merged group draws the spread
+    of N fingers, not of one). Their ad, as, pd and ps are averaged, a swapped finger's drain and
+    source values swapped, so each net keeps its total junction area and perimeter. A transistor
+    whose four pins are one net (a shorted dummy) is dropped. Capacitors, resistors and comments are
+    copied unchanged; any other line fails, never copied on trust."""
     out, groups, order = [], {}, []
     inside = ended = False
     fingers = dummies = 0

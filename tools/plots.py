@@ -1,13 +1,6 @@
-"""rolux datasheet plots: the drawn first-integrator core, and the datasheet's curves.
+"""rolux datasheet plots: the drawn first-integrator core (the curves are tools/curves.py's).
 
     $PYTHON_EXE tools/plots.py layout [OUT.png]     (default doc/plots/layout.png)
-
-layout() reads build/layout/ota1.gds and build/layout/int1_sc.gds (make gds) with KLayout's Python
-module and draws both cells side by side with their main layers coloured, a legend, a scale bar,
-the cell names and a caption naming this script, all drawn as shapes in the picture itself. The
-caption is also written into the PNG's tEXt chunk. A missing or empty GDS fails.
-
-The datasheet's curves are drawn by tools/curves.py (matplotlib, in build/venv).
 """
 
 import os
@@ -51,7 +44,10 @@ def png_text(path, key, text):
 
 
 def layout(gds_files=GDS, out=OUT, width_px=1400):
-    """The drawn first-integrator core as a PNG, from the cells' GDS files."""
+    """The drawn first-integrator core as a PNG, from the cells' GDS files (make gds; a missing or
+    empty one fails), read with KLayout's Python module: both cells side by side with their main
+    layers coloured, a legend, a scale bar, the cell names and the caption, all drawn as shapes; the
+    caption is also written into the PNG's tEXt chunk."""
     import klayout.db as db
     import klayout.lay as lay
 

@@ -6,7 +6,9 @@ allow beyond the locked corners: `make crossings` (configuration `signoff/crossi
 documents and the pending list's words only), 2026-12-24, 17:04 to 17:21 UTC. The drawn core (ota1,
 int1_sc) is simulated extracted, with its parallel fingers merged as in the sign-off configuration;
 every other block from its schematic. The verdict column is signoff's own word for each row; the
-figure is its worst value at that crossing.
+figure is its worst value at that crossing. The comparator_tran rows are from a later run of the same
+command on the comparator with its 6 um2 input pair (design failures, comparator 1), working tree of
+2026-12-25, 04:33 to 04:38 UTC.
 
 | crossing | process | supply | temperature | resistors | capacitors |
 |---|---|---|---|---|---|
@@ -49,32 +51,32 @@ was added as a row.
 | comparator_tran | x_ss_hv_cold | comparator_pos | 1 (at least 1) | met |
 | comparator_tran | x_ss_hv_cold | comparator_neg | 0 (at most 0) | met |
 | comparator_tran | x_ss_hv_cold | comparator_reset | 0 (at most 0) | met |
-| comparator_tran | x_ss_hv_cold | comparator_decision | 2.393 ns (at most 10) | met |
+| comparator_tran | x_ss_hv_cold | comparator_decision | 1.948 ns (at most 10) | met |
 | comparator_tran | x_ss_hv_cold | comparator_first_bit | 1 (at least 1) | met |
 | comparator_tran | x_ff_lv_hot | comparator_pos | 1 (at least 1) | met |
 | comparator_tran | x_ff_lv_hot | comparator_neg | 0 (at most 0) | met |
 | comparator_tran | x_ff_lv_hot | comparator_reset | 0 (at most 0) | met |
-| comparator_tran | x_ff_lv_hot | comparator_decision | 1.927 ns (at most 10) | met |
+| comparator_tran | x_ff_lv_hot | comparator_decision | 1.733 ns (at most 10) | met |
 | comparator_tran | x_ff_lv_hot | comparator_first_bit | 1 (at least 1) | met |
 | comparator_tran | x_tt_rhigh_clow | comparator_pos | 1 (at least 1) | met |
 | comparator_tran | x_tt_rhigh_clow | comparator_neg | 0 (at most 0) | met |
 | comparator_tran | x_tt_rhigh_clow | comparator_reset | 0 (at most 0) | met |
-| comparator_tran | x_tt_rhigh_clow | comparator_decision | 2.124 ns (at most 10) | met |
+| comparator_tran | x_tt_rhigh_clow | comparator_decision | 1.85 ns (at most 10) | met |
 | comparator_tran | x_tt_rhigh_clow | comparator_first_bit | 1 (at least 1) | met |
 | comparator_tran | x_tt_rlow_chigh | comparator_pos | 1 (at least 1) | met |
 | comparator_tran | x_tt_rlow_chigh | comparator_neg | 0 (at most 0) | met |
 | comparator_tran | x_tt_rlow_chigh | comparator_reset | 0 (at most 0) | met |
-| comparator_tran | x_tt_rlow_chigh | comparator_decision | 2.109 ns (at most 10) | met |
+| comparator_tran | x_tt_rlow_chigh | comparator_decision | 1.817 ns (at most 10) | met |
 | comparator_tran | x_tt_rlow_chigh | comparator_first_bit | 1 (at least 1) | met |
 | comparator_tran | x_ss_rclow | comparator_pos | 1 (at least 1) | met |
 | comparator_tran | x_ss_rclow | comparator_neg | 0 (at most 0) | met |
 | comparator_tran | x_ss_rclow | comparator_reset | 0 (at most 0) | met |
-| comparator_tran | x_ss_rclow | comparator_decision | 3.182 ns (at most 10) | met |
+| comparator_tran | x_ss_rclow | comparator_decision | 2.688 ns (at most 10) | met |
 | comparator_tran | x_ss_rclow | comparator_first_bit | 1 (at least 1) | met |
 | comparator_tran | x_ff_rchigh | comparator_pos | 1 (at least 1) | met |
 | comparator_tran | x_ff_rchigh | comparator_neg | 0 (at most 0) | met |
 | comparator_tran | x_ff_rchigh | comparator_reset | 0 (at most 0) | met |
-| comparator_tran | x_ff_rchigh | comparator_decision | 1.681 ns (at most 10) | met |
+| comparator_tran | x_ff_rchigh | comparator_decision | 1.377 ns (at most 10) | met |
 | comparator_tran | x_ff_rchigh | comparator_first_bit | 1 (at least 1) | met |
 | int_sign | x_ss_hv_cold | int1_step | -0.474268 % of DAC step (at least -1, at most 1) | met |
 | int_sign | x_ss_hv_cold | int2_step | -0.170323 % of DAC step (at least -1, at most 1) | met |

@@ -121,6 +121,21 @@ against its 1.0 uV line (the model's SNDR counts it); the TIA's output at the sa
 settles to 539 to 1169 uV of its DC value against a 50 uV line, a systematic residual of -0.5 mV at
 0 uA that the model takes in (`model_dc`, "tia_clk0_uv") and the calibration trims.
 
+## Calibration logic
+
+`rtl/rolux_cal.sv`, inside `rolux_logic`: a 256-clock sinc2 window of the stream and a binary
+search of TRIM for the code nearest 10 % density with the photodiode dark.
+
+| item | value | source |
+|---|---|---|
+| reset | rst_n asynchronous, low active; while it is low trim = 64, rst_int = 1, busy = 1, done = 0, code_pre = code_post = 0 | RTL |
+| after reset | a calibration starts by itself when rst_n rises: rst_int for 16 clocks, 64 clocks more, then the windows; 2640 clocks in all (2352 when the search ends at code 127), the photodiode dark throughout | RTL, `cal_bench` |
+| window code | the bits of 256 clocks weighted 1, 2, .. 128, 127, .. 1, 0 (two 128-clock boxcars): all ones read 2^14 = 16384, 10 % reads 1638.4; bs is registered, so clock n reads bit n - 1 | RTL, `cal_bench` |
+| search | window 0 at trim 64 gives code_pre and decides TRIM6; windows 1 to 6 decide TRIM5 to TRIM0 (a bit stays while the code is at most 1640, 10 % plus half a trim LSB at Rt = 25 kohm); window 7 measures whichever of k and k + 1 is not yet measured and keeps the code nearer 10 % (none when k = 127); window 8 gives code_post; 32 clocks before every window after the first | RTL, `cal_bench` |
+| busy, done | busy from reset until code_post is written; done from then until start is taken | RTL, `cal_bench` |
+| start | read only while done is high: a new calibration from trim 64, without RST, its first window after 64 clocks; held high, calibrations repeat | RTL, `cal_bench` |
+| overload | 64 equal bits in a row raise rst_int for 2 clocks at any time, also during a window; the window runs on and the search goes on (the input is then far out of range anyway) | RTL, `cal_bench` |
+
 ## sinc3 decimator
 
 `rtl/rolux_sinc3.sv`, inside `rolux_logic`: three 25-bit integrators at the clock and three 25-bit

@@ -360,3 +360,22 @@ benches that judge microvolts (the TIA's settling with the sampler's kick, the f
 settling) set reltol = 1e-4 themselves. The first tight attempt was stopped by the bench's
 25-minute limit (`signoff sim` wrote no figure); the repeat ran with patience = 3 in that private
 configuration. The default run's figures equal those of the clean-clone CI run of the first cut.
+
+## Comparator
+
+1. comparator_offset missed: 13.20 mV at tt, mismatch sample 23, against 10 mV (30 samples from
+   -6.02 to 13.20 mV, sigma 4.61 mV; `signoff sim signoff/rolux.toml comparator_offset --corner tt`,
+   2026-12-25, schematic). Cause: the input pair at W 4 / L 0.5 (2 um2 each) left its own threshold
+   mismatch and the latch's, referred to the input through the pair's gm, at 4.6 mV sigma, and
+   sample 23 drew 2.9 sigma. Fix, first attempt: the pair at W 12 / L 0.5 (6 um2 each; W, not L,
+   so gm rises and the latch's share falls too): 6.48 mV at sample 23, sigma 2.51 mV; the eight
+   offsets above 4 mV fell to 0.48 to 0.59 times their old values on the same seeds (`signoff sim
+   signoff/rolux.toml comparator_offset --corner tt -j 2`). `comparator_tran` (`--corner C
+   --samples 0`) at tt, ss_cold, ff_cold and ss_hot: every bit, the reset and the first bit as
+   before; decision time
+   1.40 to 2.69 ns (2.09 at tt before). The bigger pair kicks harder: the int2 output nodes (2 kohm
+   and 0.5 pF in the bench) step by 4.9 mV differential and 18.1 mV common mode at tt in the
+   decision (2.1 and 6.1 mV before; 3.4 to 5.0 and 15.2 to 19.2 mV over the corners, printed as
+   kick_diff_mv and kick_cm_mv). OTA2's phase margin with the comparator on int2's outputs:
+   88.63 to 100.86 deg over the corners (`signoff sim signoff/rolux.toml ota2_ac --corner
+   tt,ss_hot,ss_cold,ff_cold --samples 0`), 88.63 to 101.0 in the CI run of 3161322.
