@@ -1,23 +1,4 @@
-"""ota1_noise post script: OTA1's noise referred to VTIA, from the bench's two integrated noise plots.
-
-Reads, in $SIGNOFF_DIR, ota1_band.raw (the band, 1 Hz to 2 kHz, input-referred to the source VE in
-series with OTA1's input) and ota1_wide.raw (1 Hz to 1 GHz, output-referred at the top plates of Cs
-and Cr, which is what the summing node hands to the next phase), both written by the deck with
-`write` after `set filetype=ascii`. It sums every device of ota1 (instance xa1) by its instance path
-(benches/noise_sum.py), so the figures hold for the schematic and for the extracted netlist alike.
-Estimates from .noise (ngspice has no periodic noise analysis).
-
-Referral to VTIA: OTA1's input noise e_d enters the charge per clock as (Cs + Cr) e_d against the
-signal's 2 Cs VTIA, so v(VTIA) = 0.75 e_d with Cr = Cs / 2 (all MIM, corner-independent).
-Folding: the white noise at the top plates is sampled once a clock; 2 fB / fs = 1/250 of its
-variance lands in the 2 kHz band. Prints, in uV rms at VTIA unless named `_in_` (at OTA1's input):
-ota1_flicker_uv, ota1_thermal_uv, ota1_total_uv, ota1_thermal_folded_uv, ota1_total_folded_uv,
-ota1_in_flicker_uv, ota1_in_thermal_uv, ota1_top_thermal_uv and ota1_devices.
-Chop mode (ota1_chop.raw, 498 to 502 kHz, input-referred): the choppers multiply OTA1's noise by
-(-1)^n, which moves what lay within 2 kHz of fs/2 into the band; ota1_flicker_chopped_uv is OTA1's
-flicker over those 4 kHz referred to VTIA. White noise is flat across the sampled spectrum, so
-chopping leaves its folded share where it was: ota1_thermal_folded_chopped_uv is that same figure.
-"""
+"""ota1_noise post script: OTA1's noise referred to VTIA, from the bench's two integrated noise plots."""
 
 import math
 import os
@@ -27,13 +8,20 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure as m  # noqa: E402
 import noise_sum as ns  # noqa: E402
 
-KREF = 0.75     # (Cs + Cr) / (2 Cs), Cr = Cs / 2
+# OTA1's input noise e_d enters the charge per clock as (Cs + Cr) e_d against the signal's 2 Cs VTIA
+KREF = 0.75     # (Cs + Cr) / (2 Cs), Cr = Cs / 2 (all MIM, corner-independent)
 FS = 1e6        # clock
 FB = 2e3        # band edge
 
 
 def figures(run_dir, band_name="ota1_band.raw", wide_name="ota1_wide.raw",
             chop_name="ota1_chop.raw"):
+    """In uV rms at VTIA, or at OTA1's input where named _in_; estimates from .noise (ngspice has no
+    periodic noise analysis). band: 1 Hz to 2 kHz, input-referred to the source VE in series with
+    OTA1's input; wide: 1 Hz to 1 GHz, output-referred at the top plates of Cs and Cr, which the
+    summing node hands to the next phase; chop: 498 to 502 kHz, input-referred, what the chop mode's
+    (-1)^n moves into the band (white noise is flat across the sampled spectrum, so its folded share
+    stays as it was). Every device of ota1 (instance xa1) is summed."""
     band = ns.read_raw(os.path.join(run_dir, band_name))
     f2, t2, n = ns.group_noise(band, "inoise", "xa1")
     wide = ns.read_raw(os.path.join(run_dir, wide_name))
@@ -46,6 +34,7 @@ def figures(run_dir, band_name="ota1_band.raw", wide_name="ota1_wide.raw",
         raise ns.NoiseError(f"ota1 has {n} devices in the band plot and {n3} in the chop one")
     flick = 1e6 * KREF * math.sqrt(f2)
     therm = 1e6 * KREF * math.sqrt(t2)
+    # the top plates' white noise is sampled once a clock: 2 fB / fs of its variance lands in band
     folded = 1e6 * KREF * math.sqrt(w2) * math.sqrt(2 * FB / FS)
     return {
         "ota1_flicker_uv": flick,
