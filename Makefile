@@ -91,11 +91,11 @@ FORCE:
 
 # the datasheet's pictures, after `make test` (or `signoff run signoff/rolux.toml`): the layout
 # (KLayout through $$PYTHON_EXE, from the built GDS) and the curves from the sign-off run's folders
-# (tools/curves.py; the TIA's curves from their own bench, which has no row)
-plots: $(PYTHON) gds
+# (tools/curves.py; the TIA's curves from a run of tia_ac, the same deck as its rows)
+plots: layout
 	$(PYTHON_EXE) tools/plots.py layout doc/plots/layout.png
-	$(SIGNOFF) sim signoff/rolux.toml tia_curves --corner tt --samples 0
-	$(PYTHON) tools/curves.py --runs build/signoff/rolux --runs build/signoff/rolux.sim.tia_curves
+	$(SIGNOFF) sim signoff/rolux.toml tia_ac --corner tt --samples 0
+	$(PYTHON) tools/curves.py --runs build/signoff/rolux.sim.tia_ac --runs build/signoff/rolux
 
 clean:
 	rm -rf build

@@ -10,7 +10,7 @@ module cal_trace_tb;
 
   rolux_cal cal(.clk(clk), .rst_n(rst_n), .start(start), .bs(bs), .trim(trim),
                 .rst_int(rst_int), .busy(busy), .done(done), .code_pre(code_pre), .code_post(code_post));
-  rolux_model dut(.clk(clk), .rst(rst_int), .trim(trim), .iin(iin), .bs(bs));
+  rolux_model dut(.clk(clk), .rst(rst_int), .trim(trim), .iin(iin), .chop(1'b0), .bs(bs));
 
   string ft;
   integer fd, limit, n, step_k;
