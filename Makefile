@@ -9,7 +9,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all dc_step test unit layout gds signoff bench crossings plots clean
+.PHONY: all dc_step test unit layout gds signoff bench crossings chop-corners plots clean
 
 # main job: the whole channel's DC step at the typical corner, printing its codes and errors
 all: dc_step
@@ -88,6 +88,18 @@ build/crossings/%.log: FORCE
 	@cat $@
 
 FORCE:
+
+# outside CI: the chopped whole channel's DC step and start-up (rows dc_step_chop, startup_chop) at the
+# three corners that CI leaves out (design review C3); one log a corner in build/chop-corners/ with
+# the figures the run printed (err_nominal_pct, err_corner_pct, startup_clocks), read against the
+# rows' limits by hand and recorded in the run history
+CHOP_CORNERS := ss_hot ss_cold ff_cold
+chop-corners: layout $(CHOP_CORNERS:%=build/chop-corners/%.log)
+
+build/chop-corners/%.log: FORCE
+	@mkdir -p build/chop-corners
+	$(SIGNOFF) sim signoff/rolux.toml dc_step --corner $* --samples 0 --at chop=1 > $@ 2>&1 || { cat $@; exit 1; }
+	@cat $@
 
 # the datasheet's pictures, after `make test` (or `signoff run signoff/rolux.toml`): the layout
 # (KLayout through $$PYTHON_EXE, from the built GDS) and the curves from the sign-off run's folders
