@@ -379,3 +379,39 @@ configuration. The default run's figures equal those of the clean-clone CI run o
    kick_diff_mv and kick_cm_mv). OTA2's phase margin with the comparator on int2's outputs:
    88.63 to 100.86 deg over the corners (`signoff sim signoff/rolux.toml ota2_ac --corner
    tt,ss_hot,ss_cold,ff_cold --samples 0`), 88.63 to 101.0 in the CI run of 3161322.
+
+## Chop mode (clkgen's chop phases, int1_sc's choppers)
+
+1. The break between the straight and the crossed chopper pairs was 0.126 ns at tt with
+   minimum-length inverters in the non-overlap feedback (a half counts as conducting with its gate
+   0.3 V past its source rail; `signoff sim signoff/rolux.toml clkgen_tran --corner tt --samples 0
+   --schematic`). Zero overlap holds by construction (each NOR waits for the other pair's last
+   phase), but a tenth of a nanosecond leaves no room for wire skew. Fix: the first feedback
+   inverter of each pair at L = 1 um: a break of 0.418 ns at tt, 0.285 at ff_cold, 0.656 at
+   ss_cold; the new pair makes 0.9 ns (tt) to 1.5 ns (ss_cold) after P1's fall and 5.0 ns (ff_cold)
+   or more before P2's rise (the same command at each corner).
+2. `int1_settle` read 0.132 % at tt with the choppers drawn (0.029 % before them; 0.18 % for the
+   second clock in the chop mode), against 0.1 %. Cause, read from x1 and P2 written every step
+   (private probe deck, tt, extracted): x1 was settled to 0.02 % 1 ns before P2's fall, as before;
+   the bench read x1 at P2's 50 % point, inside the 0.3 ns edge, whose feedthrough moves x1 by up
+   to 0.5 mV now that the output chopper parts the integrator's outputs from OTA1's output
+   capacitance (before, the same kick showed 0.03 mV at that instant). A read at 90 % of the fall
+   was still inside the edge (0.069 %). Fix (bench): x1 read 1 ns before P2's 50 % fall point,
+   where the top-plate switches still conduct and the settling tail (about 60 ns) moves x1 by a
+   sixtieth of the error: 0.024 % plain and 0.064 % in the chop mode at tt.
+3. `chop_offset` (OTA1's share with CHOP high, nominal sample, tt, extracted) read 4.86 nA against
+   2 nA with the switches placed in the netlist's order. Cause: a chop gate that couples more into
+   one OTA input than the other leaves a charge on that input at every swap, which the next swap
+   hands to the other summing node, so it adds up instead of cancelling; extracted, CHA coupled
+   1.15 fF into INP and 0.80 fF into INN, CHX 0.36 and 0.69 fF. Attempts (layout script only,
+   `signoff sim signoff/rolux.toml chop_offset --corner tt --samples 0`): (a) INP's four switches
+   then INN's, each in the order CHA, CHX, CHAB, CHXB: 2.26 nA, the integrator's own offset 12.0 nA;
+   (b) both choppers placed first, so INP and INN take the channel's first tracks, far from the
+   chop gates' tracks: 1.33 nA, but the other nets' new tracks raised the integrator's own offset
+   to 49.3 nA; (c) the input chopper first, the output chopper last: couplings 0.256 / 0.244 fF
+   (CHA into INP / INN), 0.309 / 0.311 (CHX); 0.034 nA, own offset -17.9 nA. Over 10 mismatch
+   samples (c) read 0.21 to 2.28 nA (sample 7 over), uncorrelated with OTA1's plain share (-55.9 to
+   +21.7 nA): the switches' own charge mismatch. Fix: the input chopper's switches at half the
+   size (nfet 4/0.15, lvt pfet 8/0.35): see the next entry.
+4. The first `chop_offset` deck stopped at the first clock edge in its CHOP-low run with KLU
+   (timestep too small; the default solver ran the same deck). The deck uses the default solver.
