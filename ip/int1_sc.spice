@@ -90,17 +90,18 @@ XS2P OUTP RSTB SN VDDA sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 nf=1 ad=6.96 as=6
 * ---- choppers (chop mode): summing nodes to ota1's inputs, ota1's outputs to the integrator outputs ----
 * Every switch is a transmission gate: the outputs reach 1.14 V. Each pfet half is gated by the inverse
 * of its own nfet's gate (CHAB with CHA, CHXB with CHX), so the break leaves all four off (design
-* review C1). The input pairs carry only the pair's gate charge; their 0.5 kohm (ss_cold) and the pair's
-* gate capacitance put a pole near 100 MHz, ten times the loop's unity gain. The output pairs carry the
-* integrator's charge: about 0.4 kohm at 0.8 V, ss_cold, in series with Ci1 (a zero far above it).
-XCI1N SP CHA INP VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ straight: SP to INP, nfet half
-XCI1P SP CHAB INP VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt half (0.8 V level)
-XCI2N SN CHA INN VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ straight: SN to INN
-XCI2P SN CHAB INN VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt half
-XCI3N SP CHX INN VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ crossed: SP to INN, the same size as the straight ones (equal charge at each swap)
-XCI3P SP CHXB INN VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt half
-XCI4N SN CHX INP VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ crossed: SN to INP
-XCI4P SN CHXB INP VDDA sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt half
+* review C1). The input pairs carry only the pair's gate charge, and their charge mismatch at each swap
+* is the chop mode's residual offset, so they are half the output pairs' size or less: about 1 kohm
+* at ss_cold, a pole with the pair's gate capacitance several times above the loop's unity gain. The
+* output pairs carry the integrator's charge: about 0.4 kohm at 0.8 V, ss_cold, in series with Ci1.
+XCI1N SP CHA INP VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ straight: SP to INP, nfet half
+XCI1P SP CHAB INP VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt half (0.8 V level)
+XCI2N SN CHA INN VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ straight: SN to INN
+XCI2P SN CHAB INN VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt half
+XCI3N SP CHX INN VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ crossed: SP to INN, the same size as the straight ones (equal charge at each swap)
+XCI3P SP CHXB INN VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt half
+XCI4N SN CHX INP VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ crossed: SN to INP
+XCI4P SN CHXB INP VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt half
 XCO1N AOP CHA OUTP VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ straight: AOP to OUTP, nfet half for the low part of the swing
 XCO1P AOP CHAB OUTP VDDA sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ lvt half for the top of the swing (1.14 V), as the reset gates
 XCO2N AON CHA OUTN VSSA sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ straight: AON to OUTN

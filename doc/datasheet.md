@@ -38,6 +38,7 @@ sum normalised to 1, so code = density; full scale (FS) is the 0-to-20 uA span, 
 | VREFN, VREFP | input | 0.550 V, 1.175 V | modulator references, each from at most 10 ohm (design review DR 7) |
 | CLK | input | 0 to VDDD, 1 MHz | clock; clock n starts at its rising edge |
 | RST | input | high active | shorts both integrators and holds the comparator; released at a clock's start |
+| CHOP | input | 0 or VDDD, static | chop mode when high (see "Chop mode"); change it only while the logic's rst_n is low, so that the calibration after the reset runs in the new mode |
 | TRIM[6:0] | input | logic | trim code, offset binary: (code - 64) x 6.25 nA into IIN |
 | RTRIM[3:0] | input | logic | factory code: the string tap nearest 25.0 kohm |
 | BS | output | logic | bit n is BS during clock n |
@@ -121,6 +122,19 @@ against its 1.0 uV line (the model's SNDR counts it); the TIA's output at the sa
 settles to 539 to 1169 uV of its DC value against a 50 uV line, a systematic residual of -0.5 mV at
 0 uA that the model takes in (`model_dc`, "tia_clk0_uv") and the calibration trims.
 
+## Chop mode
+
+With CHOP high, two choppers of transmission gates in `int1_sc` swap OTA1's inputs and outputs once
+a clock, in the non-overlap gap after P1 falls and before P2 rises, so each integration sees one
+sign and OTA1's input offset and flicker noise move to fs/2 = 500 kHz, a null of the sinc2 and
+sinc3 filters. The calibrated zero then no longer carries OTA1's offset (40 nA sigma as an input
+current) or its drift. The clock generator makes the straight and crossed phases CHA and CHX break
+before make, each with its own inverse for the pfet halves (design review C1). With CHOP low, CHA
+stays high and the channel is the plain one. CHOP is static: change it only while rst_n is low, so
+the calibration after the reset finds the trim of the new mode (C5). What the mode does not change:
+OTA1's white noise (its folded share, `ota1_thermal_folded_chopped_uv`, is the plain figure), the
+TIA's noise and offset, and the transfer.
+
 ## Calibration logic
 
 `rtl/rolux_cal.sv`, inside `rolux_logic`: a 256-clock sinc2 window of the stream and a binary
@@ -166,7 +180,7 @@ folders of the sign-off run named in each picture; the pictures say so.
 
 | | |
 |---|---|
-| ![TIA transresistance and loop gain](plots/tia.png) | TIA: transresistance against frequency and the loop gain with the first integrator held in P1 and in P2, at tt (schematic TIA, extracted first integrator; bench `tia_curves`, the circuit of `tia_ac`) |
+| ![TIA transresistance and loop gain](plots/tia.png) | TIA: transresistance against frequency and the loop gain with the first integrator held in P1 and in P2, at tt (schematic TIA, extracted first integrator; from a run of the bench `tia_ac`, whose margin and crossover the script checks against the run's printed figures) |
 | ![spectrum](plots/spectrum.png) | output spectrum at -6 dBFS, model at tt (noise an estimate from .noise) |
 | ![SNDR against amplitude](plots/sndr_vs_amplitude.png) | SNDR against input amplitude, model at tt, with the dynamic range's line |
 | ![DC transfer error](plots/dc_transfer.png) | DC transfer error of the model at trim 64 (before calibration), at three corners |

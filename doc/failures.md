@@ -412,6 +412,7 @@ configuration. The default run's figures equal those of the clean-clone CI run o
    (CHA into INP / INN), 0.309 / 0.311 (CHX); 0.034 nA, own offset -17.9 nA. Over 10 mismatch
    samples (c) read 0.21 to 2.28 nA (sample 7 over), uncorrelated with OTA1's plain share (-55.9 to
    +21.7 nA): the switches' own charge mismatch. Fix: the input chopper's switches at half the
-   size (nfet 4/0.15, lvt pfet 8/0.35): see the next entry.
+   size (nfet 4/0.15, lvt pfet 8/0.35): 0.088 to 1.358 nA over the same 10 samples (sample 5;
+   `signoff sim signoff/rolux.toml chop_offset --corner tt -j 2`, extracted).
 4. The first `chop_offset` deck stopped at the first clock edge in its CHOP-low run with KLU
    (timestep too small; the default solver ran the same deck). The deck uses the default solver.
