@@ -1,6 +1,7 @@
 chop_offset: OTA1's share of the channel offset as an input current, chop mode and plain, same sample
-* VTIA = VREFP = VREFN = 0.55 V: the sampled and the reference charges are zero whatever the capacitor
-* ratios, so int1 integrates only offsets: OTA1's input offset (through the choppers in the chop mode)
+* VTIA = VREFP = VREFN = VCM = 0.8 V: the sampled and the reference charges are zero whatever the
+* capacitor ratios, and both halves of every bottom-plate switch conduct (at 0.55 V the pfet pairs to
+* VREFP barely do, and their plates never settle), so int1 integrates only offsets: OTA1's input offset (through the choppers in the chop mode)
 * and what is OTA1's in neither mode (clock feedthrough into the summing nodes, the switches' charge).
 * Each run reads x1's drift over 8 clocks (an even count: the chop mode's swap ripple cancels) as an
 * input current, q = 2 Cs Rt I per clock against Ci1 dx1 (nominal Cs 4 pF, Ci1 12 pF, Rt 25 kohm).
@@ -14,11 +15,11 @@ VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
 VCMS vcms 0 0.8
 RCM vcms vcm 10
-VRNS vrns 0 0.55
+VRNS vrns 0 0.8
 RRN vrns vrefn 10
-VRPS vrps 0 0.55
+VRPS vrps 0 0.8
 RRP vrps vrefp 10
-VTS vts 0 0.55
+VTS vts 0 0.8
 RTS vts vtia 10
 IBIAS vdda ibias 10u
 RBIAS vdda ibias 10Meg

@@ -11,10 +11,11 @@ STEP_A = 10e-6
 WINDOWS = ((32, 128), (192, 128))          # (first clock, clocks): 0 uA, then 10 uA
 SUPPLY_WINDOW_S = (32e-6, 320e-6)          # RST released and the loop settled, both input levels
 STATE_CLOCK = 32
-# start-up read from the same record (0 uA until the step): startup_post's criterion on x1, x2 and
-# both output common modes (the record holds no summing nodes), band over the 32 clocks before the step
+# start-up read from the same record (0 uA until the step): startup_post's criterion and span on x1,
+# x2 and both output common modes (the record holds no summing nodes): clocks 16-79, band over 48-79
+# (over a longer span the steady loop's own wander at 0 uA leaves the band, design failures, chop 6)
 RELEASE_CLOCK = 16
-STEADY_LAST_CLOCK = 159
+STEADY_LAST_CLOCK = 79
 STARTUP_MARGINS_V = {"x1": 0.100, "x2": 0.100, "cm1": 0.010, "cm2": 0.010}
 WINDOWS_S = tuple((a * m.CLOCK_S, (a + n - 1) * m.CLOCK_S) for a, n in WINDOWS)
 

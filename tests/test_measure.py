@@ -156,7 +156,7 @@ def test_dc_step_post_known_answer():
     assert out["x2_peak_v"] == pytest.approx(0.641)
     assert out["rt_from_vtia_ohm"] == pytest.approx(25e3)
     assert out["offset_low_na"] == pytest.approx(500.0)
-    assert out["startup_clocks"] == 63
+    assert out["startup_clocks"] == 25
 
 
 def test_input_current_sign():

@@ -416,3 +416,12 @@ configuration. The default run's figures equal those of the clean-clone CI run o
    `signoff sim signoff/rolux.toml chop_offset --corner tt -j 2`, extracted).
 4. The first `chop_offset` deck stopped at the first clock edge in its CHOP-low run with KLU
    (timestep too small; the default solver ran the same deck). The deck uses the default solver.
+5. The first `chop_offset` deck held VTIA, VREFN and VREFP at 0.55 V. Its CHOP-low run, the
+   integrator's own offset, read 12, 49, -18 and -74 nA as the layout's tracks moved (entry 3,
+   and the smaller input chopper), against 0.13 nA on the schematic. Cause, read from the plates
+   written every step (private probe deck, tt, extracted): the pfet pairs that take the Cr bottom
+   plates to VREFP barely conduct from 0.55 V, so the plates never settled (RPB - RNB -6.1 mV at
+   P2's end) and each layout's leakage and coupling set a different charge. Fix (bench): all three
+   at VCM, 0.8 V, where both halves of every switch conduct: own offset -4.6 nA, OTA1's chopped
+   share -0.36 nA (nominal, tt, extracted). The chopped share is the difference of two runs on the
+   same plates, so entries 3's figures kept their meaning; they were read with the starved plates.
