@@ -3,7 +3,7 @@ rolux review table
 
 The project's one table of review findings: the design review of the plan (DR 1-8), its second
 review (cases 1 and 2), the review of the first circuit (R1-R12) and, of the review of the
-plan's fourth step, C2 and C4 (the decimator); of the review of the landed channel, R18. For each finding, what in this
+plan's fourth step, C1 to C5; of the review of the landed channel, R13 to R19. For each finding, what in this
 tree covers it: a bench, a row (judged by ``signoff run`` in CI), a test, or a recorded run outside
 CI. "Pending" means the row or part stands in ``signoff/pending`` with its figure. Figures name their
 source: schematic, extracted (the drawn first-integrator core), or a hand calculation.
@@ -149,7 +149,6 @@ Review of the first circuit
 Review of the plan's fourth step
 --------------------------------
 
-The findings on the decimator; C1, C3 and C5 (the chopped first integrator) are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -158,11 +157,26 @@ The findings on the decimator; C1, C3 and C5 (the chopped first integrator) are 
    * - finding
      - what covers it
      - state
+   * - C1: one chop pair cannot break before make on transmission gates
+     - ``clkgen`` makes CHA and CHX from two NOR gates, each waiting for the other pair's last phase
+       (and two more stages), and the inverse of each; every pfet half in ``int1_sc``'s choppers is
+       gated by its own nfet's inverse; ``clkgen_tran`` (CHOP high, real loads) reads both swaps of
+       its run; rows ``chop_overlap`` (0 ns), ``chop_before_p2`` and ``chop_after_p1``, every
+       corner; the planted fault ``chop_drivers_from_select`` (the phases without their
+       non-overlap) must fail ``chop_overlap``
+     - covered (schematic clkgen, extracted int1_sc): figures in the README
    * - C2: the logic top overflows the flow's fixed die
      - ``flow/config.mk`` sizes a square core from the synthesized area for 42 % fill
        (``CORE_UTILIZATION``); ``logic_flow`` runs ``rolux_logic`` and prints its cells, area, die
        and utilization; the locked flow rows judge the logic top
      - covered: routed with 0 violations, slack positive at both corners (figures in the README)
+   * - C3: the chopped channel at every corner does not fit CI
+     - ``dc_step`` at CHOP high is run at tt (rows ``dc_step_chop`` and ``startup_chop`` from the
+       same record), the chop timing (``clkgen_tran``) and settling (``int1_settle_chop``) at every
+       corner; the chopped step at the other corners is ``make chop-corners``, recorded in the run
+       history; a 20-clock chopped run was not timed apart: the tt run of both modes was timed
+       side by side (run history)
+     - covered at tt in CI; the other corners as recorded
    * - C4: valid marks calibration words as data
      - ``rtl/rolux_sinc3.sv`` counts clean bits (rst_int low, busy low, TRIM unchanged) and raises
        valid only when a word's whole 748-clock kernel is clean; ``sinc3_bench`` checks valid at
@@ -171,11 +185,16 @@ The findings on the decimator; C1, C3 and C5 (the chopped first integrator) are 
        overload and a mid-run reset; row ``sinc3_bench``
      - covered: 0 failures; the first valid word after reset is that of clock 3500, after the
        calibration's done at clock 2640
+   * - C5: a trim can outlive its mode
+     - the datasheet's pin table and chop-mode section: CHOP changes only while rst_n is low; the
+       model stops if chop changes while RST is low; ``model_cal`` calibrates in the chop mode
+       from reset (row ``cal_offset_after_trim_chop``, every corner, 10 samples) and
+       ``cal_bench`` has chop-mode cases
+     - covered (model, logic)
 
 Review of the landed channel
 ----------------------------
 
-The other findings of this review (R13-R17, R19) are not taken up yet.
 
 .. list-table::
    :header-rows: 1
@@ -184,6 +203,28 @@ The other findings of this review (R13-R17, R19) are not taken up yet.
    * - finding
      - what covers it
      - state
+   * - R13: source files open with long summaries
+     - every project source opens with a title line (and a usage line where a command needs one);
+       the calibration logic's behaviour moved to the datasheet, the model's to the signal-chain
+       page, the rest to comments beside the code
+     - done
+   * - R14: one TIA AC deck in two places
+     - ``tools/tia_curves.sp`` removed; ``make plots`` runs ``tia_ac`` and ``tools/curves.py`` draws
+       the curve from its run, failing if the curve's margin or crossover differs from the run's
+       printed figures
+     - done
+   * - R15: CI time has no printed budget
+     - CI prints each bench's core-minutes and their sum (``tools/bench_times.py``); the chopped
+       whole channel runs at tt only (C3)
+     - figures in the README
+   * - R16: the layout library grew into a router
+     - ``layout/lib.tcl`` unchanged; the choppers' placement, which sets their matching, is in
+       ``layout/int1_sc.tcl``
+     - done
+   * - R17: a missed row that stands in no list
+     - the comparator's input pair at three times its area (W 12 / L 0.5); ``comparator_offset`` is
+       a plain row, and ``comparator_tran`` prints the kickback on int2's outputs
+     - met (figures in the README)
    * - R18: the README's two commands do not set the project up
      - the Makefile makes ``build/venv`` from ``requirements.txt`` before any target that runs the
        project's Python, and ``make`` (``dc_step``), ``make bench`` and ``make crossings`` build the
@@ -191,3 +232,9 @@ The other findings of this review (R13-R17, R19) are not taken up yet.
      - done: on a fresh clone with an empty HOME, ``make unit layout`` made the environment, passed
        325 tests and drew the core; ``make -n`` then names only the ``dc_step`` run; the final CI run
        (README) runs ``make test`` alone
+   * - R19: a pending reason that names a cure which cannot work
+     - the pending reason names the load capacitance and the current; ``ota1_noise`` prints the
+       chop mode's folded figure (``ota1_thermal_folded_chopped_uv``, the same as the plain one)
+       beside the row, and ``ota1_flicker_chopped_uv`` for the chopped flicker (row
+       ``ota1_flicker_noise_chopped``)
+     - done; the row stays pending
