@@ -1,5 +1,8 @@
 clkgen_tran: non-overlap gaps, delayed phases, comparator clock and VDDD current, real phase loads
-* timing read on clocks 1 and 2 at 50 % of vddd; iddd_ua: clkgen and comparator over clocks 1 and 2
+* timing read on clocks 1 and 2 at 50 % of vddd; iddd_ua: clkgen and comparator over the two clocks
+* from 0.6 to 2.6 us (P2 of clock 0 to P1 of clock 2), so the run ends just after the last edge read
+* (P2's rise in clock 2, 2.51 us): 2.6 us in place of 3 us, the same steps, the same timing figures,
+* the currents within 0.15 % of the 1-3 us window's (tt), where clocks 1 and 2 alone differ by 8.6 %
 VDDD vddd 0 {vddd}
 VSC vddd vddd_clk 0
 VSM vddd vddd_cmp 0
@@ -40,7 +43,7 @@ CW6 b 0 30f
 CW7 bb 0 30f
 .ic v(o1p)=0.8 v(o1n)=0.8 v(s1p)=0.8 v(s1n)=0.8 v(o2p)=0.8 v(o2n)=0.8 v(s2p)=0.8 v(s2n)=0.8
 .save v(clk) v(p1) v(p1b) v(p1d) v(p2) v(p2b) v(p2d) v(clkc) v(vh) v(vlo) v(vhi) i(vsc) i(vsm) i(vddd)
-.tran 0.1n 3u
+.tran 0.1n 2.6u
 .control
 run
 * P2 -> P1 (clock start) and P1 -> P2 (clock middle), at 1 us and 2 us
@@ -71,9 +74,9 @@ meas tran eb_r2 when v(p1b)=v(vhi) rise=1 td=1.4u
 meas tran ec_r1 when v(p2b)=v(vlo) rise=1 td=0.9u
 meas tran ec_r2 when v(p2b)=v(vhi) rise=1 td=0.9u
 * currents
-meas tran idd_all avg i(vddd) from=1u to=3u
-meas tran idd_clk avg i(vsc) from=1u to=3u
-meas tran idd_cmp avg i(vsm) from=1u to=3u
+meas tran idd_all avg i(vddd) from=0.6u to=2.6u
+meas tran idd_clk avg i(vsc) from=0.6u to=2.6u
+meas tran idd_cmp avg i(vsm) from=0.6u to=2.6u
 let g = vector(4)
 let g[0] = (t21a_r - t21a_f)*1e9
 let g[1] = (t12a_r - t12a_f)*1e9

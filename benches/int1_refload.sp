@@ -47,6 +47,9 @@ XCMP o2p o2n clkc rst bq bqb vddd 0 comparator
 .save i(VRNS) i(VRPS) i(VCMS) v(o1p) v(o1n)
 * KLU solver: the same bits as the default one in three quarters of the time (dc_step, first 60 clocks, tt)
 .option klu
+* largest internal step 5 ns (the default is the 1 ns print step): the switching edges still set
+* their own steps. At tt k_vrefn_ua_per_v read -8.853 against -8.859 at 1 ns and -8.822 at 0.5 ns,
+* in 37 % of the 1 ns run's Newton iterations (signoff sim, schematic and extracted core)
 .control
 * run 1: VTIA 0.30 V, ones density 0.9 (B low in the last clock of each ten)
 alterparam blo = 0
@@ -54,7 +57,7 @@ alterparam bw = 0.998u
 alterparam bper = 10u
 alterparam vt = 0.30
 reset
-tran 1n 12u
+tran 1n 12u 0 5n
 meas tran qn1 integ i(VRNS) from=2u to=12u
 meas tran qp1 integ i(VRPS) from=2u to=12u
 meas tran qc1 integ i(VCMS) from=2u to=12u
@@ -75,7 +78,7 @@ alterparam bhi = 0
 alterparam blo = 1
 alterparam bper = 10u
 reset
-tran 1n 12u
+tran 1n 12u 0 5n
 meas tran qn3 integ i(VRNS) from=2u to=12u
 meas tran qp3 integ i(VRPS) from=2u to=12u
 meas tran qc3 integ i(VCMS) from=2u to=12u

@@ -79,12 +79,16 @@ let b2 = floor((code - 8 * b3) / 4)
 let b1 = floor((code - 8 * b3 - 4 * b2) / 2)
 let b0 = code - 8 * b3 - 4 * b2 - 2 * b1
 set sr = $&rbest
-alterparam rb0 = $&b0
-alterparam rb1 = $&b1
-alterparam rb2 = $&b2
-alterparam rb3 = $&b3
-reset
-op
+* the first operating point was solved with RTRIM at code 0: it is the answer when the factory code
+* is 0 (tt, every mismatch sample of the 30); any other code is set and solved again
+if code > 0
+  alterparam rb0 = $&b0
+  alterparam rb1 = $&b1
+  alterparam rb2 = $&b2
+  alterparam rb3 = $&b3
+  reset
+  op
+end
 let rt_ohm = $sr
 * TIA: VTIA below VCM reads as input current (VTIA = VCM - I Rt)
 let tia_offset_na = 1e9 * (v(vcm) - v(vtia)) / rt_ohm

@@ -76,13 +76,16 @@ let b1 = floor((code - 8 * b3 - 4 * b2) / 2)
 let b0 = code - 8 * b3 - 4 * b2 - 2 * b1
 set sc = $&code
 set sr = $&rbest
-alterparam rb0 = $&b0
-alterparam rb1 = $&b1
-alterparam rb2 = $&b2
-alterparam rb3 = $&b3
-reset
-* ---- operating point with the code applied ----
-op
+* ---- operating point with the code applied: the first one had RTRIM at code 0, and serves when
+* the factory code is 0 (the same figures, without reloading the circuit) ----
+if code > 0
+  alterparam rb0 = $&b0
+  alterparam rb1 = $&b1
+  alterparam rb2 = $&b2
+  alterparam rb3 = $&b3
+  reset
+  op
+end
 let x = v(vtia)
 set vt = $&x
 let x = v(tk)

@@ -89,14 +89,17 @@ let v0 = b0 * vh
 let v1 = b1 * vh
 let v2 = b2 * vh
 let v3 = b3 * vh
-alter vr0 dc = v0
-alter vr1 dc = v1
-alter vr2 dc = v2
-alter vr3 dc = v3
 set sc = $&best
 set sr = $&rbest
-* operating points at 0, 10 and 20 uA, and far outside the range for the clip levels
-op
+* operating points at 0, 10 and 20 uA, and far outside the range for the clip levels; the first
+* one was solved with RTRIM at code 0, and is the 0 uA point when the factory code is 0
+if best > 0
+  alter vr0 dc = v0
+  alter vr1 dc = v1
+  alter vr2 dc = v2
+  alter vr3 dc = v3
+  op
+end
 let x = v(vtia) - v(vcm)
 set vos = $&x
 let x = v(vtia)

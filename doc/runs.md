@@ -53,3 +53,32 @@ what is left is in the design failures (model and calibration logic, 5). `int1_r
 `tia_curves` have no row of their own: `model_dc` and `model_spectrum` run `int1_refload`'s deck
 for the model, and `make plots` runs `tia_curves`. The crossings (`make crossings`, outside CI) are
 in `doc/crossings.md`.
+
+## Where the benches' time goes (design review R15)
+
+Measured on 2026-12-25 with `signoff sim signoff/rolux.toml BENCH --corner CORNER --samples 0` (the
+mismatch bench with `--samples 30 -j 1`), schematic with the extracted core, on the shared 8-core
+machine: wall times move by up to 30 % with its load, the Newton iteration counts of ngspice's
+`rusage` do not. A whole-channel clock at tt (the dc_step fixture, clocks 0-47) takes 137 accepted
+and 37 rejected time points, about 55 of them in the 25 ns after each clock edge; every rejection is
+by truncation error (`itl4=40` gave the same points), so the time is the circuit's own edges. Gear
+integration took 1.8 times the iterations, and a 250 ns largest step took as long over the 320 clocks
+of dc_step at tt and moved err_nominal_pct from -0.073 to -0.409 %FS: the whole-channel decks keep
+their controls. Likewise the 0.1 ns step of comparator_offset and clkgen_tran carries their figures:
+at 1 ns the offsets of 5 mismatch samples moved by up to 25 mV and the clock gaps by up to 0.23 ns,
+while at 0.05 ns 3 samples read the same offsets as at 0.1 ns. Kept, each with the same figures:
+- clkgen_tran ends at 2.6 us, just after the last edge it reads, with its currents averaged over
+  0.6 to 2.6 us: the same timing figures at tt and ss_cold, iddd_ua within 0.01 % and
+  iddd_comparator_ua within 0.13 % (1.8 to 1.4 minutes at tt, 1.5 to 1.3 at ss_cold).
+- offset_blocks solves its operating point again only when the factory code is not 0, the code its
+  first one was solved at (every one of the 30 samples at tt is at code 0): the same figures in all
+  30 samples, 13.5 to 6.7 core-minutes.
+- int1_refload, which model_dc and model_spectrum run, takes a 5 ns largest step in place of 1 ns:
+  37 % of the iterations; k_vrefn_ua_per_v -8.853 uA/V at tt against -8.859 at 1 ns and -8.822 at
+  0.5 ns (the step's own scatter). In model_spectrum at tt the deck took 31 s in place of 61 s;
+  through the model's reference loading (kref_ua_per_v -8.859 to -8.847) sndr_db read 85.97 in place
+  of 85.85 dB, dr_db 91.94 in place of 91.99 and sinc3_sndr_db 87.77 in place of 87.68, within the
+  scatter of an SNDR read on about 260 noise bins (an estimate: about 0.3 dB); sinc3_dc_err_ppm
+  196.4 for 196.5.
+- tia_noise and model/decks/dc_params.sp skip the same repeated operating point at code 0: the same
+  figures at tt.
