@@ -25,13 +25,15 @@ VTL TLO 0 0
 VTH THI 0 {vdd}
 XDAC TLO TLO TLO TLO TLO TLO THI IIN IBD VDDA 0 trimdac
 * RTRIM: the factory code (set in the control block), through 1 kohm
-VR0 RT00 0 0
+* factory code RTRIM[3:0] as parameters, so that the resets of the runs below keep it
+.param rb0 = 0 rb1 = 0 rb2 = 0 rb3 = 0
+VR0 RT00 0 {rb0*vdd}
 RR0 RT00 RT0 1k
-VR1 RT10 0 0
+VR1 RT10 0 {rb1*vdd}
 RR1 RT10 RT1 1k
-VR2 RT20 0 0
+VR2 RT20 0 {rb2*vdd}
 RR2 RT20 RT2 1k
-VR3 RT30 0 0
+VR3 RT30 0 {rb3*vdd}
 RR3 RT30 RT3 1k
 XTIA IIN VTIA VCM RT0 RT1 RT2 RT3 IBT VDDA 0 tia
 CWV VTIA 0 30f
@@ -77,14 +79,11 @@ let b0 = best - 2 * floor(best / 2)
 let b1 = floor(best / 2) - 2 * floor(best / 4)
 let b2 = floor(best / 4) - 2 * floor(best / 8)
 let b3 = floor(best / 8)
-let v0 = b0 * vh
-let v1 = b1 * vh
-let v2 = b2 * vh
-let v3 = b3 * vh
-alter vr0 dc = v0
-alter vr1 dc = v1
-alter vr2 dc = v2
-alter vr3 dc = v3
+* alterparam, not alter: each reset below rebuilds the circuit and would drop an alter
+alterparam rb0 = $&b0
+alterparam rb1 = $&b1
+alterparam rb2 = $&b2
+alterparam rb3 = $&b3
 set sc = $&best
 let x = 0.5 * vh
 set vhalf = $&x
