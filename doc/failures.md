@@ -424,4 +424,29 @@ configuration. The default run's figures equal those of the clean-clone CI run o
    P2's end) and each layout's leakage and coupling set a different charge. Fix (bench): all three
    at VCM, 0.8 V, where both halves of every switch conduct: own offset -4.6 nA, OTA1's chopped
    share -0.36 nA (nominal, tt, extracted). The chopped share is the difference of two runs on the
-   same plates, so entries 3's figures kept their meaning; they were read with the starved plates.
+   same plates, so entry 3's figures kept their meaning; they were read with the starved plates.
+   With the plates at VCM, 10 mismatch samples: 0.094 to 0.723 nA (sample 5), against OTA1's plain
+   share of -55.9 to +21.7 nA on the same samples (`signoff sim signoff/rolux.toml chop_offset
+   --corner tt -j 2`, extracted).
+6. `int1_settle_chop` missed at ss_hot: 0.164 % against 0.1 % (clock 3, whose P2 follows a swap
+   of OTA1's outputs by 2 x 0.387 V; plain 0.086 %; tt 0.064, ss_cold 0.011, ff_cold 0.008 %;
+   `signoff sim signoff/rolux.toml int1_settle --corner C --samples 0`, extracted). Cause, read
+   from x1, OTA1's outputs and the summing nodes written every step (private probe deck, ss_hot):
+   in the gap both ends of Ci1 float, so when the crossed pair makes, OTA1's output capacitance
+   (its CMFB capacitors and drains) pulls x1 by about 0.3 V and the summing nodes by 0.28 V
+   toward the swapped values; P2 then settles from that kick as well as from its step, and at
+   ss_hot, where OTA1's gain at 0.77 V of swing leaves 2.3 mV on the summing nodes, the slow tail
+   leaves 0.3 mV more than in the plain mode. Attempts: (a) as drawn: 0.164 %; (b) the swap moved
+   to the gap before P1 (the flip-flop on P2's fall; P2 then holds no swap): -0.304 %, worse,
+   because after the swap the held summing nodes must change sign in the OTA's frame with no
+   sampling capacitor to take the charge (private copy of clkgen, same command); (c) the output
+   chopper at twice the width: 0.184 % (plain 0.099 %; private copy, same command). Left as drawn;
+   the row stands in the pending list. What would meet it: an OTA1 whose output capacitance is
+   small against its load, or its output chopper inside the OTA at the cascodes' low-impedance
+   nodes (a new ota1, outside this mode's scope).
+7. The chopped DC step's start-up read 102 clocks (plain 41) with `startup`'s criterion over
+   clocks 16-159, band 128-159 (`signoff sim signoff/rolux.toml dc_step --corner tt --samples 0`):
+   over that span the steady loop's own wander at 0 uA leaves a 32-clock band (x1 outside by less
+   than its 0.1 V margin at clocks 37 and 38 of the plain run). Fix: the criterion's own span,
+   clocks 16-79 with the band over 48-79, as `startup` reads it: 1 clock chopped, 24 plain on the
+   same records (the plain figure is printed only; `startup` from both rails holds the row).
