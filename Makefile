@@ -98,7 +98,7 @@ chop-corners: layout $(CHOP_CORNERS:%=build/chop-corners/%.log)
 
 build/chop-corners/%.log: FORCE
 	@mkdir -p build/chop-corners
-	$(SIGNOFF) sim signoff/rolux.toml dc_step --corner $* --samples 0 --at chop=1 > $@ 2>&1 || { cat $@; exit 1; }
+	$(SIGNOFF) sim signoff/rolux.toml dc_step --corner $* --samples 0 --at chop=1 --out build/chop-corners/run_$* > $@ 2>&1 || { cat $@; exit 1; }
 	@cat $@
 
 # the datasheet's pictures, after `make test` (or `signoff run signoff/rolux.toml`): the layout

@@ -3,7 +3,7 @@ chop_offset: OTA1's share of the channel offset as an input current, chop mode a
 * capacitor ratios, and both halves of every bottom-plate switch conduct (at 0.55 V the pfet pairs to
 * VREFP barely do, and their plates never settle), so int1 integrates only offsets: OTA1's input offset (through the choppers in the chop mode)
 * and what is OTA1's in neither mode (clock feedthrough into the summing nodes, the switches' charge).
-* Each run reads x1's drift over 8 clocks (an even count: the chop mode's swap ripple cancels) as an
+* Each run reads x1's drift over 4 clocks (an even count: the chop mode's swap ripple cancels) as an
 * input current, q = 2 Cs Rt I per clock against Ci1 dx1 (nominal Cs 4 pF, Ci1 12 pF, Rt 25 kohm).
 * Operating point at t = 0 (RST high: OTA1 in unity gain through the reset switches): OTA1's input
 * offset vd0; plain share -(Cs + Cr) vd0 / (2 Cs Rt), as offset_blocks reads it.
@@ -57,24 +57,24 @@ let offset_plain_na = -1e9*0.75*vd0/25e3
 let offset_plain_abs_na = abs(offset_plain_na)
 set vd0v = "$&vd0"
 set plainv = "$&offset_plain_na"
-* x1 held at the end of P1 of clocks 4 and 12; first CHOP low with OTA1's static offset nulled
+* x1 held at the end of P1 of clocks 3 and 7; first CHOP low with OTA1's static offset nulled
 alterparam chopon = 0
 alterparam ve = $vd0v
 reset
-tran 1n 12.5u
+tran 1n 7.5u
 let x1 = v(o1p) - v(o1n)
-meas tran xc find x1 at=4.49u
-meas tran xd find x1 at=12.49u
-let d2 = (xd - xc)/8
+meas tran xc find x1 at=3.49u
+meas tran xd find x1 at=7.49u
+let d2 = (xd - xc)/4
 set d2v = "$&d2"
 alterparam chopon = 1
 alterparam ve = 0
 reset
-tran 1n 12.5u
+tran 1n 7.5u
 let x1 = v(o1p) - v(o1n)
-meas tran xa find x1 at=4.49u
-meas tran xb find x1 at=12.49u
-let chop_dx1_uv = 1e6*(xb - xa)/8
+meas tran xa find x1 at=3.49u
+meas tran xb find x1 at=7.49u
+let chop_dx1_uv = 1e6*(xb - xa)/4
 let rest_dx1_uv = 1e6*$d2v
 let k_na = 1e9*12e-12/(2*4e-12*25e3)
 let offset_rest_na = k_na*rest_dx1_uv*1e-6
