@@ -82,3 +82,20 @@ while at 0.05 ns 3 samples read the same offsets as at 0.1 ns. Kept, each with t
   196.4 for 196.5.
 - tia_noise and model/decks/dc_params.sp skip the same repeated operating point at code 0: the same
   figures at tt.
+
+## The chopped whole channel, timed and at the corners outside CI (design review C3)
+
+A 20-clock run of the whole channel (the dc_step deck cut to 20.5 us, extracted core, tt, both runs
+side by side on the shared machine, ngspice alone): 41.2 s with CHOP low, 33.6 s with CHOP high, so
+the chopped channel costs no more a clock than the plain one and CI carries one chopped DC step at tt
+(rows dc_step_chop and startup_chop from the same record). The first full tt pair (`signoff sim
+signoff/rolux.toml dc_step --corner tt --samples 0`, the first drawing of the choppers, before the
+placement and size changes of design failures, chop mode 3): err_nominal_pct -0.287 plain and
+-0.043 %FS chopped, zero-current offset 87.9 and 75.7 nA.
+
+The `make chop-corners` runs of commit 33ca411 (the same circuit as the final one; 2026-12-25, the
+three corners side by side), CHOP high, extracted core: err_corner_pct -0.075 (ss_hot), -0.162
+(ss_cold), -0.214 %FS (ff_cold), inside the +-1 %FS that dc_step_corners holds the plain channel to
+(err_nominal_pct -0.378, -0.073 and -7.70: the nominal code is judged at tt only; ff_cold's Rt is
+21.26 kohm); startup_clocks 1 at each; zero-current offset 63.9, 87.7 and 81.8 nA; VDDA current
+317.6, 314.3 and 322.6 uA.
