@@ -8,7 +8,9 @@ A 7-bit trim DAC at the TIA input, set by calibration logic, nulls the offset at
 references place 0 uA at 10 % and 20 uA at 90 % ones density.
 
 This tree holds the whole channel as transistors with its benches, closed on noise, start-up,
-mismatch and the crossings; the first integrator's core (`ota1` and `int1_sc`) drawn in Magic from
+mismatch and the crossings, in two modes: plain, and chopped (CHOP high: two choppers around the
+first integrator's OTA swap once a clock, so its offset and flicker move to fs/2); the first
+integrator's core (`ota1` and `int1_sc`) drawn in Magic from
 the kit's generators, extracted and simulated as drawn in every bench that uses it; the channel's
 real-number model (`model/`) with its parameters from block benches at each corner and sample; the
 logic top (`rtl/rolux_logic.sv`: the calibration logic `rtl/rolux_cal.sv` and the on-chip sinc3
@@ -27,12 +29,14 @@ and stand in `signoff/pending` with their best figures and the attempts made.
  TRIM[6:0]                   +| VCM                         ^ bit B, BB --------------------+-------------------+
  (code-64)*6.25 nA, sign and magnitude                      clkgen: CLK -> P1, P2, P1D, P2D (+ inverses), CLKC
  bias: IBIAS 10 uA -> 5 uA sinks for the TIA, OTA1 and OTA2, 200 nA for the trim DAC
+ chop mode (CHOP high): int1_sc's choppers (summing nodes -> OTA1 inputs, OTA1 outputs -> Ci1 and
+ int2) take CHA/CHX and their inverses from clkgen, which swaps them after each P1, before P2
 ```
 
 Cells (one block a file in `ip/`, hand-written SPICE; the regular lines of three files are typed
 out by `ip/gen_regular.py`, and the files say which): `rfstring`, `tia`, `trimdac`, `bias`, `ota1`,
 `int1_sc`, `ota2`, `int2_sc`, `comparator`, `clkgen`; the top `ip/rolux.spice` (ports VDDA VSSA VDDD
-VSSD IIN IBIAS VCM VREFP VREFN CLK RST TRIM[6:0] RTRIM[3:0] BS). Levels, signs and timing that the
+VSSD IIN IBIAS VCM VREFP VREFN CLK RST TRIM[6:0] RTRIM[3:0] BS CHOP). Levels, signs and timing that the
 blocks share, the blocks' sizing summaries and how each bench works: `doc/chain.md`.
 
 ## Results
@@ -135,6 +139,7 @@ own: `model_dc` and `model_spectrum` run `int1_refload`'s deck for the model, an
 | IBIAS | 10 uA into the pin (benches: a source with 10 Mohm) |
 | CLK | 1 MHz, 0 to VDDD; benches: 1 ns edges through 50 ohm |
 | RST | high for 16 clocks after power-up or a clock restart (benches: clocks 0-15) |
+| CHOP | static, 0 or VDDD; changed only while the logic's rst_n is low (benches: 0, or VDDD in the chop mode's rows) |
 | RTRIM[3:0] | factory code: the tap whose R(Tk -> B) is nearest 25.0 kohm at the part's corner |
 | TRIM[6:0] | offset binary, (code - 64) x 6.25 nA into IIN; 64 after reset |
 | photodiode (benches) | PWL current with 10 ns edges, 5 pF and 1 Gohm |
@@ -163,7 +168,8 @@ ngspice, Magic (with the kit's `$PDK_ROOT`), Icarus Verilog, OpenROAD and Yosys 
 | `make layout` | draws `ota1` and `int1_sc` (`layout/*.tcl`, Magic) into `build/layout/`, extracts them (`signoff extract`) and merges each device's parallel fingers into one instance (`tools/merge_parallel.py`) for the whole-channel benches |
 | `make bench BENCH=tia_ac CORNER=ss_cold` | one bench at one corner while designing |
 | `make crossings` | outside CI: each block's shortest bench at the six crossings (`doc/crossings.md`) |
-| `make plots` | after `make test`: the datasheet's pictures in `doc/plots/` (the layout by `tools/plots.py`, the curves by `tools/curves.py` from the sign-off run's folders; each PNG says so) |
+| `make chop-corners` | outside CI: the chopped DC step and start-up at ss_hot, ss_cold and ff_cold (CI runs them at tt); logs in `build/chop-corners/`, figures in `doc/runs.md` |
+| `make plots` | after `make test`: the datasheet's pictures in `doc/plots/` (the layout by `tools/plots.py`, the curves by `tools/curves.py` from the sign-off run's folders and a run of `tia_ac`; each PNG says so) |
 | `.ci/run` | CI: installs the machine's packages that the project uses (make, git, python3-venv), runs `make test`, prints `signoff/pending` and each bench's time and core-minutes, with their sum against the 240 core-minute budget |
 
 ## Layout of the first-integrator core
@@ -178,7 +184,9 @@ plates) get tracks of their own, apart from the bias and summing-node tracks. `l
 the 36 capacitor units (1 pF) in a 4 x 9 common-centroid array (each group's units in pairs
 symmetric about the centre, and each row's neighbours paired alike in both halves, so no switched
 bottom plate couples into one summing node alone) inside a ring of dummy units on VSSA, the switches
-above. `layout/ota1.tcl`: input pair, sinks and loads interleaved
+above: the input chopper first, INP's four switches then INN's, so that the chop gates couple alike
+into both OTA inputs (a swap would otherwise hand the difference to a summing node every clock), the
+output chopper last. `layout/ota1.tcl`: input pair, sinks and loads interleaved
 ABBA with a dummy at each end of a group, each leg beside its degeneration resistor. The GDS is built
 in `build/layout/` and never committed. A planted fault (`tests/faults/layout_drain_via_skipped.patch`)
 drops drain contacts in the layout script and must fail LVS.

@@ -200,12 +200,15 @@ folders of the sign-off run named in each picture; the pictures say so.
 - An input beyond 20 uA (up to 25 uA was simulated on the model) clips the loop; it converts again
   within 50 clocks of the return, and `rolux_cal` raises RST for 2 clocks after 64 equal bits
   (valid stays low until the words' kernels have left that RST behind).
+- For the chop mode, set CHOP high while rst_n is low; the calibration that follows rst_n's release
+  trims the channel in that mode. Changing CHOP with rst_n high leaves a trim found in the other
+  mode, off by OTA1's share of the offset (40 nA sigma as an input current; design review C5).
 - Drive VREFN, VREFP and VCM from at most 10 ohm: each 4 pF sampling capacitor draws about 9 uA/V of
   VTIA from VREFN (design review DR 7).
 
 ## Not covered here
 
-Only the first integrator's core is drawn; the other blocks are simulated as schematics with
+Only the first integrator's core (with its choppers) is drawn; the other blocks are simulated as schematics with
 estimated wire loads. Noise figures are estimates from `.noise` (no periodic noise analysis). The
 model's SNDR counts 23 Hz to 2 kHz. Three rows are missed and stand in the project's pending list
 with their best figures: OTA1's folded thermal noise, the TIA's settling at the sampling instant and
