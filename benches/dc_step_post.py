@@ -11,13 +11,24 @@ STEP_A = 10e-6
 WINDOWS = ((32, 128), (192, 128))          # (first clock, clocks): 0 uA, then 10 uA
 SUPPLY_WINDOW_S = (32e-6, 320e-6)          # RST released and the loop settled, both input levels
 STATE_CLOCK = 32
-# start-up read from the same record (0 uA until the step): startup_post's criterion and span on x1,
-# x2 and both output common modes (the record holds no summing nodes): clocks 16-79, band over 48-79
-# (over a longer span the steady loop's own wander at 0 uA leaves the band, design failures, chop 6)
+# start-up read from the same record (0 uA until the step at clock 160): startup_post's criterion and
+# margins on x1, x2 and both output common modes (the record holds no summing nodes), over clocks
+# 16-159 with the band over 48-159, every steady clock at 0 uA from 32 after the release. The steady
+# loop at 0 uA puts two 1s in a row now and then, which takes x1 0.37 V below its usual low; a
+# 32-clock band can miss such a pair and then counts the loop's own pattern as a start (design
+# failures, chop 7 and 8).
 RELEASE_CLOCK = 16
-STEADY_LAST_CLOCK = 79
+STEADY_LAST_CLOCK = 159
+BAND_FIRST_CLOCK = 48
 STARTUP_MARGINS_V = {"x1": 0.100, "x2": 0.100, "cm1": 0.010, "cm2": 0.010}
 WINDOWS_S = tuple((a * m.CLOCK_S, (a + n - 1) * m.CLOCK_S) for a, n in WINDOWS)
+
+
+def startup_clocks(t, wr):
+    """Clocks from RST's release to steady state at 0 uA (columns of STARTUP_MARGINS_V in wr)."""
+    return m.clocks_to_steady(
+        t, {k: wr[k] for k in STARTUP_MARGINS_V}, STARTUP_MARGINS_V, RELEASE_CLOCK,
+        STEADY_LAST_CLOCK, STEADY_LAST_CLOCK - BAND_FIRST_CLOCK + 1)[0]
 
 
 def figures(run_dir):
@@ -48,9 +59,7 @@ def figures(run_dir):
         "x2_c32_v": m.value_at(t, wr["x2"], STATE_CLOCK * m.CLOCK_S),
         "x1_peak_v": m.peak_abs(t, wr["x1"], 16e-6),
         "x2_peak_v": m.peak_abs(t, wr["x2"], 16e-6),
-        "startup_clocks": m.clocks_to_steady(
-            t, {k: wr[k] for k in STARTUP_MARGINS_V}, STARTUP_MARGINS_V, RELEASE_CLOCK,
-            STEADY_LAST_CLOCK, 32)[0],
+        "startup_clocks": startup_clocks(t, wr),
     }
     return out, bits
 

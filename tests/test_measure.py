@@ -159,6 +159,34 @@ def test_dc_step_post_known_answer():
     assert out["startup_clocks"] == 25
 
 
+def dips_record(dip_clocks):
+    """x1 at 0 V but 0.3 V below in the given clocks, x2 and the common modes flat (320 clocks)."""
+    t, x1 = [0.0], [0.0]
+    for n in sorted(dip_clocks):
+        t += [n * 1e-6 + 0.1e-6, n * 1e-6 + 0.2e-6, (n + 1) * 1e-6 + 0.1e-6, (n + 1) * 1e-6 + 0.2e-6]
+        x1 += [0.0, -0.3, -0.3, 0.0]
+    t.append(320e-6)
+    x1.append(0.0)
+    flat = [0.0] * len(t)
+    return t, {"x1": x1, "x2": flat, "cm1": [0.8] * len(t), "cm2": [0.8] * len(t)}
+
+
+def test_dc_step_startup_band_spans_clocks_48_to_159():
+    # a dip before the band that recurs at clock 150 is the steady loop's own: steady from clock 16
+    t, wr = dips_record([30, 150])
+    assert dc_step_post.startup_clocks(t, wr) == 1
+    # one that does not recur ends the start: the last one at clock 46 makes clock 47 the first steady
+    t, wr = dips_record([20, 46])
+    assert dc_step_post.startup_clocks(t, wr) == 32
+    # a dip at clock 47 leaves the start inside the band window: the record shows no steady state
+    t, wr = dips_record([47])
+    with pytest.raises(m.MeasureError):
+        dc_step_post.startup_clocks(t, wr)
+    # the span ends at clock 159: a dip after the step at clock 160 does not widen the band
+    t, wr = dips_record([30, 165])
+    assert dc_step_post.startup_clocks(t, wr) == 16
+
+
 def test_input_current_sign():
     assert m.input_current(0.1, 25e3) == 0.0
     assert m.input_current(0.104, 25e3) == pytest.approx(100e-9)

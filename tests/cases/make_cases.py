@@ -10,9 +10,9 @@ and wr_vecnames), with answers known by construction:
   x1 = 1000 V/s * t (0.032 V at clock 32), x2 = -2 * x1 (peak 0.641 V at 320.5 us); VTIA 0.8 V
   before 160 us and 0.55 V after, so rt_from_vtia_ohm is 25 kohm; offset_low_na is
   (0.125 - 0.1) * 0.625 V / 31.25 kohm = 500 nA. Output common modes cm1 = 0.9 V before 40 us and
-  0.8 V after, cm2 = 0.8 V: read at n us + 950 ns over clocks 16-79, x1 and x2 stay inside their
-  bands over clocks 48-79 widened by 0.1 V from clock 16, and cm1 enters its 0.8 +- 0.01 V band at
-  clock 40, so startup_clocks is 40 - 16 + 1 = 25.
+  0.8 V after, cm2 = 0.8 V: read at n us + 950 ns over clocks 16-159, x1 and x2 stay inside their
+  bands over clocks 48-159 widened by 0.1 V from clock 16, and cm1 enters its 0.8 +- 0.01 V band
+  at clock 40, so startup_clocks is 40 - 16 + 1 = 25.
 - full_scale_run: density 7/8 (11111110) for 160 clocks with Rt = 25 kohm: ideal 0.9, so
   err_pct = (0.875 - 0.9) / 0.8 = -3.125 %.
 - garbled and missing inputs next to them.

@@ -450,3 +450,14 @@ configuration. The default run's figures equal those of the clean-clone CI run o
    than its 0.1 V margin at clocks 37 and 38 of the plain run). Fix: the criterion's own span,
    clocks 16-79 with the band over 48-79, as `startup` reads it: 1 clock chopped, 24 plain on the
    same records (the plain figure is printed only; `startup` from both rails holds the row).
+8. The chopped DC step's start-up read 23 clocks at tt in the trial `.ci/run` of cffcf46 on a clean
+   clone (the redrawn core; entry 7's 1 clock was read on the first drawing), with the plain record
+   of the same run at 1. Cause, read from x1 once a clock on that run's record: from the release x1
+   follows the steady loop's pattern, a ramp of 42 mV a clock and a step of -0.373 V at each 1; now
+   and then the loop puts two 1s in a row, which takes x1 to -0.771 V (clock 36) against -0.626 V,
+   the lowest in the band window of clocks 48-79, which held no such pair. The band was shorter
+   than the pattern. Fix (measurement): the band over every steady clock at 0 uA, 48-159, with the
+   span 16-159: 1 clock chopped and 1 plain on the same records, and 1 at ss_hot, ss_cold and ff_cold
+   (plain records of the same run). With a band of 32 clocks at the end of that span, 159, it read
+   100. The startup bench's own band (clocks 48-79 of an 80-clock record) is unchanged; its row
+   reads 1 clock from both rails at every corner in the same run.
