@@ -1,6 +1,6 @@
 comparator_offset: comparator input offset by bisection over clocked decisions, and its size at VTIA
 * the real comparator on the real clkgen (phases unloaded: the comparator sees only CLKC), inputs at
-* 0.8 V common mode through 2 kohm and 0.5 pF (an int2 output node); each trial is a fresh 0.7 us
+* 0.8 V common mode through 2 kohm and 0.5 pF (an int2 output node); each trial is a fresh 0.66 us
 * transient at one differential input vd = INP - INN. CLK starts high, so the first-bit flag takes
 * RST = 0 at CLKC's fall (50 ns); B is read at 0.65 us, 100 ns after the decision at CLK's rise (0.55 us)
 .param vd = 0
@@ -25,17 +25,18 @@ CBB bb 0 30f
 * KLU solver: the same bits as the default one in three quarters of the time (dc_step, first 60 clocks, tt)
 .option klu
 .control
-* bisection on vd in -40 .. +40 mV: B = 1 above the offset, 0 below; 9 steps to 0.16 mV (11 steps,
-* to 0.04 mV, read every one of the 30 samples within 0.06 mV of these in 1.6 times the time)
+* bisection on vd in -40 .. +40 mV: B = 1 above the offset, 0 below; 8 steps to an interval of
+* 0.31 mV, whose middle is within 0.16 mV of the offset (11 steps, to 0.04 mV, read every one of the
+* 30 samples within 0.06 mV of 9 steps' figures in 1.6 times the time; 8 steps keep the CI budget)
 let lo = -0.04
 let hi = 0.04
 let n = 0
-while n < 9
+while n < 8
   let mid = (lo + hi) / 2
   set midv = "$&mid"
   alterparam vd = $midv
   reset
-  tran 0.1n 0.7u
+  tran 0.1n 0.66u
   meas tran vb find v(b) at=0.65u
   meas tran vhf find v(vh) at=0.65u
   if vb > vhf

@@ -44,10 +44,12 @@ alter vr3 dc = v3
 echo "rt_ohm $rtv" > factory.txt
 echo "rtrim_code $rtrimv" >> factory.txt
 echo "vddd_v $vhv" >> factory.txt
-* print step 50 ns: it bounds the internal step only between edges; the edges set their own steps.
-* At tt, the 320-clock run took 15.8 min with 10 ns and 12.0 min with 50 ns, with the same code
-* difference (err_nominal_pct -0.134 both: schematic, signoff sim dc_step --corner tt, 2026-12-23).
-tran 50n 320.5u
+* print step 50 ns, largest internal step 20 ns. At tt the code difference (codes of 1/4096) read
+* 1627 to 1634 over five runs with a 50 ns step that differed only by a 1 fF wire load, a 1 ns
+* input delay or reltol 0.9e-3, 1631 to 1635 over four such runs with 20 ns and 1636 in two with
+* reltol 1e-4 (three times the time), against the model's 1635: the 50 ns step lost about 0.15 %FS
+* (design failures, chop mode 9). The 20 ns step costs about 1.2 times the time.
+tran 50n 320.5u 0 20n
 let x1 = v(xdut.o1p) - v(xdut.o1n)
 let x2 = v(xdut.o2p) - v(xdut.o2n)
 let cm1 = 0.5*(v(xdut.o1p) + v(xdut.o1n))

@@ -461,3 +461,22 @@ configuration. The default run's figures equal those of the clean-clone CI run o
    (plain records of the same run). With a band of 32 clocks at the end of that span, 159, it read
    100. The startup bench's own band (clocks 48-79 of an 80-clock record) is unchanged; its row
    reads 1 clock from both rails at every corner in the same run.
+9. `model_agreement` read 0.214 %FS at tt against 0.2 in the trial `.ci/run` of cffcf46 (model
+   1634 codes of 1/4096, the transistors 1627; met at 0.092 in the runs before the choppers).
+   Cause: the transistor step, not the model. Runs of the dc_step deck at tt that differed only by
+   a 1 fF wire load, a 1 ns input delay or reltol 0.9e-3 read 1627 to 1634 (five runs, mean 1629.8),
+   and two with reltol 1e-4 read 1636 in both; the model reads 1634.6 over 20 noise seeds and
+   1635.6 over 21 offsets 40 uV apart (standard deviation about 1 code). A per-clock check found no
+   missing term: the drawn integrator's input and reference charges (`int_sign`'s deck at VTIA 0.45,
+   0.55 and 0.8 V, reltol 1e-4, corrected for OTA1's finite gain) match within 0.08 %, its step after
+   a 1 -> 0 bit differs by 0.03 %, OTA1's gain falling with swing (from the `ota_swing` deck, in a
+   private copy of the model) moved the model's figure by 0.3 codes, and the TIA's clocked residual
+   at 10 uA with alternate bits (-136 uV against -246 uV interpolated) by 0.7. So the 50 ns largest
+   step of the deck lost charge in the integrators' settling tails. Attempts on the deck
+   (`ngspice -b` on copies of that run's deck, tt): reltol 1e-4 with trtol 70 (fewer time points):
+   1628 and 1631, no better; trtol 2: 1635 and 1635 in 2.4 times the time; a 20 ns largest step:
+   1633, 1634, 1631 and 1635 in about 1.2 times. Fix: the 20 ns step in `dc_step` (and through it
+   `model_dc`); to keep the benches within 240 core-minutes, `comparator_offset` bisects in 8 steps
+   (an interval of 0.31 mV, its middle within 0.16 mV; the three samples tried read within 0.08 mV
+   of the 9-step figures) with each trial ending at 0.66 us. `full_scale` and `startup` keep the
+   50 ns step: their rows are read to 1 %FS and whole clocks, and the budget holds no more.
