@@ -44,12 +44,13 @@ alter vr3 dc = v3
 echo "rt_ohm $rtv" > factory.txt
 echo "rtrim_code $rtrimv" >> factory.txt
 echo "vddd_v $vhv" >> factory.txt
-* print step 50 ns, largest internal step 20 ns. At tt the code difference (codes of 1/4096) read
-* 1627 to 1634 over five runs with a 50 ns step that differed only by a 1 fF wire load, a 1 ns
-* input delay or reltol 0.9e-3, 1631 to 1635 over four such runs with 20 ns and 1636 in two with
-* reltol 1e-4 (three times the time), against the model's 1635: the 50 ns step lost about 0.15 %FS
-* (design failures, chop mode 9). The 20 ns step costs about 1.2 times the time.
-tran 50n 320.5u 0 20n
+* print step 50 ns: it bounds the internal step only between edges; the edges set their own steps.
+* At tt the code difference (codes of 1/4096) read 1627 to 1634 over five runs that differed only by
+* a 1 fF wire load, a 1 ns input delay or reltol 0.9e-3, about 0.15 %FS below the 1636 of two runs
+* at reltol 1e-4, which took three times as long (design failures, chop mode 9). model_dc, whose row
+* compares the model to 0.2 %FS, runs this deck with a 20 ns largest step (1631 to 1635 in four such
+* runs); at 1.8 times the time for all five runs here, the benches would pass their 240 core-minutes.
+tran 50n 320.5u
 let x1 = v(xdut.o1p) - v(xdut.o1n)
 let x2 = v(xdut.o2p) - v(xdut.o2n)
 let cm1 = 0.5*(v(xdut.o1p) + v(xdut.o1n))

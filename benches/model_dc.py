@@ -15,7 +15,10 @@ STEP_CLOCK = 160
 def body():
     d = B.run_dir()
     # the transistors
-    B.ngspice("dc_step", "benches/dc_step.sp", ["rt_ohm", "rtrim_code"])
+    # a 20 ns largest step: at the deck's 50 ns the transistors' code difference reads about
+    # 0.15 %FS low and scatters by 3 codes, as much as the row allows (design failures, chop mode 9)
+    B.ngspice("dc_step", "benches/dc_step.sp", ["rt_ohm", "rtrim_code"],
+              replace={"tran 50n 320.5u\n": "tran 50n 320.5u 0 20n\n"})
     tr, bits_t = dc_step_post.figures(d)
     # the model
     p, info = B.block_params(full=True)

@@ -174,8 +174,9 @@ Review of the plan's fourth step
      - ``dc_step`` at CHOP high is run at tt (rows ``dc_step_chop`` and ``startup_chop`` from the
        same record), the chop timing (``clkgen_tran``) and settling (``int1_settle_chop``) at every
        corner; the chopped step at the other corners is ``make chop-corners``, recorded in the run
-       history; a 20-clock chopped run was not timed apart: the tt run of both modes was timed
-       side by side (run history)
+       history; a 20-clock run of each mode was timed side by side before the rows were written
+       (run history); start-up is read from the DC step's record with the steady band over every
+       clock at 0 uA after the first 32 (design failures, chop mode 8)
      - covered at tt in CI; the other corners as recorded
    * - C4: valid marks calibration words as data
      - ``rtl/rolux_sinc3.sv`` counts clean bits (rst_int low, busy low, TRIM unchanged) and raises
@@ -215,8 +216,13 @@ Review of the landed channel
      - done
    * - R15: CI time has no printed budget
      - CI prints each bench's core-minutes and their sum (``tools/bench_times.py``); the chopped
-       whole channel runs at tt only (C3)
-     - figures in the README
+       whole channel runs at tt only (C3), and its rows stand first among the project's so that
+       its run starts with the other whole-channel runs; the time steps of the longest runs were
+       read before the chopped ones were added (run history, R15); ``model_dc`` runs the dc_step
+       deck with a 20 ns largest step, which ``model_agreement`` needs (design failures, chop mode
+       9), and ``comparator_offset`` bisects in 8 steps to pay for it
+     - sum within 240 (README); ``model_dc`` (about 16 minutes) runs longer than dc_step at ff_cold:
+       not met
    * - R16: the layout library grew into a router
      - ``layout/lib.tcl`` unchanged; the choppers' placement, which sets their matching, is in
        ``layout/int1_sc.tcl``

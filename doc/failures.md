@@ -471,12 +471,17 @@ configuration. The default run's figures equal those of the clean-clone CI run o
    0.55 and 0.8 V, reltol 1e-4, corrected for OTA1's finite gain) match within 0.08 %, its step after
    a 1 -> 0 bit differs by 0.03 %, OTA1's gain falling with swing (from the `ota_swing` deck, in a
    private copy of the model) moved the model's figure by 0.3 codes, and the TIA's clocked residual
-   at 10 uA with alternate bits (-136 uV against -246 uV interpolated) by 0.7. So the 50 ns largest
-   step of the deck lost charge in the integrators' settling tails. Attempts on the deck
+   at 10 uA with alternate bits (-136 uV against -246 uV interpolated) by 0.7. So the deck's 50 ns
+   largest step, not the circuit, set the difference. Attempts on the deck
    (`ngspice -b` on copies of that run's deck, tt): reltol 1e-4 with trtol 70 (fewer time points):
    1628 and 1631, no better; trtol 2: 1635 and 1635 in 2.4 times the time; a 20 ns largest step:
-   1633, 1634, 1631 and 1635 in about 1.2 times. Fix: the 20 ns step in `dc_step` (and through it
-   `model_dc`); to keep the benches within 240 core-minutes, `comparator_offset` bisects in 8 steps
-   (an interval of 0.31 mV, its middle within 0.16 mV; the three samples tried read within 0.08 mV
-   of the 9-step figures) with each trial ending at 0.66 us. `full_scale` and `startup` keep the
-   50 ns step: their rows are read to 1 %FS and whole clocks, and the budget holds no more.
+   1633, 1634, 1631 and 1635 (runs side by side with other work on the machine). First fix: the
+   20 ns step in `dc_step` itself, with `comparator_offset` in 8 bisection steps of 0.66 us trials
+   to pay for it; its `.ci/run` on a clean clone of 2ecc08b (stopped early, once these figures were in)
+   showed the cost: dc_step 1072, 1006 and 957 s at tt, ss_hot and ss_cold against 588, 575 and
+   561 s, 1.8 times, some 40 core-minutes over the five runs, past the 240 aimed at; its
+   model_dc read 0.031 %FS (model 1634, transistors 1633) and dc_step err_nominal_pct +0.079 at
+   tt. Fix: `model_dc` runs the dc_step deck with the 20 ns step (one run, about 7 core-minutes
+   more, and with its block benches the longest run of CI, about 16 minutes against dc_step's
+   12 at ff_cold); `dc_step`, `full_scale` and `startup` keep the 50 ns step, whose bias of about
+   0.15 %FS their rows (0.5 and 1 %FS, whole clocks) carry; the 8-step bisection stays.
