@@ -76,51 +76,54 @@ ss_cold (ss, 1.62 V, 0 C, high), ff_cold (ff, 1.98 V, 0 C, low); mismatch with f
 
 ## Performance
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit 3161322 (CI=true,
-empty HOME), 2026-12-25, 02:47 UTC, which ran `signoff run` on both configurations. Min and max span the four corners (or
+Every figure below comes from one run: `.ci/run` on a clean clone of commit @COMMIT@ (CI=true,
+empty HOME), 2026-12-25, @START@ UTC, which ran `signoff run` on both configurations. Min and max span the four corners (or
 the mismatch samples, where named); "typ" is tt. Source: **model** is the real-number model with
 its parameters from block benches at that corner and sample (the drawn core extracted, the rest
-schematic); **extracted** is a bench that simulates the drawn `ota1` and `int1_sc` from their
-layout with the rest as schematic; **schematic** is hand-written SPICE with estimated wire loads.
-Noise figures are estimates from `.noise`.
+schematic); **extracted** is a bench that simulates the drawn `ota1` and `int1_sc` (with its
+choppers) from their layout with the rest as schematic; **schematic** is hand-written SPICE with
+estimated wire loads. Noise figures are estimates from `.noise`. CHOP is low unless the row says
+otherwise; the chop mode's own figures are in "Chop mode".
 
 | parameter | conditions | min | typ | max | unit | source (bench) |
 |---|---|---|---|---|---|---|
 | input range | factory code set | 0 | | 20 | uA | specification |
 | ones density at 0 uA / 20 uA | ideal transfer | | 0.1 / 0.9 | | | signal-chain page |
-| SNDR in 2 kHz | 5 uA sine at 511 Hz about 10 uA (-6 dBFS) | 84.63 (ff_cold) | 85.85 | 86.60 (ss_cold) | dB | model (`model_spectrum`) |
-| dynamic range in 2 kHz | amplitude sweep -6 to -60 dBFS | 90.65 (ff_cold) | 91.99 | 92.63 (ss_cold) | dB | model (`model_spectrum`) |
-| in-band noise at VTIA | white (sampled) / flicker, 23 Hz to 2 kHz records | | 4.06 / 2.22 | 4.18 / 2.27 | uV rms | `.noise` estimates for the model |
-| DC step error, 0 to 10 uA | 128-clock sinc2 windows, trim 64 | -0.075 (ss_hot) | -0.073 | -0.009 (ss_cold) | %FS | extracted (`dc_step`) |
-| model against transistors | the same step, code difference | | 0.092 | | %FS | model and extracted (`model_dc`) |
-| 20 uA density / error | factory code, trim 64 | 0.781 / 0.040 | | 0.902 / 0.085 | / %FS | extracted (`full_scale`) |
-| zero-current offset | trim 64, systematic | 53.1 (ff_cold) | | 70.0 (ss_hot) | nA | extracted (`dc_step`) |
-| offset before trim | 10 mismatch samples a corner | 2.5 | | 125.3 (ss_cold) | nA | model (`model_cal`) |
-| offset after trim | 10 mismatch samples a corner | 0.10 | | 5.19 (ff_cold) | nA | model (`model_cal`) |
-| sinc3 words: SNDR in 0 to 2 kHz | 512 words at 4 kS/s, 5 uA sine at 523 Hz about 10 uA | 86.23 (ff_cold) | 87.68 | 88.46 (ss_cold) | dB | model with `rtl/rolux_sinc3.sv` (`model_spectrum`) |
-| sinc3 words: mean of 16 against the bits' count under them | 0, 10 and 20 uA, the worst | 157.8 (ff_cold) | 196.5 | 232.8 (ss_hot) | ppm of density | model with the decimator (`model_spectrum`); the count's own resolution, see below |
+| SNDR in 2 kHz | 5 uA sine at 511 Hz about 10 uA (-6 dBFS) | 84.57 (ff_cold) | 85.82 | 86.65 (ss_cold) | dB | model (`model_spectrum`) |
+| dynamic range in 2 kHz | amplitude sweep -6 to -60 dBFS | 90.59 (ff_cold) | 91.83 | 92.48 (ss_cold) | dB | model (`model_spectrum`) |
+| in-band noise at VTIA | white (sampled) / flicker, 23 Hz to 2 kHz records | | 4.07 / 2.22 | 4.29 / 2.27 | uV rms | `.noise` estimates for the model |
+| DC step error, 0 to 10 uA | 128-clock sinc2 windows, trim 64, against each corner's Rt | -0.276 (tt) | -0.276 | -0.101 (ss_cold) | %FS | extracted (`dc_step`, 50 ns largest step: about 0.15 %FS low, design failures, chop mode 9) |
+| model against transistors | the same step, code difference, 20 ns largest step | | @AGREE@ | | %FS | model and extracted (`model_dc`) |
+| 20 uA density / error | factory code, trim 64 | 0.780 / 0.009 | | 0.903 / 0.146 | / %FS | extracted (`full_scale`) |
+| zero-current offset | trim 64, systematic | 76.1 (ss_hot) | 106.2 | 106.2 (tt) | nA | extracted (`dc_step`) |
+| offset before trim | 10 mismatch samples a corner | 28.6 | | 142.2 | nA | model (`model_cal`) |
+| offset after trim | 10 mismatch samples a corner | 0.07 | | 5.86 (ff_cold) | nA | model (`model_cal`) |
+| sinc3 words: SNDR in 0 to 2 kHz | 512 words at 4 kS/s, 5 uA sine at 523 Hz about 10 uA | 86.44 (ff_cold) | 87.78 | 88.29 (ss_cold) | dB | model with `rtl/rolux_sinc3.sv` (`model_spectrum`) |
+| sinc3 words: mean of 16 against the bits' count under them | 0, 10 and 20 uA, the worst | 101.7 (tt) | 101.7 | 156.2 (ff_cold) | ppm of density | model with the decimator (`model_spectrum`); the count's own resolution, see below |
 | calibration time | from rst_n's release (2352 when the search ends at code 127) | | 2640 | | clocks | logic on the model (`model_cal`) |
 | start-up after RST | from either rail | | 1 | 1 | clocks | extracted (`startup`) |
 | analog supply current | VDDA + IBIAS, typical | | 320 | | uA | extracted (`dc_step`) |
 | transresistance Rt | factory code, string copy | 21.26 (ff_cold) | 24.99 | 25.04 (ss_cold) | kohm | schematic (`dc_step`) |
 | TIA DC gain error | against the string copy | -0.060 | | -0.053 | % | schematic (`tia_dc`) |
 | TIA phase margin / bandwidth | 5 pF, real first integrator | 57.8 / 267 | | 64.6 / 416 | deg / kHz | schematic TIA, extracted load (`tia_ac`) |
-| OTA1 DC gain / phase margin | integrating phase, real load | 65.8 / 82.1 | 70.3 / 84.7 | 70.9 / 91.0 | dB / deg | extracted (`ota1_ac`, drawn core's own configuration) |
-| trim DAC LSB | codes 0 to 127 | 5.98 | | 6.24 | nA | schematic (`trimdac_dc`) |
+| OTA1 DC gain / phase margin | integrating phase, real load | 65.8 / 78.5 | 70.3 / 82.5 | 70.9 / 82.5 | dB / deg | extracted (`ota1_ac`, drawn core's own configuration) |
+| trim DAC LSB | codes 0 to 127 | 5.98 | | 6.23 | nA | schematic (`trimdac_dc`) |
 | trim DAC DNL at the 32 / 64 carries | 30 mismatch samples | | | 0.198 / 0.021 | LSB | schematic (`trimdac_dc`) |
-| clock non-overlap gap | real switch loads | 5.82 | | 8.66 | ns | schematic (`clkgen_tran`) |
-| comparator decision time | | 1.69 | | 3.17 | ns | schematic (`comparator_tran`) |
+| clock non-overlap gap | real switch loads | 5.84 | | 8.68 | ns | schematic (`clkgen_tran`) |
+| comparator decision time | | 1.40 | | 2.71 | ns | schematic (`comparator_tran`) |
+| comparator input offset | 30 mismatch samples | | | @CMPMAX@ | mV | schematic (`comparator_offset`) |
 | logic timing, sky130_fd_sc_hd | `rolux_logic`, worst slack over the slow and fast corners, 5 % derate: setup / hold | 0.69 / 0.14 | | | ns | OpenROAD flow (`logic_flow`), 0 route violations |
 | logic die | `rolux_logic`: 1711 cells, 18 947 um2, 47.4 % of the core (sized for 42 % by the synthesized cells) | | 205.95 x 205.95 | | um | OpenROAD flow (`logic_flow`) |
 
 Not met, and why (the project's pending list): the mean of 16 sinc3 words differs from the plain
-ones count of the 4000 clocks under them by 158 to 233 ppm against a 10 ppm line, which is the
+ones count of the 4000 clocks under them by 102 to 156 ppm against a 10 ppm line, which is the
 count's resolution (a second-order loop's count of N bits carries its stored charge at both ends,
-about 2 bits); against the count of a 139 000-clock record the same words read 4.4 ppm at tt
-(`sinc3_dc_long_err_ppm`); OTA1's folded thermal noise is 2.13 uV rms at tt
-against its 1.0 uV line (the model's SNDR counts it); the TIA's output at the sampling instants
-settles to 539 to 1169 uV of its DC value against a 50 uV line, a systematic residual of -0.5 mV at
-0 uA that the model takes in (`model_dc`, "tia_clk0_uv") and the calibration trims.
+about 2 bits); against the count of a 139 000-clock record the same words read 3.5 ppm at tt
+(`sinc3_dc_long_err_ppm`); OTA1's folded thermal noise is 2.09 to 2.32 uV rms against its 1.0 uV
+line (the model's SNDR counts it; chopping leaves it where it is); the TIA's output at the sampling
+instants settles to 348 to 904 uV of its DC value against a 50 uV line, a systematic residual of
+-0.5 mV at 0 uA that the model takes in (`model_dc`, "tia_clk0_uv") and the calibration trims; in
+the chop mode the first integrator settles to 0.164 % at ss_hot against 0.1 % (see "Chop mode").
 
 ## Chop mode
 
@@ -134,6 +137,21 @@ stays high and the channel is the plain one. CHOP is static: change it only whil
 the calibration after the reset finds the trim of the new mode (C5). What the mode does not change:
 OTA1's white noise (its folded share, `ota1_thermal_folded_chopped_uv`, is the plain figure), the
 TIA's noise and offset, and the transfer.
+
+Figures of the chop mode, from the same run as "Performance" (the DC step at the other corners from
+`make chop-corners`, as the run history records it):
+
+| parameter | conditions | min | typ | max | unit | source (bench) |
+|---|---|---|---|---|---|---|
+| straight and crossed switches conducting together | both swaps of a run, a half on at 0.3 V past its rail | | 0 | 0 | ns | schematic clkgen, real loads (`clkgen_tran`) |
+| new pair made before P2 rises / after P1 falls | | 4.67 / 0.61 (ff_cold) | | 6.12 / 1.14 | ns | schematic (`clkgen_tran`) |
+| OTA1's share of the offset, as an input current | 10 mismatch samples (CHOP low, same samples: 2.5 to 55.9) | 0.08 | | 0.76 | nA | extracted (`chop_offset`) |
+| OTA1 flicker noise at VTIA | density within 2 kHz of 500 kHz (CHOP low: 1.25 to 1.38 in band) | 0.081 | 0.091 | 0.094 (ff_cold) | uV rms | extracted, `.noise` estimate (`ota1_noise`) |
+| first-integrator settling after a swap | P2, two full DAC steps | 0.008 (ff_cold) | 0.042 | **0.164 (ss_hot)** | % | extracted (`int1_settle`), 0.1 % line missed |
+| DC step error, 0 to 10 uA | as "Performance", against the nominal code | | @DCCHOP@ | | %FS | extracted (`dc_step`) |
+| start-up after RST | from the DC step's record, 0 uA | | @STCHOP@ | | clocks | extracted (`dc_step`) |
+| SNDR in 2 kHz | as "Performance" | 84.70 (ff_cold) | 85.82 | 86.75 (ss_cold) | dB | model (`model_spectrum`) |
+| offset after trim | calibrated in the chop mode, 10 mismatch samples a corner | 0.02 | | 5.10 (ss_hot) | nA | model (`model_cal`) |
 
 ## Calibration logic
 

@@ -477,8 +477,8 @@ configuration. The default run's figures equal those of the clean-clone CI run o
    1628 and 1631, no better; trtol 2: 1635 and 1635 in 2.4 times the time; a 20 ns largest step:
    1633, 1634, 1631 and 1635 (runs side by side with other work on the machine). First fix: the
    20 ns step in `dc_step` itself, with `comparator_offset` in 8 bisection steps of 0.66 us trials
-   to pay for it; its `.ci/run` on a clean clone of 2ecc08b (stopped early, once these figures were in)
-   showed the cost: dc_step 1072, 1006 and 957 s at tt, ss_hot and ss_cold against 588, 575 and
+   to pay for it; its `.ci/run` on a clean clone of 2ecc08b (stopped early, once these figures
+   were in) showed the cost: dc_step 1072, 1006 and 957 s at tt, ss_hot and ss_cold against 588, 575 and
    561 s, 1.8 times, some 40 core-minutes over the five runs, past the 240 aimed at; its
    model_dc read 0.031 %FS (model 1634, transistors 1633) and dc_step err_nominal_pct +0.079 at
    tt. Fix: `model_dc` runs the dc_step deck with the 20 ns step (one run, about 7 core-minutes

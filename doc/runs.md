@@ -3,6 +3,17 @@
 The clean-clone `.ci/run` runs behind the README's results before the current one, as the README
 recorded them at the time. The current run and its figures are in the README.
 
+## Trial runs of cffcf46 and 2ecc08b (2026-12-25)
+
+`.ci/run` on a clean clone of cffcf46 (the chop mode built; started 06:31 UTC, 2624 s, 346 tests):
+exit 1, `int1_core` SIGNOFF PASS, `rolux` SIGNOFF FAIL with 68 of 74 rows met: besides the four
+pending rows, `model_agreement` read 0.214 %FS (design failures, chop mode 9) and `startup_chop`
+23 clocks (chop mode 8); all six faults caught; the benches summed to 229.4 core-minutes, the
+longest run dc_step at ff_cold (12.2 minutes), the chopped DC step started last and ended the
+spec stage. Every other figure of that run equals the README's run, row for row, where the benches
+did not change. The run of 2ecc08b (dc_step at a 20 ns largest step) was stopped once its
+whole-channel runs showed 1.8 times the time (chop mode 9).
+
 ## Run of 3161322 (2026-12-25)
 
 The README's results before the chop mode. Every figure in this section comes from one run, `.ci/run`
@@ -189,5 +200,7 @@ The `make chop-corners` runs of commit 33ca411 (the same circuit as the final on
 three corners side by side), CHOP high, extracted core: err_corner_pct -0.075 (ss_hot), -0.162
 (ss_cold), -0.214 %FS (ff_cold), inside the +-1 %FS that dc_step_corners holds the plain channel to
 (err_nominal_pct -0.378, -0.073 and -7.70: the nominal code is judged at tt only; ff_cold's Rt is
-21.26 kohm); startup_clocks 1 at each; zero-current offset 63.9, 87.7 and 81.8 nA; VDDA current
+21.26 kohm); startup_clocks 1 at each (read with the band over clocks 48-79; the band over 48-159
+that the post script now takes holds that band, so the figure cannot grow: design failures, chop
+mode 8); zero-current offset 63.9, 87.7 and 81.8 nA; VDDA current
 317.6, 314.3 and 322.6 uA.
