@@ -49,7 +49,7 @@ echo "vddd_v $vhv" >> factory.txt
 * a 1 fF wire load, a 1 ns input delay or reltol 0.9e-3, about 0.15 %FS below the 1636 of two runs
 * at reltol 1e-4, which took three times as long (design failures, chop mode 9). model_dc, whose row
 * compares the model to 0.2 %FS, runs this deck with a 20 ns largest step (1631 to 1635 in four such
-* runs); at 1.8 times the time for all five runs here, the benches would pass their 240 core-minutes.
+* runs); the runs of this bench keep 50 ns until the 20 ns step's cost is read on an unloaded machine.
 tran 50n 320.5u
 let x1 = v(xdut.o1p) - v(xdut.o1n)
 let x2 = v(xdut.o2p) - v(xdut.o2n)

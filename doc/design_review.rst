@@ -221,8 +221,10 @@ Review of the landed channel
        read before the chopped ones were added (run history, R15); ``model_dc`` runs the dc_step
        deck with a 20 ns largest step, which ``model_agreement`` needs (design failures, chop mode
        9), and ``comparator_offset`` bisects in 8 steps to pay for it
-     - sum within 240 (README); ``model_dc`` (about 16 minutes) runs longer than dc_step at ff_cold:
-       not met
+     - not shown by the final run: its benches printed 328.8 core-minutes on a machine running
+       about 1.5 times slower than in the trial run of cffcf46, whose nearly identical benches
+       printed 229.4 (README); longest run dc_step at ff_cold (19.5 minutes), then ``model_dc``
+       (16.5)
    * - R16: the layout library grew into a router
      - ``layout/lib.tcl`` unchanged; the choppers' placement, which sets their matching, is in
        ``layout/int1_sc.tcl``

@@ -41,55 +41,56 @@ blocks share, the blocks' sizing summaries and how each bench works: `doc/chain.
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit 3161322 (CI=true, empty
-HOME, ../shared beside it; 2026-12-25, started 02:47 UTC, 1938 s on 8 cores, exit 0, 325 tests):
-`int1_core` **SIGNOFF PASS**, `rolux` **SIGNOFF OPEN** (60 of 63 rows met; the three misses stand
-in `signoff/pending`; all five planted faults caught). Every transistor figure equals that of the
-earlier runs, which are in `doc/runs.md`. Source of each figure: **extracted** is the drawn `ota1`
-and `int1_sc` from their layout (capacitance only; Magic's extraction with each device's parallel
-fingers merged into one multiplied instance for the `rolux` benches, Magic's own netlist for
-`int1_core`) with the rest of the circuit from its schematic; every bench that contains `ota1` or
-`int1_sc` (the rows marked *) simulates them extracted; **schematic** is hand-written SPICE with
-junction areas and estimated wire loads; **model** is `model/rolux_model.sv` with its parameters
-from block benches run in the same bench at that corner and sample (the drawn core extracted;
-signoff's table labels these command benches "schematic"). Noise figures are estimates from `.noise`
-(ngspice has no periodic noise analysis). Mismatch rows: fixed seeds at tt, or at every corner where
-named. "Worst" is signoff's worst corner; the range spans the four corners (tt; ss_hot, ss_cold at
-1.62 V; ff_cold at 1.98 V).
+Every figure below comes from one run, `.ci/run` on a clean clone of commit ef26555 (CI=true, empty
+HOME, ../shared beside it; 2026-12-25, started 09:35 UTC, 3114 s on 8 cores, 347 tests; its exit status was not recorded, and its log
+ends with both verdicts, the pending list and the times, with no error):
+`int1_core` **SIGNOFF PASS**, `rolux` **SIGNOFF OPEN** (70 of 74 rows met; the misses stand in
+`signoff/pending`; all six planted faults caught). Earlier runs are in `doc/runs.md`. Source of each
+figure: **extracted** is the drawn `ota1` and `int1_sc` (with its choppers) from their layout
+(capacitance only; Magic's extraction with each device's parallel fingers merged into one
+multiplied instance for the `rolux` benches, Magic's own netlist for `int1_core`) with the rest of
+the circuit from its schematic; every bench that contains `ota1` or `int1_sc` (the rows marked *)
+simulates them extracted; **schematic** is hand-written SPICE with junction areas and estimated wire
+loads; **model** is `model/rolux_model.sv` with its parameters from block benches run in the same
+bench at that corner and sample (the drawn core extracted; signoff's table labels these command
+benches "schematic"). Noise figures are estimates from `.noise` (ngspice has no periodic noise
+analysis). Mismatch rows: fixed seeds at tt, or at every corner where named. "Worst" is signoff's
+worst corner; the range spans the four corners (tt; ss_hot, ss_cold at 1.62 V; ff_cold at 1.98 V).
+Rows with CHOP high say "chop"; every other row runs with CHOP low.
 
 | row | limit | worst (corner) | range over corners or samples | source | state |
 |---|---|---|---|---|---|
-| ota1_dc_gain_extracted (locked, int1_core) | >= 60 dB | 65.84 (ss_cold) | 65.84 .. 70.94 | extracted ota1 + int1_sc | met |
-| ota1_phase_margin_extracted (locked, int1_core) | >= 60 deg | 82.11 (ff_cold) | 82.11 .. 90.97 | extracted | met |
+| ota1_dc_gain_extracted (locked, int1_core) | >= 60 dB | 65.85 (ss_cold) | 65.85 .. 70.94 | extracted ota1 + int1_sc | met |
+| ota1_phase_margin_extracted (locked, int1_core) | >= 60 deg | 78.55 (ss_cold) | 78.55 .. 82.49 | extracted | met |
 | int1_core drc, lvs, pex, planted layout fault | 0 errors, match | KLayout and Magic clean; LVS match; fault caught by LVS | | layout | met |
-| dc_step_typical * | +-0.5 %FS | -0.073 (tt) | | schematic + extracted core | met |
-| dc_step_corners * | +-1 %FS | -0.075 (ss_hot) | -0.075 .. -0.009 | schematic + extracted core | met |
+| dc_step_typical * | +-0.5 %FS | -0.287 (tt) | | schematic + extracted core | met |
+| dc_step_corners * | +-1 %FS | -0.276 (tt) | -0.276 .. -0.101 | schematic + extracted core | met |
 | supply_current * | <= 400 uA | 320.0 (tt) | | schematic + extracted core | met |
-| tia_phase_margin * | >= 55 deg | 57.82 (ff_cold) | 57.82 .. 64.57 | schematic TIA, extracted load | met |
-| tia_bandwidth * | >= 200 kHz | 266.6 (ss_cold) | 266.6 .. 416.2 | schematic TIA, extracted load | met |
-| ota1_dc_gain * | >= 60 dB | 65.94 (ss_cold) | 65.94 .. 70.96 | extracted, real bias and next stage | met |
-| ota1_phase_margin * | >= 60 deg | 82.11 (ff_cold) | 82.11 .. 90.97 | extracted | met |
-| ota1_cmfb_from_vdd / _from_gnd * | <= 10 mV | 3.40 / 3.14 (ff_cold) | 0.24 .. 3.40 | extracted | met |
-| ota2_phase_margin * | >= 60 deg | 88.63 (ff_cold) | 88.63 .. 101.0 | schematic ota2, extracted int1 | met |
-| ota2_cmfb_from_vdd / _from_gnd * | <= 10 mV | 1.98 / 1.25 (ff_cold) | 0.27 .. 1.98 | schematic ota2, extracted int1 | met |
-| model_agreement (model_dc) | +-0.2 %FS | 0.092 (tt) | model 0.3989, transistors 0.3982 | model and extracted | met |
-| cal_offset_after_trim, 10 samples a corner | <= 15 nA | 5.19 (ff_cold sample 5) | 0.10 .. 5.19 | model | met |
-| cal_offset_before_trim (stretch) | reported | 125.3 (ss_cold sample 9) | 2.5 .. 125.3 | model | reported |
-| sndr / sndr_stretch | >= 80 / 83 dB | 84.63 (ff_cold) | 84.63 .. 86.60 | model | met |
-| dynamic_range (stretch) | >= 88 dB | 90.65 (ff_cold) | 90.65 .. 92.63 | model | met |
-| cal_bench | 0 failures | 0 (22 cases) | | logic on the model (Icarus) | met |
-| logic_reset | 0 unknown | 0 (63 checks, word and valid included) | | logic top (Icarus) | met |
+| tia_phase_margin * | >= 55 deg | 57.81 (ff_cold) | 57.81 .. 64.57 | schematic TIA, extracted load | met |
+| tia_bandwidth * | >= 200 kHz | 266.6 (ss_cold) | 266.6 .. 416.3 | schematic TIA, extracted load | met |
+| ota1_dc_gain * | >= 60 dB | 65.95 (ss_cold) | 65.95 .. 70.96 | extracted, real bias and next stage | met |
+| ota1_phase_margin * | >= 60 deg | 78.64 (ss_cold) | 78.64 .. 82.50 | extracted | met |
+| ota1_cmfb_from_vdd / _from_gnd * | <= 10 mV | 3.85 / 3.14 (ff_cold) | 0.29 .. 3.85 | extracted | met |
+| ota2_phase_margin * | >= 60 deg | 88.63 (ff_cold) | 88.63 .. 100.9 | schematic ota2, extracted int1 | met |
+| ota2_cmfb_from_vdd / _from_gnd * | <= 10 mV | 1.95 / 1.25 (ff_cold) | 0.28 .. 1.95 | schematic ota2, extracted int1 | met |
+| model_agreement (model_dc) | +-0.2 %FS | 0.031 (tt) | model 0.39893, transistors 0.39868 (20 ns largest step) | model and extracted | met |
+| cal_offset_after_trim, 10 samples a corner | <= 15 nA | 5.86 (ff_cold sample 3) | 0.07 .. 5.86 | model | met |
+| cal_offset_before_trim (stretch) | reported | 142.2 | 28.6 .. 142.2 | model | reported |
+| sndr / sndr_stretch | >= 80 / 83 dB | 84.57 (ff_cold) | 84.57 .. 86.65 | model | met |
+| dynamic_range (stretch) | >= 88 dB | 90.59 (ff_cold) | 90.59 .. 92.48 | model | met |
+| cal_bench | 0 failures | 0 | | logic on the model (Icarus) | met |
+| logic_reset | 0 unknown | 0 (word and valid included) | | logic top (Icarus) | met |
 | sinc3_bench (C4) | 0 failures | 0 (8 cases) | | decimator and logic top on the model (Icarus) | met |
-| sinc3_sndr | >= 80 dB | 86.23 (ff_cold) | 86.23 .. 88.46 | model with the RTL decimator | met |
-| sinc3_dc | <= 10 ppm | 232.8 (ss_hot) | 157.8 .. 232.8 | model with the RTL decimator | **missed** (pending) |
+| sinc3_sndr | >= 80 dB | 86.44 (ff_cold) | 86.44 .. 88.29 | model with the RTL decimator | met |
+| sinc3_dc | <= 10 ppm | 156.2 (ff_cold) | 101.7 .. 156.2 | model with the RTL decimator | **missed** (pending) |
 | flow_route_violations / flow_derate | 0 / >= 5 % | 0 / 5 | | OpenROAD flow, sky130hd, `rolux_logic` | met |
 | flow setup / hold slack, slow corner | >= 0 ns | 0.688 / 0.598 | | OpenROAD flow | met |
 | flow setup / hold slack, fast corner | >= 0 ns | 1.922 / 0.145 | | OpenROAD flow | met |
 | logic top area (C2), printed | | 1711 cells, 18 947 um2, 47.4 % of a 205.95 um square die | | OpenROAD flow | |
-| full_scale_density * (DR 1) | <= 0.95 | 0.902 (ss_cold) | 0.781 .. 0.902 | schematic + extracted core | met |
-| full_scale_error * (DR 1) | +-1 %FS | 0.085 (ss_cold) | 0.040 .. 0.085 | schematic + extracted core | met |
+| full_scale_density * (DR 1) | <= 0.95 | 0.903 (ss_cold) | 0.780 .. 0.903 | schematic + extracted core | met |
+| full_scale_error * (DR 1) | +-1 %FS | 0.146 (ss_cold) | 0.009 .. 0.146 | schematic + extracted core | met |
 | startup_clocks * (DR 2, R8) | <= 8 clocks | 1 (every corner) | 1 .. 1 | schematic + extracted core | met |
-| zero_offset * | +-190 nA | 70.0 (ss_hot) | 53.1 .. 70.0 | schematic + extracted core | met |
+| zero_offset * | +-190 nA | 106.2 (tt) | 76.1 .. 106.2 | schematic + extracted core | met |
 | tia_dc_gain | +-0.2 % | -0.060 (ss_hot) | -0.060 .. -0.053 | schematic | met |
 | tia_tail_margin / at 1.60 V (R7) | >= 50 mV | 82.9 (ss_cold) / 63.3 (ss_cold, 1.60 V) | 82.9 .. 607.8 | schematic | met |
 | trimdac_compliance | <= 3.125 nA | 0.049 (ss_hot) | 0.040 .. 0.049 | schematic | met |
@@ -101,34 +102,50 @@ named. "Worst" is signoff's worst corner; the range spans the four corners (tt; 
 | rf_noise * | <= 1.1 uV rms | 0.97 (ss_hot) | 0.80 .. 0.97 | schematic | met |
 | dacbias_flicker_noise * (R2) | <= 0.8 uV rms | 0.178 (ss_hot) | 0.152 .. 0.178 | schematic | met |
 | ota1_flicker_noise * (R2) | <= 1.8 uV rms | 1.38 (ff_cold) | 1.25 .. 1.38 | extracted | met |
-| ota1_thermal_noise * (folded) | <= 1.0 uV rms | 2.13 (tt) | 1.85 .. 2.13 | extracted | **missed** (pending) |
-| tia_sample_settle * | <= 50 uV | 1169 (ss_hot) | 539 .. 1169 | schematic TIA, extracted load | **missed** (pending) |
-| int1_settle * (DR 4, R3) | +-0.1 % | 0.087 (ss_hot) | 0.028 .. 0.087 | extracted | met |
-| int1_step / int2_step * | +-1 % | -0.620 (ss_hot) / -0.174 (ss_cold) | -0.620 .. -0.096 | extracted int1 | met |
-| clkgen_gap / _gap_max * (R6) | >= 5 / <= 10 ns | 5.82 (ff_cold) / 8.66 (ss_cold) | 5.82 .. 8.66 | schematic, real loads | met |
+| ota1_thermal_noise * (folded; the chop mode's figure is the same) | <= 1.0 uV rms | 2.32 (ss_hot) | 2.09 .. 2.32 | extracted | **missed** (pending) |
+| tia_sample_settle * | <= 50 uV | 904 (tt) | 348 .. 904 | schematic TIA, extracted load | **missed** (pending) |
+| int1_settle * (DR 4, R3) | +-0.1 % | 0.086 (ss_hot) | 0.004 .. 0.086 | extracted | met |
+| int1_step / int2_step * | +-1 % | -0.508 (ss_hot) / -0.172 (ss_cold) | -0.508 .. -0.099 | extracted int1 | met |
+| clkgen_gap / _gap_max * (R6) | >= 5 / <= 10 ns | 5.84 (ff_cold) / 8.68 (ss_cold) | 5.84 .. 8.68 | schematic, real loads | met |
 | comparator_pos / _neg / _reset / _first_bit * | 1 / 0 / 0 / 1 | as required at every corner | | schematic | met |
-| comparator_decision * | <= 10 ns | 3.17 (ss_cold) | 1.69 .. 3.17 | schematic | met |
-| comparator_offset, 30 samples (stretch) | <= 10 mV | 13.2 (sample 23) | 0.39 .. 13.2 | schematic | missed, gates nothing |
+| comparator_decision * | <= 10 ns | 2.71 (ss_cold) | 1.40 .. 2.71 | schematic | met |
+| comparator_offset, 30 samples (R17) | <= 10 mV | 5.78 (sample 13) | 0.16 .. 5.78 | schematic | met |
 | bias_sink_min / _max | 4.75 / 5.25 uA | 4.974 (ss_hot) / 5.122 (ff_cold) | | schematic | met |
-| channel_offset *, 30 samples | <= 380 nA | 98.2 (sample 25) | 15.5 .. 98.2 | schematic + extracted OTA1 | met |
-| ota1_cmfb_*_mismatch *, 10 samples | <= 10 mV | 4.30 / 4.61 (samples 8, 10) | 0.86 .. 4.61 | extracted | met |
-| ota2_cmfb_*_mismatch *, 10 samples | <= 10 mV | 4.17 / 4.23 (samples 9, 2) | 0.15 .. 4.23 | schematic ota2, extracted int1 | met |
+| channel_offset *, 30 samples | <= 380 nA | 97.3 (sample 25) | 12.9 .. 97.3 | schematic + extracted OTA1 | met |
+| ota1_cmfb_*_mismatch *, 10 samples | <= 10 mV | 6.70 / 7.20 (sample 9) | 0.63 .. 7.20 | extracted | met |
+| ota2_cmfb_*_mismatch *, 10 samples | <= 10 mV | 5.09 / 5.51 (samples 7, 5) | 0.35 .. 5.51 | schematic ota2, extracted int1 | met |
+| chop_overlap (C1) | 0 ns | 0 (every corner) | | schematic clkgen, real loads | met |
+| chop_before_p2 / chop_after_p1 | >= 0 ns | 4.67 / 0.61 (ff_cold) | 4.67 .. 6.12 / 0.61 .. 1.14 | schematic clkgen, real loads | met |
+| int1_settle_chop * (chop) | +-0.1 % | 0.164 (ss_hot) | 0.008 .. 0.164 | extracted | **missed** (pending) |
+| chop_offset *, 10 samples (chop) | <= 2 nA | 0.76 (sample 5) | 0.08 .. 0.76 (CHOP low, same samples: 2.5 .. 55.9) | extracted | met |
+| ota1_flicker_noise_chopped * (chop) | <= 0.3 uV rms | 0.094 (ff_cold) | 0.081 .. 0.094 | extracted, estimate from .noise near 500 kHz | met |
+| dc_step_chop * (chop, tt) | +-0.5 %FS | -0.195 (tt) | | schematic + extracted core | met |
+| startup_chop * (chop, tt, C3) | <= 8 clocks | 1 (tt) | | schematic + extracted core | met |
+| sndr_chop (chop) | >= 80 dB | 84.70 (ff_cold) | 84.70 .. 86.75 | model | met |
+| cal_offset_after_trim_chop, 10 samples a corner (chop, C5) | <= 15 nA | 5.10 (ss_hot sample 5) | 0.02 .. 5.10 | model | met |
+| cal_offset_after_trim_nominal | <= 15 nA | 3.04 (tt) | | model | met |
+
+The chopped DC step at ss_hot, ss_cold and ff_cold (`make chop-corners`, outside CI) is in
+`doc/runs.md`.
 
 Planted faults, each caught in the same run: the TIA's Miller capacitor at a tenth
-(`tia_phase_margin`, 4.4 deg at worst), the TIA mirror's degeneration resistor at a tenth of its
-length (the model's offset beyond the trim range: `cal_offset_after_trim_nominal`, 2.50 uA), the
-search's compare on the wrong side of the threshold (`cal_bench`, 69 failures), the decimator's
-first differentiator delay updated every clock (`sinc3_bench`, 20 failures) and the drawn core's
-skipped drain vias (LVS, `int1_core`).
+(`tia_phase_margin`), the TIA mirror's degeneration resistor at a tenth of its length (the model's
+offset beyond the trim range: `cal_offset_after_trim_nominal`), the search's compare on the wrong
+side of the threshold (`cal_bench`), the decimator's first differentiator delay updated every clock
+(`sinc3_bench`), the chop phases' drivers fed from the select instead of the non-overlap gates
+(`chop_overlap`, 0.889 ns at tt) and the drawn core's skipped drain vias (LVS, `int1_core`).
 
-CI time: 1938 s (32.3 minutes) on 8 cores, over the 30 minutes aimed at. The benches summed to
-228.3 core-minutes, within the 240 aimed at, with little margin: the run of b8ded2b before it, the
-same benches, summed to 246.8 (design failures, sinc3 decimator 3). In the run of 3161322: dc_step
-55.5, full_scale 27.7, startup 24.9, model_spectrum 20.8, model_dc 14.1, comparator_offset 12.9,
-model_cal 10.6, offset_blocks 10.3, clkgen_tran 7.4, logic_flow 6.4 (3.2 minutes on 2 cores); the
-longest run dc_step at ff_cold, 16.4 minutes; the fault stage took 192 s. `int1_refload` and `tia_curves` have no row of their
-own: `model_dc` and `model_spectrum` run `int1_refload`'s deck for the model, and `make plots` runs
-`tia_curves`. The crossings (`make crossings`, outside CI) are in `doc/crossings.md`.
+CI time: 3114 s (51.9 minutes) on 8 cores, over the 30 minutes aimed at. The benches summed to
+328.8 core-minutes as printed, **over the 240 aimed at**: dc_step 86.0, full_scale 34.8, startup 33.7, comparator_offset 24.8, model_spectrum 23.1, model_dc 16.5, model_cal 13.8, clkgen_tran 11.8, chop_offset 11.1, comparator_tran 10.3, logic_flow 7.3 (3.6 minutes on 2 cores); the longest run dc_step at ff_cold,
+19.5 minutes, then `model_dc` at 16.5; the fault stage took 585 s. The machine ran slower than in the
+trial run of cffcf46 four hours before (run history), whose benches, the same but for
+`comparator_offset`'s 9 bisection steps and `model_dc`'s 50 ns step, summed to 229.4: the
+`int_sign` deck alone took 24.5 s at about 08:05 UTC and 36.8 s at 10:30 UTC on the idle machine, and
+dc_step at tt 588 s in the trial run against 1022 s here with the same deck. The budget as printed
+is therefore not shown by this run. `model_dc` runs the dc_step deck with a 20 ns largest step,
+which its 0.2 %FS row needs (design failures, chop mode 9). `int1_refload` has no row of its own:
+`model_dc` and `model_spectrum` run its deck for the model. The crossings (`make crossings`,
+outside CI) are in `doc/crossings.md`.
 
 ## Operating conditions (datasheet and bench conditions)
 

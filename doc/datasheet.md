@@ -76,8 +76,8 @@ ss_cold (ss, 1.62 V, 0 C, high), ff_cold (ff, 1.98 V, 0 C, low); mismatch with f
 
 ## Performance
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit @COMMIT@ (CI=true,
-empty HOME), 2026-12-25, @START@ UTC, which ran `signoff run` on both configurations. Min and max span the four corners (or
+Every figure below comes from one run: `.ci/run` on a clean clone of commit ef26555 (CI=true,
+empty HOME), 2026-12-25, 09:35 UTC, which ran `signoff run` on both configurations. Min and max span the four corners (or
 the mismatch samples, where named); "typ" is tt. Source: **model** is the real-number model with
 its parameters from block benches at that corner and sample (the drawn core extracted, the rest
 schematic); **extracted** is a bench that simulates the drawn `ota1` and `int1_sc` (with its
@@ -93,7 +93,7 @@ otherwise; the chop mode's own figures are in "Chop mode".
 | dynamic range in 2 kHz | amplitude sweep -6 to -60 dBFS | 90.59 (ff_cold) | 91.83 | 92.48 (ss_cold) | dB | model (`model_spectrum`) |
 | in-band noise at VTIA | white (sampled) / flicker, 23 Hz to 2 kHz records | | 4.07 / 2.22 | 4.29 / 2.27 | uV rms | `.noise` estimates for the model |
 | DC step error, 0 to 10 uA | 128-clock sinc2 windows, trim 64, against each corner's Rt | -0.276 (tt) | -0.276 | -0.101 (ss_cold) | %FS | extracted (`dc_step`, 50 ns largest step: about 0.15 %FS low, design failures, chop mode 9) |
-| model against transistors | the same step, code difference, 20 ns largest step | | @AGREE@ | | %FS | model and extracted (`model_dc`) |
+| model against transistors | the same step, code difference, 20 ns largest step | | 0.031 | | %FS | model and extracted (`model_dc`) |
 | 20 uA density / error | factory code, trim 64 | 0.780 / 0.009 | | 0.903 / 0.146 | / %FS | extracted (`full_scale`) |
 | zero-current offset | trim 64, systematic | 76.1 (ss_hot) | 106.2 | 106.2 (tt) | nA | extracted (`dc_step`) |
 | offset before trim | 10 mismatch samples a corner | 28.6 | | 142.2 | nA | model (`model_cal`) |
@@ -111,7 +111,7 @@ otherwise; the chop mode's own figures are in "Chop mode".
 | trim DAC DNL at the 32 / 64 carries | 30 mismatch samples | | | 0.198 / 0.021 | LSB | schematic (`trimdac_dc`) |
 | clock non-overlap gap | real switch loads | 5.84 | | 8.68 | ns | schematic (`clkgen_tran`) |
 | comparator decision time | | 1.40 | | 2.71 | ns | schematic (`comparator_tran`) |
-| comparator input offset | 30 mismatch samples | | | @CMPMAX@ | mV | schematic (`comparator_offset`) |
+| comparator input offset | 30 mismatch samples | | | 5.78 | mV | schematic (`comparator_offset`) |
 | logic timing, sky130_fd_sc_hd | `rolux_logic`, worst slack over the slow and fast corners, 5 % derate: setup / hold | 0.69 / 0.14 | | | ns | OpenROAD flow (`logic_flow`), 0 route violations |
 | logic die | `rolux_logic`: 1711 cells, 18 947 um2, 47.4 % of the core (sized for 42 % by the synthesized cells) | | 205.95 x 205.95 | | um | OpenROAD flow (`logic_flow`) |
 
@@ -148,8 +148,8 @@ Figures of the chop mode, from the same run as "Performance" (the DC step at the
 | OTA1's share of the offset, as an input current | 10 mismatch samples (CHOP low, same samples: 2.5 to 55.9) | 0.08 | | 0.76 | nA | extracted (`chop_offset`) |
 | OTA1 flicker noise at VTIA | density within 2 kHz of 500 kHz (CHOP low: 1.25 to 1.38 in band) | 0.081 | 0.091 | 0.094 (ff_cold) | uV rms | extracted, `.noise` estimate (`ota1_noise`) |
 | first-integrator settling after a swap | P2, two full DAC steps | 0.008 (ff_cold) | 0.042 | **0.164 (ss_hot)** | % | extracted (`int1_settle`), 0.1 % line missed |
-| DC step error, 0 to 10 uA | as "Performance", against the nominal code | | @DCCHOP@ | | %FS | extracted (`dc_step`) |
-| start-up after RST | from the DC step's record, 0 uA | | @STCHOP@ | | clocks | extracted (`dc_step`) |
+| DC step error, 0 to 10 uA | as "Performance", against the nominal code | | -0.195 | | %FS | extracted (`dc_step`) |
+| start-up after RST | from the DC step's record, 0 uA | | 1 | | clocks | extracted (`dc_step`) |
 | SNDR in 2 kHz | as "Performance" | 84.70 (ff_cold) | 85.82 | 86.75 (ss_cold) | dB | model (`model_spectrum`) |
 | offset after trim | calibrated in the chop mode, 10 mismatch samples a corner | 0.02 | | 5.10 (ss_hot) | nA | model (`model_cal`) |
 

@@ -477,11 +477,14 @@ configuration. The default run's figures equal those of the clean-clone CI run o
    1628 and 1631, no better; trtol 2: 1635 and 1635 in 2.4 times the time; a 20 ns largest step:
    1633, 1634, 1631 and 1635 (runs side by side with other work on the machine). First fix: the
    20 ns step in `dc_step` itself, with `comparator_offset` in 8 bisection steps of 0.66 us trials
-   to pay for it; its `.ci/run` on a clean clone of 2ecc08b (stopped early, once these figures
-   were in) showed the cost: dc_step 1072, 1006 and 957 s at tt, ss_hot and ss_cold against 588, 575 and
-   561 s, 1.8 times, some 40 core-minutes over the five runs, past the 240 aimed at; its
-   model_dc read 0.031 %FS (model 1634, transistors 1633) and dc_step err_nominal_pct +0.079 at
-   tt. Fix: `model_dc` runs the dc_step deck with the 20 ns step (one run, about 7 core-minutes
-   more, and with its block benches the longest run of CI, about 16 minutes against dc_step's
-   12 at ff_cold); `dc_step`, `full_scale` and `startup` keep the 50 ns step, whose bias of about
-   0.15 %FS their rows (0.5 and 1 %FS, whole clocks) carry; the 8-step bisection stays.
+   to pay for it. Its `.ci/run` on a clean clone of 2ecc08b (stopped early, once these figures
+   were in) read dc_step 1072, 1006 and 957 s at tt, ss_hot and ss_cold against 588, 575 and 561 s
+   in the trial run, which was taken for the step's cost and the 20 ns step moved to `model_dc`
+   alone; its model_dc read 0.031 %FS (model 1634, transistors 1633). The next run, of ef26555,
+   with dc_step back at 50 ns, read 1022 s at tt: the machine had slowed (the `int_sign` deck
+   alone took 24.5 s at about 08:05 UTC and 36.8 s at 10:30 UTC), so the 20 ns step costs about
+   5 % in that run's terms, not 80 %, and about 1.2 times in the side-by-side runs above. As it
+   stands: `model_dc` runs the dc_step deck with the 20 ns step (0.031 %FS in the run of ef26555);
+   `dc_step`, `full_scale` and `startup` keep the 50 ns step, whose bias of about 0.15 %FS their
+   rows (0.5 and 1 %FS, whole clocks) carry; the 8-step bisection stays. The 20 ns step for
+   `dc_step` too is left for a run on a machine at its earlier speed, where its cost can be read.

@@ -12,7 +12,8 @@ pending rows, `model_agreement` read 0.214 %FS (design failures, chop mode 9) an
 longest run dc_step at ff_cold (12.2 minutes), the chopped DC step started last and ended the
 spec stage. Every other figure of that run equals the README's run, row for row, where the benches
 did not change. The run of 2ecc08b (dc_step at a 20 ns largest step) was stopped once its
-whole-channel runs showed 1.8 times the time (chop mode 9).
+whole-channel runs showed 1.8 times the time, which
+the run of ef26555 (README) showed to be the machine slowing, not the step (chop mode 9).
 
 ## Run of 3161322 (2026-12-25)
 
