@@ -223,7 +223,7 @@ Review of the landed channel
        9), and ``comparator_offset`` bisects in 8 steps to pay for it
      - not shown by the final run: its benches printed 328.8 core-minutes on a machine running
        about 1.5 times slower than in the trial run of cffcf46, whose nearly identical benches
-       printed 229.4 (README); longest run dc_step at ff_cold (19.5 minutes), then ``model_dc``
+       printed 229.4, and a second run of the same code printed 290.3 (README); longest run dc_step at ff_cold (19.5 minutes), then ``model_dc``
        (16.5)
    * - R16: the layout library grew into a router
      - ``layout/lib.tcl`` unchanged; the choppers' placement, which sets their matching, is in
