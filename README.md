@@ -143,7 +143,8 @@ trial run of cffcf46 four hours before (run history), whose benches, the same bu
 `int_sign` deck alone took 24.5 s at about 08:05 UTC and 36.8 s at 10:30 UTC on the idle machine, and
 dc_step at tt 588 s in the trial run against 1022 s here with the same deck. The budget as printed
 is therefore not shown by this run; a second clean-clone run of 00aab0b (the same code, started
-10:29 UTC), with every figure equal row for row, printed 290.3 (dc_step 71.6, its tt run 768 s). `model_dc` runs the dc_step deck with a 20 ns largest step,
+10:29 UTC, 2827 s, exit 0), with every figure equal row for row, printed 290.3 (dc_step 71.6, its tt
+run 768 s). `model_dc` runs the dc_step deck with a 20 ns largest step,
 which its 0.2 %FS row needs (design failures, chop mode 9). `int1_refload` has no row of its own:
 `model_dc` and `model_spectrum` run its deck for the model. The crossings (`make crossings`,
 outside CI) are in `doc/crossings.md`.
